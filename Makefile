@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PULSE_RUN := build/signoff/channel.sim.pulse/spec/pulse/tt
+
+.PHONY: all deps sim check test signoff gmid clean
+
+all: check
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# main job: the pulse bench at typical, with a plot of SHOUT and the CSA output
+sim: deps
+	signoff sim signoff/channel.toml pulse --corner tt
+	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, schematic, tt 27 C 1.8 V"
+
+check: deps test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+gmid:
+	$(PYTHON) -m cairn_shaper.gmid build/gmid
+
+clean:
+	rm -rf build

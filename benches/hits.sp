@@ -1,0 +1,37 @@
+cairn-shaper hits: 3, 15, 75 and 150 fC against a 7.5 fC threshold
+.include benches/fixture.spice
+.param q=0 leak=5n
+
+* four charges, 15 us apart, after the baseline has settled
+icharge_3 IN 0 pulse(0 {3f/2n} 5u 0.5n 0.5n 1.5n 1)
+icharge_15 IN 0 pulse(0 {15f/2n} 20u 0.5n 0.5n 1.5n 1)
+icharge_75 IN 0 pulse(0 {75f/2n} 35u 0.5n 0.5n 1.5n 1)
+icharge_150 IN 0 pulse(0 {150f/2n} 50u 0.5n 0.5n 1.5n 1)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(hit) v(vdd) v(shout)
+tran 10n 62u
+wrdata hits.txt v(hit) v(vdd) v(shout)
+let window = 10u
+print window > stimulus.txt
+let t_1 = 5u
+let expected_1 = 0
+let t_2 = 20u
+let expected_2 = 1
+let t_3 = 35u
+let expected_3 = 1
+let t_4 = 50u
+let expected_4 = 1
+print t_1 >> stimulus.txt
+print expected_1 >> stimulus.txt
+print t_2 >> stimulus.txt
+print expected_2 >> stimulus.txt
+print t_3 >> stimulus.txt
+print expected_3 >> stimulus.txt
+print t_4 >> stimulus.txt
+print expected_4 >> stimulus.txt
+.endc
+.end

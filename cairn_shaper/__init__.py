@@ -1,0 +1,1 @@
+"""Measurement and modelling code for the cairn-shaper readout channel."""

@@ -1,0 +1,246 @@
+"""Figures of each bench, printed as 'name = value' from the files its deck wrote.
+
+Run as `python3 -m cairn_shaper.post BENCH [FOLDER]`; the folder defaults to
+$SIGNOFF_DIR, where signoff runs the deck.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cairn_shaper import measure
+from cairn_shaper.waveform import WaveformError, column, read_table, read_values
+
+# stimulus shared by the decks: trapezoid of 0.5 ns edges and 1.5 ns top
+CHARGE_CENTROID = 1.25e-9
+FULL_SCALE = 150e-15
+
+
+def _table(folder, name):
+    return read_table(Path(folder) / name)
+
+
+def _arrival(folder, name="stimulus.txt"):
+    values = read_values(Path(folder) / name)
+    return values
+
+
+def pulse_figures(folder):
+    stimulus = _arrival(folder)
+    table = _table(folder, "pulse.txt")
+    t = column(table, "time")
+    t_charge = stimulus["t_charge"] + CHARGE_CENTROID
+    shaped = measure.pulse(t, column(table, "v(shout)"), t_charge)
+    figures = {
+        "peak_mv": 1e3 * shaped.peak,
+        "peaking_ns": 1e9 * shaped.peaking_time,
+        "undershoot_pct": shaped.undershoot_pct,
+        "baseline_2us_pct": shaped.baseline_2us_pct,
+        "y_swing_mv": 1e3 * measure.excursion(t, column(table, "v(xdut.y)"), t_charge),
+        "vref_step_mv": 1e3 * measure.excursion(t, column(table, "v(xdut.vref)"), t_charge),
+        "vwell_step_mv": 1e3 * measure.excursion(t, column(table, "v(xdut.vwell)"), t_charge),
+    }
+    # A CSA that has not returned by the end of the run leaves recovery_us out
+    # and says so with recovered = 0, so that the pulse figures still count.
+    try:
+        figures["recovery_us"] = 1e6 * measure.recovery_time(t, column(table, "v(xdut.csaout)"), t_charge)
+        figures["recovered"] = 1
+    except measure.NotRecovered as error:
+        print(f"pulse: {error}", file=sys.stderr)
+        figures["recovered"] = 0
+    return figures
+
+
+def gain_figures(folder):
+    stimulus = _arrival(folder)
+    table = _table(folder, "gain.txt")
+    t_charge = stimulus["t_charge"] + CHARGE_CENTROID
+    shaped = measure.pulse(column(table, "time"), column(table, "v(shout)"), t_charge, settle_after=0.5e-6)
+    return {"gain_mv_fc": 1e3 * shaped.peak / (stimulus["charge"] * 1e15)}
+
+
+def linearity_figures(folder):
+    stimulus = _arrival(folder)
+    count = int(stimulus["runs"])
+    charges, peaks = [], []
+    for index in range(1, count + 1):
+        values = read_values(Path(folder) / f"linearity_{index}.val")
+        table = _table(folder, f"linearity_{index}.txt")
+        t_charge = stimulus["t_charge"] + CHARGE_CENTROID
+        shaped = measure.pulse(column(table, "time"), column(table, "v(shout)"), t_charge, settle_after=0.5e-6)
+        charges.append(values["charge"])
+        peaks.append(shaped.peak)
+    figures = {"inl_pct": measure.inl_percent(charges, peaks)}
+    slope = np.polyfit(np.array(charges) * 1e15, np.array(peaks) * 1e3, 1)[0]
+    figures["slope_mv_fc"] = float(slope)
+    return figures
+
+
+def leakage_figures(folder):
+    stimulus = _arrival(folder)
+    table = _table(folder, "leakage.txt")
+    t = column(table, "time")
+    shout = column(table, "v(shout)")
+    step = stimulus["t_step"]
+    before = measure.baseline(t, shout, step, window=stimulus["window"])
+    after = measure.baseline(t, shout, t[-1] + 1e-12, window=stimulus["window"])
+    return {"shift_mv": 1e3 * (after - before)}
+
+
+def power_figures(folder):
+    stimulus = _arrival(folder)
+    table = _table(folder, "power.txt")
+    t = column(table, "time")
+    current = -column(table, "i(vdd)")
+    supply = column(table, "v(vdd)")
+    start = stimulus["t_from"]
+    inside = t >= start
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasurementError("too few samples in the power window")
+    power = np.trapezoid((current * supply)[inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return {"power_uw": 1e6 * float(power)}
+
+
+def hits_figures(folder):
+    stimulus = _arrival(folder)
+    table = _table(folder, "hits.txt")
+    t = column(table, "time")
+    hit = column(table, "v(hit)")
+    supply = float(np.mean(column(table, "v(vdd)")))
+    pulses = []
+    index = 1
+    while f"t_{index}" in stimulus:
+        pulses.append((stimulus[f"t_{index}"], int(stimulus[f"expected_{index}"])))
+        index += 1
+    errors = measure.hit_errors(t, hit, supply / 2, pulses, stimulus["window"])
+    return {"hit_errors": errors, "hits": len(measure.rising_edges(t, hit, supply / 2))}
+
+
+def _device_totals(values):
+    """Integrated output noise of each device, without its components."""
+    names = [name for name in values if name.startswith("onoise_total") and name != "onoise_total"]
+    devices = {}
+    for name in names:
+        parent = any(name != other and (name.startswith(other + ".") or name.startswith(other + "_")) for other in names)
+        if not parent:
+            devices[name] = values[name]
+    total = values.get("onoise_total")
+    if total is None or not devices:
+        raise WaveformError("noise totals lack onoise_total or any device")
+    summed = math.sqrt(sum(value * value for value in devices.values()))
+    if abs(summed - total) > 0.01 * total:
+        raise WaveformError(f"device noise adds to {summed:.4g} V, not the total {total:.4g} V")
+    return total, devices
+
+
+def _noise_group(name):
+    path = name.split("xdut.", 1)
+    if len(path) < 2:
+        return "detector"
+    parts = path[1].split(".")
+    if parts[0] == "xcore":
+        return "csa" if len(parts) > 1 and parts[1] == "xcsa" else "feedback"
+    return parts[0][1:] if parts[0].startswith("x") else parts[0]
+
+
+def noise_figures(folder):
+    stimulus = _arrival(folder)
+    total, devices = _device_totals(read_values(Path(folder) / "noise_totals.txt"))
+    table = _table(folder, "noise_pulse.txt")
+    t_charge = stimulus["t_charge"] + CHARGE_CENTROID
+    shaped = measure.pulse(column(table, "time"), column(table, "v(shout)"), t_charge, settle_after=0.5e-6)
+    gain = shaped.peak / stimulus["charge"]
+    figures = {"enc_e": measure.enc_electrons(total, gain)}
+    groups = {}
+    for name, value in devices.items():
+        group = _noise_group(name)
+        groups[group] = groups.get(group, 0.0) + value * value
+    for group, square in sorted(groups.items()):
+        figures[f"enc_{group}_e"] = math.sqrt(square) / gain / measure.ELECTRON_CHARGE
+    return figures
+
+
+def _loop_margin(folder, stem):
+    voltage = _table(folder, f"{stem}_v.txt")
+    current = _table(folder, f"{stem}_i.txt")
+    freq = column(voltage, "frequency").real
+    if not np.allclose(freq, column(current, "frequency").real):
+        raise WaveformError(f"{stem}: the two injections were swept over different frequencies")
+    gain = measure.loop_gain(column(voltage, "tv"), column(current, "ti"))
+    margin, crossover = measure.phase_margin(freq, gain)
+    return margin, crossover, abs(gain[0])
+
+
+def loop_figures(folder, stems):
+    figures = {}
+    margins = []
+    for stem in stems:
+        margin, crossover, dc = _loop_margin(folder, stem)
+        margins.append(margin)
+        if len(stems) > 1:
+            figures[f"pm_{stem}_deg"] = margin
+        figures[f"ugf_{stem}_mhz"] = crossover / 1e6
+        figures[f"dc_gain_{stem}_db"] = 20 * math.log10(dc)
+    figures["pm_deg"] = min(margins)
+    return figures
+
+
+def rbias_figures(folder):
+    figures = loop_figures(folder, ["rbias"])
+    values = read_values(Path(folder) / "rbias_unit.val")
+    figures["r0_mohm"] = values["r0"] / 1e6
+    figures["tau_f_us"] = values["r0"] * values["cf"] * 1e6
+    figures["vg_v"] = values["vg"]
+    return figures
+
+
+def startup_figures(folder):
+    stimulus = _arrival(folder)
+    table = _table(folder, "startup.txt")
+    t = column(table, "time")
+    ramp_end = stimulus["t_ramp"]
+    window = stimulus["final_window"]
+    gate = measure.settle_time(t, column(table, "v(xdut.vg)"), ramp_end, stimulus["tol_vg"], window)
+    shaped = measure.settle_time(t, column(table, "v(shout)"), ramp_end, stimulus["tol_shout"], window)
+    return {"settle_us": 1e6 * max(gate, shaped), "vg_settle_us": 1e6 * gate, "shout_settle_us": 1e6 * shaped}
+
+
+BENCHES = {
+    "pulse": pulse_figures,
+    "gain": gain_figures,
+    "linearity": linearity_figures,
+    "leakage": leakage_figures,
+    "power": power_figures,
+    "hits": hits_figures,
+    "noise": noise_figures,
+    "csa_loop": lambda folder: loop_figures(folder, ["csa"]),
+    "shaper_loop": lambda folder: loop_figures(folder, ["stage_a", "stage_b", "buffer"]),
+    "rbias_loop": rbias_figures,
+    "startup": startup_figures,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m cairn_shaper.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (WaveformError, measure.MeasurementError, KeyError) as error:
+        print(f"{argv[0]}: cannot measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

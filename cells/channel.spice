@@ -1,0 +1,18 @@
+* cairn-shaper channel, top level
+.subckt channel IN SHOUT HIT VTH VBL IBIAS VDD VSS
+
+* charge amplifier and pole-zero replica
+xcore IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD VSS core
+xrbias VG VREF VWELL IB_RB VDD VSS rbias
+
+* shaper and baseline reference
+xshaper Y SA SHOUT VREF IB_SA IB_SB VDD VSS shaper
+xblbuf VREF VBL VBL IB_BL VDD VSS ota
+
+* discriminator
+xdisc SHOUT VTH HIT IB_DISC VDD VSS disc
+
+* bias
+xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD VSS bias
+
+.ends channel

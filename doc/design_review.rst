@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by hand calculation from the
+kit's model files and threshold tables. Each finding below names the case that
+broke the plan, the change made for it and the run or test that now covers it.
+Figures quoted here come from that hand calculation, not from simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 30 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - With a single-OTA multiple-feedback filter, Y was an inner node rather
+       than a virtual ground. At 150 fC and tt it moved +115/-40 mV and pushed
+       charge back through Cpz into the CSA, so the peak fell from 251 mV to
+       222 mV and the saturated Mpz ran away from Mf.
+     - serious
+     - Stage A is a transimpedance stage with Y as its inverting input, and
+       stage B adds the last pole, so the blocks compose.
+     - ``pulse.y_swing_mv`` at every corner
+   * - DR2
+     - Reference noise reached IN through the 20:1 mirror of the fold sink
+       (about 2,550 e at ff, 70 C), with 740 e more from the load and 470 e
+       from VREF on the OTA input.
+     - fatal
+     - The sink and load gate lines are RC-filtered inside the CSA, and VREF
+       is decoupled by at least 20 pF, for at most 100 e together.
+     - ``noise.enc_csa_e``, ``noise.enc_bias_e`` and the other shares at every
+       corner
+   * - DR3
+     - A sink with 0.4 V at ss has gm/ID of at most 6.5, so sink and load
+       lifted M1's white noise to about 4.3 nV/rtHz and ENC reached 1,080 to
+       1,160 e at ff, 70 C.
+     - serious
+     - M1 at 160 uA with a 30 uA output branch, a degenerated sink whose gm is
+       at most half of M1's, the two-stage shaper, and a budget with every
+       source in it.
+     - ``enc`` row at every corner
+   * - DR4
+     - With low capacitance Cf is 0.263 pF and the full-scale step is 571 mV.
+       At VSG(M1) = 0.90 V the output top came within 15 mV of the load's
+       limit at fs, 70 C.
+     - serious
+     - VSG(M1) of at least 0.95 V at fs, 70 C, 1.98 V, with the swing
+       budgeted at fs, 70 C and sf, 0 C, 1.62 V.
+     - Operating points at both crossings (doc/notes); the linearity and pulse
+       benches at the crossings are later work and stay on the pending list
+   * - DR5
+     - The saturated current of the feedback unit is about Vov / 2n times
+       1/R0, so 10 nA at 6.67 MOhm needs 0.17 V of overdrive. A 50 mV bias
+       in rbias set a chord of 1.3 to 1.6 R0, so tau_f came out at 1.4 to
+       1.75 us.
+     - serious
+     - The unit is sized for a pinch-off overdrive near 120 mV at 0 C and at
+       least 20 nA saturated, and Mr sits within 20 mV of VREF.
+     - ``rbias_loop.r0_mohm`` and ``rbias_loop.tau_f_us`` at every corner
+   * - DR6
+     - The net discharge is the saturated current less the leakage. With 5 nA
+       and a 10 nA unit a full-scale pulse took 23 to 50 us to clear, past the
+       30 us window.
+     - serious
+     - At least 20 nA saturated, and the pulse bench runs for 60 us with 5 nA
+       so that the return is seen.
+     - ``pulse.recovery_us`` at every corner
+   * - DR7
+     - The SHOUT baseline carries the shaper's offsets. With 10 um2 lvt pairs
+       the spread was 6.9 mV against a 12.5 mV threshold.
+     - serious
+     - A 0.5 V full scale (7.5 fC is 25 mV), OTA and discriminator pairs sized
+       for low offset, and the threshold referred to VBL (DR11).
+     - ``hits_mismatch`` row, 30 samples at tt
+   * - DR8
+     - The isolated p-well on VREF took about 0.1 pC from a full-scale pulse,
+       moving VREF by 1 to 4 mV and costing 1 to 2.5% of the peak.
+     - minor
+     - The well has its own replica, VWELL, decoupled and feeding nothing
+       else.
+     - ``pulse.vref_step_mv`` and ``pulse.vwell_step_mv``
+   * - DR9
+     - A 510 us start-up run at a 1 ns step cost about 23 minutes a corner.
+     - serious
+     - Every deck sets its step from its physics (50 ns for start-up, 10 to
+       20 ns for pulses).
+     - Per-bench times in the CI log
+   * - DR10
+     - The PZ network loads the CSA output with R0/8, so 80 dB of DC gain over
+       the swing could not be met. The well also forward-biases briefly at
+       power-up.
+     - minor
+     - The 80 dB target was dropped, since the closed-loop pole is part of
+       the shaping, and INL is held by the linearity bench. The forward bias
+       at power-up only speeds the well's charging.
+     - ``inl`` and ``startup`` rows
+   * - DR11
+     - A threshold VTH given as an absolute voltage cannot work, because the
+       SHOUT baseline follows VREF = VDD - VSG(M1), which moves with supply and
+       temperature. At tt a 1.80 V to 1.83 V step moves the baseline by about
+       30 mV, past the 25 mV threshold, and a bench that sets VTH from the
+       idle SHOUT level at each corner is a trim.
+     - serious
+     - A unity-gain buffer brings VREF out on the VBL pin, and the user sets
+       VTH as a fixed step above VBL. The hits bench applies the same 25 mV
+       step at every corner and never reads the idle SHOUT level.
+     - ``hits`` and ``hits_mismatch`` rows
