@@ -56,12 +56,12 @@ XP1B P1 PGATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd
 XP1C IBN_CSA PCAS P1 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cascode, IBN_CSA
 
 * VREF replica, one M1 finger at 2.5 uA
-XVREF VREF VREF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of one M1 finger
+XVREF VREF VREF VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.95 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of one M1 finger
 XN8C VREF IBIAS N8 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode
 XN8B N8 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror unit, 2.5 uA
 
 * VWELL replica, same device and current
-XVWELL VWELL VWELL VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of one M1 finger
+XVWELL VWELL VWELL VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.95 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of one M1 finger
 XN9C VWELL IBIAS N9 VSS sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode
 XN9B N9 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror unit, 2.5 uA
 

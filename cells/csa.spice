@@ -2,13 +2,13 @@
 .subckt csa IN OUT IBN IBP VDD VSS
 
 * input pair side
-XM1 F IN VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 mult=64 m=64 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ input, 160 uA, 2.5 uA per unit like the VREF replica
+XM1 F IN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.95 nf=1 mult=64 m=64 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input, 160 uA, 2.5 uA per unit like the VREF replica, VSG 0.956 V at fs, 70 C
 
 * fold sink and its reference
 XMNR IBN IBN SR VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ reference diode, 5 uA
-XRNR SR VSS VSS sky130_fd_pr__res_high_po_1p41 l=82 $ 19 kOhm, one unit of the sink degeneration
+XRNR SR VSS VSS sky130_fd_pr__res_high_po_1p41 l=123 $ 28.5 kOhm, one unit of the sink degeneration
 XMSK F VBN SK VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 mult=38 m=38 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fold sink, 190 uA
-XRSK SK VSS VSS sky130_fd_pr__res_high_po_5p73 l=7.6 $ 500 Ohm, a 38th of the reference resistor, sink gm 1.2 mS, under half of M1's
+XRSK SK VSS VSS sky130_fd_pr__res_high_po_5p73 l=12 $ 750 Ohm, a 38th of the reference resistor, sink gm 0.93 mS, 0.4 of M1's
 
 * sink gate filter
 XRFN IBN VBN VSS sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 MOhm
@@ -23,7 +23,7 @@ XRFP IBP VBP VSS sky130_fd_pr__res_high_po_0p35 l=2000 $ 2 MOhm
 XCFP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 mult=8 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 22 pF to VDD, corner near 3.6 kHz
 
 * cascodes
-XMPC OUT VCP P VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 28 uA, weak inversion for headroom
+XMPC OUT VCP P VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=1 mult=3 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 28 uA, weak inversion, three units split the headroom with the load
 XMNC OUT VCN F VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 28 uA, isolates OUT from the fold node
 
 * output load
@@ -33,10 +33,10 @@ XCL OUT VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.4 pF
 
 * cascode gate bias
 XMCN1 VCNR IBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.5 uA
-XMCN2 VCNR VCNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=5 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ sets VCN, fold node near 0.3 V
+XMCN2 VCNR VCNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=5 nf=1 ad=0.133 as=0.133 pd=1.5 ps=1.5 $ sets VCN, fold node near 0.35 V
 XMCP1 VCPR IBN SC VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
-XRCP SC VSS VSS sky130_fd_pr__res_high_po_1p41 l=164 $ 38 kOhm, halves the copy current
-XMCP2 VCPR VCPR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets VCP, load drain near VDD-0.14 V
+XRCP SC VSS VSS sky130_fd_pr__res_high_po_1p41 l=246 $ 57 kOhm, halves the copy current
+XMCP2 VCPR VCPR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets VCP, load drain near VDD-0.15 V
 
 * cascode gate filters
 * The fold node carries the drain capacitance of M1, so noise on VCN and VCP

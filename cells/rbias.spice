@@ -1,10 +1,27 @@
 * rbias: feedback gate bias, sets R0 of one rf_unit to 6.67 MOhm
-.subckt rbias VG VREF VWELL IB VDD VSS
-* VREF is left unconnected here. The units hang from IB, which XMREF holds at a
-* local copy of VREF, so that the comparison currents never load the VREF line.
+
+* loop amplifier, a cell of its own so that its loop can be opened at VG
+.subckt rbias_amp X Y VG IB VDD VSS
+* The pair and mirror are large because their offset is compared with a 13 mV drop.
+XMT S IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 0.17 uA
+XMPA D1 X S VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ senses the units, low VT keeps the tail saturated at ss, 1.62 V
+XMPB O1 Y S VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ senses the resistor
+XMNA D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror load, 85 nA
+XMNB O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror output, O1 falls when X is low
+
+* output stage
+XMPO VG IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS output, about 0.2 uA, sets the start-up slew
+XMNO VG O1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-down, same size as XMNA
+XCC VG O1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF Miller, dominant pole below the pole on X
+.ends rbias_amp
+
+* units, resistor and their matched sinks
+.subckt rbias_sense X Y VG VWELL IB VDD VSS
+* The units hang from IB, which XMREF holds at a local copy of VREF, so that the
+* comparison currents never load the VREF line.
 
 * the 5 uA reference and VREF copy
-XMREF IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 nf=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA at the density of M1, so IB sits at VREF
+XMREF IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.95 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA at the density of M1, so IB sits at VREF
 
 * four units against a poly resistor, equal currents
 XMR1 IB X VG VWELL rf_unit $ R0/4 in parallel, 13 mV at 8.5 nA
@@ -26,17 +43,10 @@ XMNY Y N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=7.5 nf=1 mult=8 m=8 ad=0.29 as=0
 * about 90 us. This device pulls X down while VG is low and is cut off in operation,
 * where VG sits 0.6 V above X.
 XMSU VSS VG X VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off once VG is up
+.ends rbias_sense
 
-* loop amplifier
-* The pair and mirror are large because their offset is compared with a 13 mV drop.
-XMT S IB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail, about 0.17 uA
-XMPA D1 X S VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ senses the units, low VT keeps the tail saturated at ss, 1.62 V
-XMPB O1 Y S VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 nf=1 mult=2 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ senses the resistor
-XMNA D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror load, 85 nA
-XMNB O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror output, O1 falls when X is low
-
-* output stage
-XMPO VG IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS output, about 0.2 uA, sets the start-up slew
-XMNO VG O1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-down, same size as XMNA
-XCC VG O1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF Miller, dominant pole below the pole on X
+* VREF is left unconnected, since the sense side makes its own copy.
+.subckt rbias VG VREF VWELL IB VDD VSS
+Xsense X Y VG VWELL IB VDD VSS rbias_sense
+Xamp X Y VG IB VDD VSS rbias_amp $ drives VG so that the units match the resistor
 .ends rbias

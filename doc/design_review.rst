@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by hand calculation from the
+The architecture was reviewed before any circuit was drawn, by hand calculation from the
 kit's model files and threshold tables. Each finding below names the case that
-broke the plan, the change made for it and the run or test that now covers it.
+broke the architecture, the change made for it and the run or test that now covers it.
 Figures quoted here come from that hand calculation, not from simulation.
 
 .. list-table::

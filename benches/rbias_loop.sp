@@ -1,0 +1,60 @@
+cairn-shaper rbias loop: loop gain at VG, and R0 and Cf of one unit at the gate voltage that rbias gives
+.include cells/pznet.spice
+.include cells/rbias.spice
+.include cells/core.spice
+.include cells/shaper.spice
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+rbias_source VDD IBIAS 10meg
+cdetector IN 0 14p
+ileak IN 0 5n
+
+* the channel, with rbias opened between its amplifier and VG
+xcore IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 core
+xsense X XR VG VWELL IB_RB VDD 0 rbias_sense
+xamp X XR VG_AMP IB_RB VDD 0 rbias_amp
+vprobe VG VG_AMP dc 0 ac 1
+iprobe 0 VG_AMP dc 0 ac 0
+xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
+xblbuf VREF VBL VBL IB_BL VDD 0 ota
+xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
+xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
+vthreshold VTH VBL 25m
+cshout SHOUT 0 1p
+
+* one unit between VREF and a 1 V AC step above it, and one Cf unit
+xunit UNIT_A VREF VG VWELL rf_unit
+vunit UNIT_A VREF dc 0 ac 0
+xcf CF_A 0 cf_unit
+vcf CF_A 0 dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac dec 20 0.1 100meg
+let tv = -v(vg_amp) / v(vg)
+wrdata rbias_v.txt tv
+alter vprobe ac = 0
+alter iprobe ac = 1
+ac dec 20 0.1 100meg
+let ib = -i(vprobe)
+let ti = (1 - ib) / ib
+wrdata rbias_i.txt ti
+
+* R0 at 1 Hz with no drain voltage, Cf at 1 MHz
+alter iprobe ac = 0
+alter vunit ac = 1
+alter vcf ac = 1
+ac lin 1 1 1
+let r0 = mag((v(unit_a) - v(vref)) / i(vunit))
+print r0 > rbias_unit.val
+ac lin 1 1meg 1meg
+let cf = mag(i(vcf)) / (2 * pi * 1e6)
+print cf >> rbias_unit.val
+op
+let vg = v(vg)
+print vg >> rbias_unit.val
+.endc
+.end
