@@ -12,9 +12,9 @@ icharge_150 IN 0 pulse(0 {150f/2n} 50u 0.5n 0.5n 1.5n 1)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(hit) v(vdd) v(shout)
+save v(hit) v(vdd) v(shout) v(vbl)
 tran 10n 62u
-wrdata hits.txt v(hit) v(vdd) v(shout)
+wrdata hits.txt v(hit) v(vdd) v(shout) v(vbl)
 let window = 10u
 print window > stimulus.txt
 let t_1 = 5u

@@ -54,6 +54,19 @@ def pulse_figures(folder):
     return figures
 
 
+def pulse_small_figures(folder):
+    stimulus = _arrival(folder)
+    table = _table(folder, "pulse_small.txt")
+    t_charge = stimulus["t_charge"] + CHARGE_CENTROID
+    shaped = measure.pulse(column(table, "time"), column(table, "v(shout)"), t_charge)
+    return {
+        "peak_mv": 1e3 * shaped.peak,
+        "peaking_ns": 1e9 * shaped.peaking_time,
+        "undershoot_pct": shaped.undershoot_pct,
+        "baseline_2us_pct": shaped.baseline_2us_pct,
+    }
+
+
 def gain_figures(folder):
     stimulus = _arrival(folder)
     table = _table(folder, "gain.txt")
@@ -116,7 +129,10 @@ def hits_figures(folder):
         pulses.append((stimulus[f"t_{index}"], int(stimulus[f"expected_{index}"])))
         index += 1
     errors = measure.hit_errors(t, hit, supply / 2, pulses, stimulus["window"])
-    return {"hit_errors": errors, "hits": len(measure.rising_edges(t, hit, supply / 2))}
+    # idle SHOUT against VBL, the offset that the fixed threshold step has to absorb
+    first = pulses[0][0]
+    offset = measure.baseline(t, column(table, "v(shout)"), first) - measure.baseline(t, column(table, "v(vbl)"), first)
+    return {"hit_errors": errors, "hits": len(measure.rising_edges(t, hit, supply / 2)), "baseline_offset_mv": 1e3 * offset}
 
 
 def _device_totals(values):
@@ -210,6 +226,7 @@ def startup_figures(folder):
 
 BENCHES = {
     "pulse": pulse_figures,
+    "pulse_small": pulse_small_figures,
     "gain": gain_figures,
     "linearity": linearity_figures,
     "leakage": leakage_figures,

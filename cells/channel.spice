@@ -7,7 +7,7 @@ xrbias VG VREF VWELL IB_RB VDD VSS rbias
 
 * shaper and baseline reference
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD VSS shaper
-xblbuf VREF VBL VBL IB_BL VDD VSS ota
+xblbuf VREF VBL VBL IB_BL VDD VSS ota $ the defaults are the follower sizing
 
 * discriminator
 xdisc SHOUT VTH HIT IB_DISC VDD VSS disc

@@ -2,20 +2,35 @@
 
 * R is 326 Ohm per um of length plus 260 Ohm (w=1 res_high_po).
 * C is a square MIM of side w, 2 fF/um2 plus a small fringe.
+* Stage A carries the larger share of the gain (SA falls 0.29 V at 150 fC), because
+* whatever stage B adds is referred to SA. See shaper-noise.md.
 
 * both amplifiers, apart from their networks so that each loop can be opened at its output
 .subckt shaper_amps VREF Y INB SA SHOUT IBA IBB VDD VSS
-XA VREF Y SA IBA VDD VSS ota itail=10 iout=10 wp=140 lp=4 lload=10 wcc=22 lrz=200 $ stage A, 25 uA, SA only swings down so the NMOS carries the signal
-XB VREF INB SHOUT IBB VDD VSS ota itail=2.5 iout=17.5 wp=120 lp=4 lload=10 wcc=12 lrz=100 $ stage B, 25 uA, 17.5 uA pull-up for the rising SHOUT edge
+
+* stage A, transimpedance on Y
+* Pair at L=2 (half the gate capacitance on Y of the old L=4 pair), 20 uA tail, quieter
+* mirror load (wlu=0.1). The output NMOS is sized on its own (wlo=1, W=10 L=2 at 5 uA) so
+* that it stays saturated when SA falls to 0.21 V at sf/0C/1.62V.
+XA VREF Y SA IBA VDD VSS ota itail=20 iout=5 wp=140 lp=2 lload=10 wlu=0.1 wlo=1 wcc=40 lrz=140 $ 30 uA with the reference, Cc 3.2 pF, Rz 46 kOhm
+
+* stage B, inverting
+* 20 uA tail with a 2.7 pF Cc holds the loop near 2.2 MHz, so its own noise is band-limited;
+* the small nulling resistor (2.9 kOhm, about 1/gm5) keeps its noise out of the output.
+* 40 uA pull-up for the rising SHOUT edge into Cc, C_b, XCO and the load.
+XB VREF INB SHOUT IBB VDD VSS ota itail=20 iout=40 wp=120 lp=4 lload=10 wlu=0.1 wcc=37 lrz=8 $ 65 uA with the reference
 .ends shaper_amps
 
 * feedback and input networks
-.subckt shaper_net Y SA INB SHOUT VSS la=88 wca=27.2 lin=91 lb=337 wcb=13
-XRA SA Y VSS sky130_fd_pr__res_high_po w=1 l={la} $ R_a, 29 kOhm
-XCA SA Y sky130_fd_pr__cap_mim_m3_1 w={wca} l={wca} $ C_a, 1.5 pF
-XRIN SA INB VSS sky130_fd_pr__res_high_po w=1 l={lin} $ R_in, 30 kOhm
-XRB SHOUT INB VSS sky130_fd_pr__res_high_po w=1 l={lb} $ R_b, 110 kOhm, sets the gain with R_in
-XCB SHOUT INB sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb} $ C_b, 0.35 pF
+.subckt shaper_net Y SA INB SHOUT VSS la=155 wca=16.5 lin=91 lb=192 wcb=13
+XRA SA Y VSS sky130_fd_pr__res_high_po w=1 l={la} $ R_a, 50.8 kOhm
+XCA SA Y sky130_fd_pr__cap_mim_m3_1 w={wca} l={wca} $ C_a, 0.55 pF
+XRIN SA INB VSS sky130_fd_pr__res_high_po w=1 l={lin} $ R_in, 29.9 kOhm
+XRB SHOUT INB VSS sky130_fd_pr__res_high_po w=1 l={lb} $ R_b, 62.8 kOhm, sets the gain with R_in
+XCB SHOUT INB sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb} $ C_b, 0.34 pF
+
+* output capacitor: limits the bandwidth of stage B's output-stage noise (gm5/C)
+XCO SHOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 .ends shaper_net
 
 .subckt shaper Y SA SHOUT VREF IBA IBB VDD VSS

@@ -16,6 +16,8 @@ Two NMOS units sink 5 uA out of a PMOS reference built the same way: a pfet_01v8
 
 Each reference is one pfet_01v8 W=20 L=1, diode-connected from VDD, carrying 2.5 uA from one NMOS unit. This is the current density of M1 (64 of these devices at 160 uA), so VREF follows V(IN) over process, temperature and supply. The replicas run at 2.52 uA because the bench IBIAS source has 10 MOhm in parallel and so delivers 10.08 uA.
 
+VREF reaches its decoupled node through a 1 MOhm res_high_po_0p35 (l=960) from the replica's drain (VREFR), because VREF carries no DC current, only gates. With the 23 pF the replica's and its sink's noise is cut off near 7 kHz instead of about 500 kHz. At tt the VREF sources now add 30 e rms to the channel ENC (the resistor's own kT/C, 23 e, and the replica's 1/f noise below the corner) against 41 e before. VWELL has no such resistor: it must stay low-impedance for the feedback units' p-well.
+
 Each node is decoupled to VSS by three pfet_01v8 W=100 L=10 devices (3000 um2 of gate oxide per node) with the gate on the node and source, drain and n-well on VSS. The oxide is then in accumulation. An NMOS capacitor would not invert at ss, where VREF is only 0.54 V and the NMOS threshold is 0.57 V. Including the wells, the two capacitors take roughly 6500 um2.
 
 ## Ports

@@ -1,54 +1,59 @@
 # Shaper
 
-The shaper turns the current that the pole-zero network pushes into Y into a CR-RC2 pulse on SHOUT. Stage A is a transimpedance amplifier, an ota with + on VREF, - on Y and R_a parallel C_a from SA back to Y. Y is its summing node, so the CSA output drives Cpz into a virtual ground. Stage B is an inverting amplifier, R_in from SA into its summing node INB and R_b parallel C_b from SHOUT back to INB. A positive current into Y (detector electrons) makes SA fall and SHOUT rise.
+The shaper turns the current that the pole-zero network pushes into Y into a CR-RC2 pulse on SHOUT. Stage A is a transimpedance amplifier, an ota with + on VREF, - on Y and R_a parallel C_a from SA back to Y. Y is its summing node, so the CSA output drives Cpz into a virtual ground. Stage B is an inverting amplifier, R_in from SA into its summing node INB and R_b parallel C_b from SHOUT back to INB. A positive current into Y (detector electrons) makes SA fall and SHOUT rise. A 1.8 pF MIM from SHOUT to VSS limits the bandwidth of stage B's output-stage noise.
+
+Stage A carries most of the gain (SA falls 0.29 V at 150 fC, stage B gain R_b/R_in = 2.1), because stage B's noise and the noise of R_in and R_b are referred to SA (see shaper-noise.md).
 
 ## Ports
 
 | Port | Function |
 |------|----------|
 | Y | stage A summing node, held near VREF, 2.4 pF Cpz from the CSA output |
-| SA | stage A output, falls 0.18 V at 150 fC |
-| SHOUT | shaper output, rises 0.50 V at 150 fC, drives 1 pF and the discriminator |
+| SA | stage A output, falls 0.29 V at 150 fC |
+| SHOUT | shaper output, rises 0.48 V at 150 fC, drives 1 pF and the discriminator |
 | VREF | reference for both stages |
 | IBA, IBB | 5 uA sunk by the bias block, stage A and stage B |
 | VDD, VSS | supply |
 
-The block draws 50 uA, 25 uA per stage including the 5 uA reference of each. Stage A needs little output current because SA only swings down, so 5 uA of its share went to stage B's pull-up (see shaper-stage-b-linearity.md).
+The block draws 95 uA: stage A 30 uA (20 uA tail, 5 uA output, 5 uA reference), stage B 65 uA (20 uA tail, 40 uA output, 5 uA reference). Stage A needs little output current because SA only swings down and its NMOS sinks. Stage B's 40 uA pull-up covers the rising edge into its 2.7 pF Cc, C_b, the 1.8 pF output capacitor and the load (see shaper-stage-b-linearity.md).
 
 ## Shaping network
 
-Each element is one res_high_po (w=1, 326 Ohm per um plus 260 Ohm) or one square MIM (2 fF/um2), and its size is a subckt parameter. The three time constants are shorter than the 100 ns of an ideal CR-RC2 because both OTA loops add their own delay, which the retuning absorbs.
+Each element is one res_high_po (w=1, 326 Ohm per um plus 260 Ohm) or one square MIM (2 fF/um2), and its size is a subckt parameter. The time constants are much shorter than the 100 ns of an ideal CR-RC2 because both ota loops add their own delay; stage B's loop, at 2.2 MHz, is the slowest pole of the shaper.
 
 | Parameter | Element | Size | Value at tt |
 |-----------|---------|------|-------------|
-| la | R_a | l=88 | 29.0 kOhm |
-| wca | C_a | 27.2 x 27.2 | 1.50 pF |
+| la | R_a | l=155 | 50.8 kOhm |
+| wca | C_a | 16.5 x 16.5 | 0.55 pF |
 | lin | R_in | l=91 | 29.9 kOhm |
-| lb | R_b | l=337 | 109.8 kOhm |
-| wcb | C_b | 13 x 13 | 0.35 pF |
+| lb | R_b | l=192 | 62.8 kOhm |
+| wcb | C_b | 13 x 13 | 0.34 pF |
 
-R_a C_a is 43 ns and R_b C_b is 38 ns. The peak scales with R_a (which also sets the SA swing) and with R_b/R_in. The peaking time is lengthened mostly by C_a and less by C_b, because a smaller C_b also slows the stage B loop. Near the working point, 1 um on wca moves the peaking by 1 to 2 ns at tt.
+R_a C_a is 28 ns and R_b C_b is 21 ns. To move the peaking time, scale C_a and C_b together (wca and wcb by the square root of the factor), which keeps the share of the two stages.
 
 ## Results
 
-The testbench injects the CSA output as an ideal current into Y, 8 Q/tau exp(-t/tau) with tau = 100 ns, with 2.4 pF in series with 1 kOhm from Y to AC ground for the Cpz and the CSA output, and 1.1 pF on SHOUT.
+Whole channel with the real CSA, schematic, pulse bench (150 fC, 5 nA leakage) and a scratch copy of the bench deck for SA and for sf.
 
-| Figure at 150 fC | tt | ss | ff | sf | fs |
-|------------------|----|----|----|----|----|
-| SHOUT peak (V) | 0.498 | 0.472 | 0.539 | 0.495 | 0.507 |
-| peaking time (ns) | 199 | 213 | 197 | 189 | 215 |
-| SA swing (V) | 0.176 | 0.175 | 0.180 | 0.174 | 0.181 |
-| Y swing (mV) | 42 | 38 | 48 | 38 | 47 |
+| Figure at 150 fC | tt | ss | ff | sf |
+|------------------|----|----|----|----|
+| SHOUT peak (mV) | 476 | 495 | 438 | 491 |
+| peaking time (ns) | 203 | 209 | 202 | 189 |
+| undershoot (% of peak) | 0.31 | 0.38 | 0.15 | 0.31 |
+| SA swing (V) | 0.286 | | | 0.298 |
+| Y swing (mV) | 50 | 47 | 55 | 49 |
 
-The gain is 3.32 mV/fC at tt with 0.06 % integral nonlinearity from 15 to 150 fC, and 3.29 mV/fC with 0.03 % at sf/0C/1.62V. At sf, where VREF is 0.51 V, SA bottoms out at 0.34 V and the stage A output NMOS keeps 98 mV above its saturation voltage. Y does not stay within a few mV (see shaper-y-swing.md). The shaper adds 1220 e rms to the ENC at 14 pF (see shaper-noise.md).
+The integral nonlinearity from 15 to 150 fC is 0.26 % at tt (linearity bench). At sf/0C/1.62V, where VREF is 0.51 V, SA bottoms out at 0.208 V and the stage A output NMOS (W=10 L=2, sized apart from its mirror) keeps 46 mV above its saturation voltage; the peak stays linear there (0.25 % of full scale from ten charges in the scratch deck, 0.59 % for the first netlist by the same method). The shaper adds 531 e rms to the ENC at tt (see shaper-noise.md).
+
+The SHOUT baseline sits 8.2 mV above VBL on average at tt with 5 nA leakage (20 mismatch seeds, whole channel, sigma 3.7 mV; the first netlist gave 4.6 mV and 3.6 mV). SA sits 3.9 mV below VREF: 1.7 mV is the systematic input offset of stage A from its separately sized output NMOS, and 2.2 mV is the 40 nA that the pole-zero units pass into Y flowing through the larger R_a. Stage B multiplies this by 2.1.
 
 ## Stability
 
-Each loop was broken at the INN pin of its ota with the Tian double injection (a 0 V source with 1 V AC in one run, a 1 A AC current into the ota side in a second run). With the ota side current ix, the returned current iy, and the voltage ratio of the first run Tv, the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2), where Ti = -iy/ix. The method agreed with an L/C break on a follower. Stage A sees the 2.4 pF plus 1 kOhm on Y, and stage B sees R_in to SA and 1.1 pF on SHOUT.
+Each loop was broken at the INN pin of its ota in the whole channel with the Tian double injection (a 0 V source with 1 V AC in one run, a 1 A AC current into the ota side in a second run). With Tv = -v(network side)/v(ota side) from the first run and Ti = iy/(1 - iy) from the second (iy the current through the 0 V source towards the network), the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2). The sign of Ti was checked on a resistive loop with a known gain.
 
-| Loop | tt | ss | ff | sf | fs |
-|------|----|----|----|----|----|
-| stage A crossover (MHz) | 6.1 | 8.7 | 4.9 | 7.1 | 5.2 |
-| stage A phase margin (deg) | 77 | 79 | 64 | 80 | 73 |
-| stage B crossover (MHz) | 2.9 | 3.0 | 2.8 | 3.3 | 2.5 |
-| stage B phase margin (deg) | 83 | 89 | 77 | 84 | 81 |
+| Loop | tt | ss | ff |
+|------|----|----|----|
+| stage A crossover (MHz) | 7.0 | 10.5 | 5.3 |
+| stage A phase margin (deg) | 101 | 102 | 91 |
+| stage B crossover (MHz) | 2.15 | 2.10 | 2.19 |
+| stage B phase margin (deg) | 68 | 72 | 65 |

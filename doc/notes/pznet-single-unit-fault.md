@@ -1,0 +1,5 @@
+# One missing Mpz unit stays inside the 1% undershoot limit
+
+With one of the eight Mpz units removed (tests/faults/drop_mpz_unit.patch), a 150 fC pulse at tt undershoots by only 0.07% and a 15 fC pulse with no leakage by 0.79% (schematic, pulse and pulse_small benches at tt). We had expected an eighth of the 18% uncompensated undershoot, about 2.3%. At full scale Mf is saturated and the uncancelled tail is limited to the unit's saturation current of about 7 nA. In the linear region the tail is an eighth of Q/tau_f, but the shaper's pulse gain is higher than its DC transimpedance R_a, so the tail is a smaller share of the peak than the ideal CR-RC2 ratio gives. With all eight units removed the 15 fC pulse undershoots by 2.9% with 5 nA of leakage.
+
+The fault therefore does not fail the undershoot row, and it stays on the pending list as a missed case. The design is not changed for it. The project's own row undershoot_small (15 fC, no leakage) now holds the replica in its linear region, where it measures 0.05% at tt.
