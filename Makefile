@@ -11,7 +11,7 @@ deps:
 
 # main job: the pulse bench at typical, with a plot of SHOUT and the CSA output
 sim: deps
-	signoff sim signoff/channel.toml pulse --corner tt
+	signoff sim signoff/channel.toml pulse --corner tt --samples 0
 	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, schematic, tt 27 C 1.8 V"
 
 check: deps test signoff

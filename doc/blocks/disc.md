@@ -57,7 +57,7 @@ Each entry with a delay is exactly one hit, given as rising and falling delay. A
 
 Every hit was a single clean edge pair (no second rising edge within the pulse window), and HIT stayed low between pulses and through a 10 us supply ramp with the bias block feeding IB.
 
-Note that the comparator fires later than the static threshold suggests. A 200 ns shaped pulse must peak about 10 mV above VTH to fire at tt (35.1 mV fires, 35.0 mV does not), 10 mV at ss and sf (35 mV fires, 34 mV does not) and between 10 and 15 mV at ff and fs (40 mV fires, 35 mV does not). The 15 fC pulse has 10 to 15 mV of margin over this. Pulses just above this boundary still give a full-swing HIT, but a short one (31 ns at 35.1 mV, 56 ns at 35.2 mV, tt). The delay is set by the load nodes (about 200 fF each) charging from the slowly rising pair current, see disc-delay.md.
+Note that the comparator fires later than the static threshold suggests. A 200 ns shaped pulse must peak about 10 mV above VTH to fire at tt (35.1 mV fires, 35.0 mV does not), 10 mV at ss and sf (35 mV fires, 34 mV does not) and between 10 and 15 mV at ff and fs (40 mV fires, 35 mV does not). The 15 fC pulse has 10 to 15 mV of margin over this. Pulses just above this boundary still give a full-swing HIT, but a short one (31 ns at 35.1 mV, 56 ns at 35.2 mV, tt). The delay is set by the load nodes (about 200 fF each) charging from the slowly rising pair current, see ../notes/disc-delay.md.
 
 The input capacitance on INP is 0.29 pF at rest and 0.37 pF just above threshold (tt, 1 MHz), which adds to the 1 pF on SHOUT.
 

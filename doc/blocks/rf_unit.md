@@ -12,7 +12,7 @@ The rf_unit is the resistor of the CSA feedback and of the pole-zero network. It
 
 ## Why 45 um
 
-A longer channel needs more overdrive for the same R0 and so gives more saturated current for the recovery after a large pulse, but it pushes VG towards VDD. At fs, 70 C, 1.98 V the unit needs VG = 1.72 V, 0.26 V below VDD, which is the headroom the rbias output stage was given. Lengths of 8 um and above at W=0.42 fall in a bin that fails parameter checking at ss (see rf_unit-ss-model-bin.md), so the channel is split into six pieces of 7.5 um.
+A longer channel needs more overdrive for the same R0 and so gives more saturated current for the recovery after a large pulse, but it pushes VG towards VDD. At fs, 70 C, 1.98 V the unit needs VG = 1.72 V, 0.26 V below VDD, which is the headroom the rbias output stage was given. Lengths of 8 um and above at W=0.42 fall in a bin that fails parameter checking at ss (see ../notes/rf_unit-ss-model-bin.md), so the channel is split into six pieces of 7.5 um.
 
 ## Results
 
@@ -27,4 +27,4 @@ Schematic simulation, unit source on VREF, body on VWELL, VG from rbias. I_sat i
 | sf, 0 C, 1.62 V | 0.510 | 1.095 | 6.63 | 1.99 | 7.5 |
 | fs, 70 C, 1.98 V | 1.077 | 1.721 | 6.72 | 2.02 | 9.1 |
 
-R0 Cf is quoted with the nominal 0.3 pF. The pole-zero cancellation does not depend on R0, because Mf and the eight Mpz are the same unit on the same gate and see the same drain voltage. The saturated current is well short of 20 nA (see rf_unit-discharge-current.md).
+R0 Cf is quoted with the nominal 0.3 pF. The pole-zero cancellation does not depend on R0, because Mf and the eight Mpz are the same unit on the same gate and see the same drain voltage. The saturated current is well short of 20 nA (see ../notes/rf_unit-discharge-current.md).

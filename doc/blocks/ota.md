@@ -1,6 +1,6 @@
 # OTA
 
-The ota is a two-stage Miller amplifier. A pfet_01v8_lvt input pair with its wells on the tail drives an NMOS current-mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A pfet_01v8_lvt diode takes the 5 uA reference from IB, and the tail and the output source mirror it through an RC low-pass (a res_high_po_0p35 of lrf um and a pfet_01v8_lvt gate capacitor of W=wcf L=10 to VDD, 0.5 MOhm and 1.6 pF at the defaults), so that the current noise of the bias line and of the diode stays out of the signal band (see ota-bias-line-filter.md). A square MIM capacitor in series with a res_high_po nulling resistor compensates the amplifier from the first-stage output to OUT.
+The ota is a two-stage Miller amplifier. A pfet_01v8_lvt input pair with its wells on the tail drives an NMOS current-mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A pfet_01v8_lvt diode takes the 5 uA reference from IB, and the tail and the output source mirror it through an RC low-pass (a res_high_po_0p35 of lrf um and a pfet_01v8_lvt gate capacitor of W=wcf L=10 to VDD, 0.5 MOhm and 1.6 pF at the defaults), so that the current noise of the bias line and of the diode stays out of the signal band (see ../notes/ota-bias-line-filter.md). A square MIM capacitor in series with a res_high_po nulling resistor compensates the amplifier from the first-stage output to OUT.
 
 The + input (INP) is the gate on the second-stage side of the mirror, so OUT rises with INP. The input range covers VREF from 0.51 V (sf/0C/1.62V) to 1.08 V (fs/70C/1.98V). At the low end the pair keeps 0.4 V or more above the 0.71 to 0.73 V mirror diode and the tail source keeps 0.43 V. At the high end both keep 0.6 V.
 
@@ -16,7 +16,7 @@ The + input (INP) is the gate on the second-stage side of the mirror, so OUT ris
 
 ## Parameters
 
-Currents are in uA and lengths in um. Widths follow from the currents, because mult= on a kit device does not multiply the current (see ota-mult.md).
+Currents are in uA and lengths in um. Widths follow from the currents, because mult= on a kit device does not multiply the current (see ../notes/ota-mult.md).
 
 | Parameter | Sets | Stage A | Stage B | VBL buffer |
 |-----------|------|---------|---------|------------|
@@ -31,7 +31,7 @@ Currents are in uA and lengths in um. Widths follow from the currents, because m
 | lrf, wcf | bias-line filter | 500, 20 | 500, 20 | 500, 20 |
 | supply current | with the reference | 30 | 65 | 12.5 |
 
-A second stage sized apart from the mirror (wlo > 0) leaves the first-stage output at a different voltage from the mirror diode, which costs a systematic input offset: 1.7 mV for stage A at tt. Stage A takes it for the lower saturation voltage of its output NMOS (see shaper-design.md).
+A second stage sized apart from the mirror (wlo > 0) leaves the first-stage output at a different voltage from the mirror diode, which costs a systematic input offset: 1.7 mV for stage A at tt. Stage A takes it for the lower saturation voltage of its output NMOS (see shaper.md).
 
 ## Performance at tt
 
@@ -49,4 +49,4 @@ The offset figures are from followers with MC_MM_SWITCH=1 at tt and seeds 1 to 4
 
 ## VBL buffer
 
-The VBL instance is a unity-gain follower of VREF (INP on VREF, INN and OUT on VBL). Its pin drives a high-impedance threshold input: at least 1 MOhm to either rail and up to 5 pF. It runs 2.5 uA in the tail and 5 uA in the output source (12.5 uA with the reference), with a 82 kOhm nulling resistor. The loop phase margin, measured in the whole channel with the Tian double injection at the INN pin, is 63 degrees or more for 5 pF alone, 5 pF with 1 MOhm to VSS, 5 pF with 1 MOhm to VDD, and 2 pF alone, at tt, ss and ff (lowest 63.5 degrees, ff with 1 MOhm to VSS). See ota-vbl-load.md.
+The VBL instance is a unity-gain follower of VREF (INP on VREF, INN and OUT on VBL). Its pin drives a high-impedance threshold input: at least 1 MOhm to either rail and up to 5 pF. It runs 2.5 uA in the tail and 5 uA in the output source (12.5 uA with the reference), with a 82 kOhm nulling resistor. The loop phase margin, measured in the whole channel with the Tian double injection at the INN pin, is 63 degrees or more for 5 pF alone, 5 pF with 1 MOhm to VSS, 5 pF with 1 MOhm to VDD, and 2 pF alone, at tt, ss and ff (lowest 63.5 degrees, ff with 1 MOhm to VSS). See ../notes/ota-vbl-load.md.

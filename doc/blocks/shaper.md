@@ -2,7 +2,7 @@
 
 The shaper turns the current that the pole-zero network pushes into Y into a CR-RC2 pulse on SHOUT. Stage A is a transimpedance amplifier, an ota with + on VREF, - on Y and R_a parallel C_a from SA back to Y. Y is its summing node, so the CSA output drives Cpz into a virtual ground. Stage B is an inverting amplifier, R_in from SA into its summing node INB and R_b parallel C_b from SHOUT back to INB. A positive current into Y (detector electrons) makes SA fall and SHOUT rise. A 1.8 pF MIM from SHOUT to VSS limits the bandwidth of stage B's output-stage noise.
 
-Stage A carries most of the gain (SA falls 0.29 V at 150 fC, stage B gain R_b/R_in = 2.1), because stage B's noise and the noise of R_in and R_b are referred to SA (see shaper-noise.md).
+Stage A carries most of the gain (SA falls 0.29 V at 150 fC, stage B gain R_b/R_in = 2.1), because stage B's noise and the noise of R_in and R_b are referred to SA (see ../notes/shaper-noise.md).
 
 ## Ports
 
@@ -15,7 +15,7 @@ Stage A carries most of the gain (SA falls 0.29 V at 150 fC, stage B gain R_b/R_
 | IBA, IBB | 5 uA sunk by the bias block, stage A and stage B |
 | VDD, VSS | supply |
 
-The block draws 95 uA: stage A 30 uA (20 uA tail, 5 uA output, 5 uA reference), stage B 65 uA (20 uA tail, 40 uA output, 5 uA reference). Stage A needs little output current because SA only swings down and its NMOS sinks. Stage B's 40 uA pull-up covers the rising edge into its 2.7 pF Cc, C_b, the 1.8 pF output capacitor and the load (see shaper-stage-b-linearity.md).
+The block draws 95 uA: stage A 30 uA (20 uA tail, 5 uA output, 5 uA reference), stage B 65 uA (20 uA tail, 40 uA output, 5 uA reference). Stage A needs little output current because SA only swings down and its NMOS sinks. Stage B's 40 uA pull-up covers the rising edge into its 2.7 pF Cc, C_b, the 1.8 pF output capacitor and the load (see ../notes/shaper-stage-b-linearity.md).
 
 ## Shaping network
 
@@ -43,7 +43,7 @@ Whole channel with the real CSA, schematic, pulse bench (150 fC, 5 nA leakage) a
 | SA swing (V) | 0.286 | | | 0.298 |
 | Y swing (mV) | 50 | 47 | 55 | 49 |
 
-The integral nonlinearity from 15 to 150 fC is 0.26 % at tt (linearity bench). At sf/0C/1.62V, where VREF is 0.51 V, SA bottoms out at 0.208 V and the stage A output NMOS (W=10 L=2, sized apart from its mirror) keeps 46 mV above its saturation voltage; the peak stays linear there (0.25 % of full scale from ten charges in the scratch deck, 0.59 % for the first netlist by the same method). The shaper adds 531 e rms to the ENC at tt (see shaper-noise.md).
+The integral nonlinearity from 15 to 150 fC is 0.26 % at tt (linearity bench). At sf/0C/1.62V, where VREF is 0.51 V, SA bottoms out at 0.208 V and the stage A output NMOS (W=10 L=2, sized apart from its mirror) keeps 46 mV above its saturation voltage; the peak stays linear there (0.25 % of full scale from ten charges in the scratch deck, 0.59 % for the first netlist by the same method). The shaper adds 531 e rms to the ENC at tt (see ../notes/shaper-noise.md).
 
 The SHOUT baseline sits 8.2 mV above VBL on average at tt with 5 nA leakage (20 mismatch seeds, whole channel, sigma 3.7 mV; the first netlist gave 4.6 mV and 3.6 mV). SA sits 3.9 mV below VREF: 1.7 mV is the systematic input offset of stage A from its separately sized output NMOS, and 2.2 mV is the 40 nA that the pole-zero units pass into Y flowing through the larger R_a. Stage B multiplies this by 2.1.
 

@@ -4,7 +4,7 @@ The csa is a single-ended folded cascode with a PMOS input. M1 (64 pfet_01v8 W=8
 
 ## Amplifier
 
-The DC level of IN is set by M1 alone. The sink and load currents are fixed by the references, so M1 carries their difference and IN settles at VDD minus VSG of M1 at 2.5 uA per unit, which is what the VREF replica in the bias block reproduces. The finger is sized for VSG. It must be at least 0.95 V at fs, 70 C, 1.98 V so that OUT can rise 0.62 V above VREF with the load and PMOS cascode saturated, and at most 1.16 V at sf, 0 C, 1.62 V so that VREF stays above 0.46 V for shaper stage A. VSG at sf is about 0.20 V above VSG at fs for every finger in this range, so the window is narrow (see csa-input-vsg.md). Two more copies of the same finger (XMREF in rbias) hold the rbias units at VREF, and they must follow any change of the M1 finger.
+The DC level of IN is set by M1 alone. The sink and load currents are fixed by the references, so M1 carries their difference and IN settles at VDD minus VSG of M1 at 2.5 uA per unit, which is what the VREF replica in the bias block reproduces. The finger is sized for VSG. It must be at least 0.95 V at fs, 70 C, 1.98 V so that OUT can rise 0.62 V above VREF with the load and PMOS cascode saturated, and at most 1.16 V at sf, 0 C, 1.62 V so that VREF stays above 0.46 V for shaper stage A. VSG at sf is about 0.20 V above VSG at fs for every finger in this range, so the window is narrow (see ../notes/csa-input-vsg.md). Two more copies of the same finger (XMREF in rbias) hold the rbias units at VREF, and they must follow any change of the M1 finger.
 
 | Device | Current (tt) | Note |
 |--------|--------------|------|
@@ -19,11 +19,11 @@ A 1.4 pF MIM capacitor from OUT to VSS sets the closed-loop rise near 100 ns wit
 
 ## Bias lines
 
-The sink and load references are mirrored up by 38 and 6, so their noise is filtered before it reaches the gates: 2 MOhm poly with 45 pF of NMOS capacitance on the sink gate (VBN) and 2 MOhm with 22 pF of PMOS capacitance on the load gate (VBP). The cascode gates are filtered too (1 MOhm with 11 pF each), because the fold node carries the drain capacitance of M1 and a cascode passes its gate noise into it. With all four filters the bias and reference lines add 49 e rms to the CSA noise (see csa-bias-line-noise.md). The MOS capacitors take about 12800 um2, half of it on VBN.
+The sink and load references are mirrored up by 38 and 6, so their noise is filtered before it reaches the gates: 2 MOhm poly with 45 pF of NMOS capacitance on the sink gate (VBN) and 2 MOhm with 22 pF of PMOS capacitance on the load gate (VBP). The cascode gates are filtered too (1 MOhm with 11 pF each), because the fold node carries the drain capacitance of M1 and a cascode passes its gate noise into it. With all four filters the bias and reference lines add 49 e rms to the CSA noise (see ../notes/csa-bias-line-noise.md). The MOS capacitors take about 12800 um2, half of it on VBN.
 
 ## Core
 
-All nine rf_units of the core sit in one isolated p-well on VWELL, laid out as a 3 x 3 array under the 3 x 3 MIM array with the feedback unit in the centre. The p-well to deep n-well junction is included for a well of 40 x 40 um, entered on the perimeter term only (see csa-well-diode.md). Wire loads are estimated from the planned routing: 100 fF on OUT (600 um of metal), 200 fF on IN (1 mm from the pad across the input devices) and 50 fF on Y (300 um).
+All nine rf_units of the core sit in one isolated p-well on VWELL, laid out as a 3 x 3 array under the 3 x 3 MIM array with the feedback unit in the centre. The p-well to deep n-well junction is included for a well of 40 x 40 um, entered on the perimeter term only (see ../notes/csa-well-diode.md). Wire loads are estimated from the planned routing: 100 fF on OUT (600 um of metal), 200 fF on IN (1 mm from the pad across the input devices) and 50 fF on Y (300 um).
 
 ## Ports
 
@@ -52,7 +52,7 @@ The charge into Y within 5 us of the pulse is 1.190 pC at tt against 8 x 150 fC 
 
 The phase margin is taken with the loop opened at the csa output pin (series voltage and shunt current injection, Middlebrook's method, checked against a hand-solved loop), with Cf, Mf, the pole-zero network held at VREF and the 14 pF detector in place. The unity-gain frequency is 1.5 MHz at tt and the gain margin is 52 dB. At the crossings the margin is 92 degrees (sf, 0 C, 1.62 V and fs, 70 C, 1.98 V).
 
-In the channel noise bench (14 pF, the channel's own shaper) the csa devices contribute 823 e rms at tt, 714 e at ss and 987 e at ff, and the feedback network (Cf, Mf, Cpz, Mpz) 122, 114 and 133 e. At tt M1 gives 618 e, the fold sink with its degeneration 477 e and the load 255 e. The CSA side therefore still exceeds the 800 e it is allowed at ff (see csa-fold-sink-noise.md).
+In the channel noise bench (14 pF, the channel's own shaper) the csa devices contribute 823 e rms at tt, 714 e at ss and 987 e at ff, and the feedback network (Cf, Mf, Cpz, Mpz) 122, 114 and 133 e. At tt M1 gives 618 e, the fold sink with its degeneration 477 e and the load 255 e. The CSA side therefore still exceeds the 800 e it is allowed at ff (see ../notes/csa-fold-sink-noise.md).
 
 Swing at the crossings, with IN set so that OUT sits 0.62 V above VREF (open loop):
 
@@ -63,6 +63,6 @@ Swing at the crossings, with IN set so that OUT sits 0.62 V above VREF (open loo
 
 At rest (OUT at VREF) the NMOS cascode keeps 76 mV over its VDSAT at sf and 65 mV at ss, and the sink 74 mV and 95 mV. VREF is 0.463 V at sf, 0 C, 1.62 V.
 
-A diode-connected PMOS (XMH) from OUT to IN helps the start-up. After the supply ramp IN is left near 0.46 VDD through the gate capacitance of M1 while OUT sits at VDD, and Mf alone needs some 300 us to pull IN up to VREF. XMH conducts only while OUT is more than a PMOS threshold above IN, which a signal never reaches. With it, the shaper output of the full channel (channel fixture, 5 nA leakage) is within 1 mV of its final level 218 us after the end of the ramp at tt and 239 us at ss. It changes the full-scale shaped peak by less than 0.03 % at fs and ff, 70 C (see csa-startup.md).
+A diode-connected PMOS (XMH) from OUT to IN helps the start-up. After the supply ramp IN is left near 0.46 VDD through the gate capacitance of M1 while OUT sits at VDD, and Mf alone needs some 300 us to pull IN up to VREF. XMH conducts only while OUT is more than a PMOS threshold above IN, which a signal never reaches. With it, the shaper output of the full channel (channel fixture, 5 nA leakage) is within 1 mV of its final level 218 us after the end of the ramp at tt and 239 us at ss. It changes the full-scale shaped peak by less than 0.03 % at fs and ff, 70 C (see ../notes/csa-startup.md).
 
 In the full channel at tt (all cells as they stand, scratch copy of the fixture), a 150 fC pulse with 5 nA leakage gives a 488 mV shaped peak 202 ns after the charge starts, with 0.034 % undershoot, and the shaped output is back within 0.01 % of the peak 2 us after the peak.

@@ -6,7 +6,7 @@ The bias block turns the external 10 uA IBIAS into one 5 uA source and six 5 uA 
 
 IBIAS flows into the pin, through a 27 kOhm res_high_po (XRN) and into four parallel reference stacks (XNRC cascode on top of XNRB mirror). The gate of the mirror devices (NGATE) is taken below the resistor and the cascode gates are the IBIAS pin itself, 0.27 V higher. This is the usual resistor-biased wide-swing cascode. It leaves the mirror devices about 0.3 V of drain voltage (their saturation voltage is 0.17 V), and every sink holds its current within 0.5 % down to 0.3 V at the output (tt).
 
-All NMOS mirror devices are the same W=5 L=8 unit at 2.5 uA (gm/ID 10), with a W=5 L=1 cascode unit on top. A 5 uA sink is two units in parallel and the reference is four. The long channel keeps flicker noise low. Identical units are used because a W=5 device next to a W=20 reference runs 4 % low in these models (see bias-replica-width.md). The kit's mult= parameter only scales the mismatch term and not the current (see bias-mult.md), so parallel units are separate instances.
+All NMOS mirror devices are the same W=5 L=8 unit at 2.5 uA (gm/ID 10), with a W=5 L=1 cascode unit on top. A 5 uA sink is two units in parallel and the reference is four. The long channel keeps flicker noise low. Identical units are used because a W=5 device next to a W=20 reference runs 4 % low in these models (see ../notes/bias-replica-width.md). The kit's mult= parameter only scales the mismatch term and not the current (see ../notes/bias-mult.md), so parallel units are separate instances.
 
 ## PMOS mirror
 
@@ -14,9 +14,9 @@ Two NMOS units sink 5 uA out of a PMOS reference built the same way: a pfet_01v8
 
 ## VREF and VWELL
 
-Each reference is one pfet_01v8 W=20 L=1, diode-connected from VDD, carrying 2.5 uA from one NMOS unit. This is the current density of M1 (64 of these devices at 160 uA), so VREF follows V(IN) over process, temperature and supply. The replicas run at 2.52 uA because the bench IBIAS source has 10 MOhm in parallel and so delivers 10.08 uA.
+Each reference is one pfet_01v8 W=8 L=0.95, diode-connected from VDD, carrying 2.5 uA from one NMOS unit. This is the current density of M1 (64 of these devices at 160 uA), so VREF follows V(IN) over process, temperature and supply. The replicas run at 2.52 uA because the bench IBIAS source has 10 MOhm in parallel and so delivers 10.08 uA.
 
-VREF reaches its decoupled node through a 1 MOhm res_high_po_0p35 (l=960) from the replica's drain (VREFR), because VREF carries no DC current, only gates. With the 23 pF the replica's and its sink's noise is cut off near 7 kHz instead of about 500 kHz. At tt the VREF sources now add 30 e rms to the channel ENC (the resistor's own kT/C, 23 e, and the replica's 1/f noise below the corner) against 41 e before. VWELL has no such resistor: it must stay low-impedance for the feedback units' p-well.
+VREF connects to the replica directly. A 1 MOhm series filter was tried: it lowered VREF's share of the ENC from 41 to 30 e rms at tt and left the pulse figures unchanged, and it was dropped to keep VREF a low-impedance node, since behind the filter it would settle with a 23 us time constant.
 
 Each node is decoupled to VSS by three pfet_01v8 W=100 L=10 devices (3000 um2 of gate oxide per node) with the gate on the node and source, drain and n-well on VSS. The oxide is then in accumulation. An NMOS capacitor would not invert at ss, where VREF is only 0.54 V and the NMOS threshold is 0.57 V. Including the wells, the two capacitors take roughly 6500 um2.
 
@@ -59,15 +59,15 @@ Output current against supply, sinks at VDD - 0.9 V and IBN_CSA at 0.65 V:
 
 Most of the 0.4 % supply dependence is the bench source's 10 MOhm, which changes IBIAS from 10.064 to 10.100 uA over the range.
 
-VREF and VWELL are equal (the replicas are identical), and the decoupling was measured from the node admittance at 1 to 10 MHz. V(IN) is the gate voltage of one M1 device at 2.5 uA with its source-drain voltage between 0.4 and 1.0 V.
+VREF and VWELL are equal (the replicas are identical). The table gives VREF and the CSA input V(IN) from the operating point of the channel's noise bench with the W=8 L=0.95 finger (schematic). The decoupling was measured earlier from the node admittance at 1 to 10 MHz, with the W=20 L=1 replica, and the capacitors have not changed since.
 
-| Corner | VREF | V(IN) range | Decoupling per node |
-|--------|------|-------------|---------------------|
-| tt, 27 C, 1.8 V | 0.7789 V | 0.7777 to 0.7793 V | 23.5 pF |
-| ss, 0 C, 1.62 V | 0.5392 V | 0.5379 to 0.5394 V | 22.7 pF |
-| ff, 70 C, 1.98 V | 1.0463 V | 1.0455 to 1.0472 V | 24.2 pF |
-| sf, 0 C, 1.62 V | 0.5092 V | 0.5079 to 0.5094 V | 22.6 pF |
-| fs, 70 C, 1.98 V | 1.0760 V | 1.0752 to 1.0769 V | 24.2 pF |
+| Corner | VREF | V(IN) minus VREF | Decoupling per node |
+|--------|------|------------------|---------------------|
+| tt, 27 C, 1.8 V | 0.7300 V | +1.1 mV | 23.5 pF |
+| ss, 0 C, 1.62 V | 0.4935 V | +1.0 mV | 22.7 pF |
+| ff, 70 C, 1.98 V | 0.9927 V | +1.3 mV | 24.2 pF |
+| sf, 0 C, 1.62 V | 0.4630 V | +0.9 mV | 22.6 pF |
+| fs, 70 C, 1.98 V | 1.0228 V | +1.5 mV | 24.2 pF |
 
 Output current noise, from .noise with the bench source's 10 MOhm included (its share is 0.02 pA/sqrt(Hz)):
 

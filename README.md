@@ -1,0 +1,98 @@
+# cairn-shaper
+
+cairn-shaper is a transistor-level readout channel for one avalanche photodiode of a PET detector module, on SKY130. A folded-cascode charge-sensitive amplifier (CSA) integrates the detector charge on a 0.3 pF MIM capacitor and is discharged by an NMOS feedback resistor. The pole-zero network is made of eight copies of the same feedback capacitor and resistor units, on the same gate and well, so the current it passes into the shaper is eight times the detector current at every corner and amplitude. A two-stage CR-RC2 shaper turns that current into a 200 ns semi-Gaussian pulse of about 3.3 mV/fC, and a continuous-time discriminator with hysteresis flags pulses above a threshold set on a pin. The channel runs from 1.62 to 1.98 V and one 10 uA reference current, at 0 to 70 C.
+
+```
+            Cf (1 unit)
+          +----||-----+
+          |  Mf (1)   |           Cpz (8 units)
+ IN ------+---/\/\----+--[ csa ]--+----||----+
+ 14 pF detector           CSAOUT  |  Mpz (8)  |-- Y --[ stage A ]-- SA --[ stage B ]-- SHOUT --[ disc ]-- HIT
+ + leakage                        +---/\/\----+   (virtual ground)                                 |
+                                                                                       VTH --------+
+ VG     <-- [ rbias: 4 units against a poly resistor, loop amplifier ]
+ VREF, VWELL, 5 uA references <-- [ bias: cascoded mirrors, replicas of the CSA input device ] <-- IBIAS
+ VBL    <-- [ follower of VREF ]
+```
+
+## Setting up and running
+
+The project needs the `signoff` command, ngspice, Python 3 and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. On a fresh machine two commands do all the set-up and work:
+
+```
+make sim      # main job: installs the Python packages, runs the 150 fC pulse bench at tt and writes build/pulse_tt.png
+make check    # the tests: Python tests, then signoff run on every configuration in signoff/
+```
+
+`make gmid` writes the gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff to build/gmid/, which the sizing comments in cells/ quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| IN | in | detector node, 14 pF, sinks signal and leakage current (APD cathode) |
+| SHOUT | out | shaped pulse, positive-going from a baseline near VREF, drives 1 pF |
+| HIT | out | CMOS output, high while SHOUT is above VTH |
+| VTH | in | discriminator threshold, set as a fixed step above VBL (25 mV is 7.5 fC) |
+| VBL | out | baseline reference, a buffered copy of VREF, for a threshold input of at least 1 MOhm and up to 5 pF |
+| IBIAS | in | 10 uA reference current into the channel |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The threshold is given relative to VBL because the SHOUT baseline follows VREF, which is VDD minus VSG of the CSA input device and so moves with supply and temperature. A fixed step above VBL holds at every corner without a trim.
+
+## Results
+
+Every figure comes from one `signoff run signoff/channel.toml` on the schematic netlists with estimated wire loads (no layout is drawn yet). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| undershoot after 150 fC | 0 to 1 % | 0.36 % | 0.41 % | 0.23 % |
+| undershoot, 30 mismatch samples | 0 to 1 % | 0.33 to 0.42 % | | |
+| baseline 2 us after the peak | within 0.5 % | 0.004 % | 0.001 % | 0.006 % |
+| ENC at 14 pF | at most 1200 e | 964 e | 851 e | 1141 e |
+| INL, 15 to 150 fC | at most 1.5 % | 0.19 % | 0.36 % | 0.49 % |
+| gain sigma/mean, 30 samples | at most 1 % | 0.75 % | | |
+| baseline shift with 5 nA | within 20 mV | 4.2 mV | 4.7 mV | 3.7 mV |
+| power | at most 650 uW | 637 uW | | |
+| peaking time | 190 to 210 ns | 200.0 ns | 207 ns | 199 ns |
+| hits (3, 15, 75, 150 fC) | no error | 0 | 0 | 0 |
+| hits, 30 mismatch samples | no error | 0 | | |
+| hits at 1.62/1.98 V and 0/70 C | no error | 0 | | |
+| undershoot after 15 fC, no leakage | 0 to 1 % | 0.05 % | 0.006 % | 0.11 % |
+| CSA phase margin | at least 60 deg | 97 deg | 98 deg | 96 deg |
+| shaper phase margin (worst loop) | at least 60 deg | 69 deg | 73 deg | 66 deg |
+| rbias loop phase margin | at least 60 deg | 85 deg | 80 deg | 91 deg |
+| start-up after a 10 us ramp | at most 500 us | 218 us | 239 us | 196 us |
+| model peak against transistors | at most 2 % | not built | | |
+| ENC stretch | at most 800 e | 964 e | 851 e | 1141 e |
+| undershoot stretch | at most 0.3 % | 0.36 % | 0.41 % | 0.23 % |
+
+The peaking time is a row at tt only; the ss and ff values are printed by the same bench. Other figures of the same run: 494 mV peak at 150 fC at tt (3.25 mV/fC from the gain bench), R0 of 7.2 MOhm and tau_f of 2.2 us at tt, Y moving 53 mV at full scale, and the CSA back on its baseline 79 us after a full-scale pulse with 5 nA at tt. What is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## Blocks
+
+| cell | function | current at tt |
+|---|---|---|
+| csa | folded cascode, 64 pfet_01v8 input fingers, degenerated NMOS fold sink, RC-filtered gate lines | 201 uA |
+| rf_unit | six nfet_01v8 W=0.42 L=7.5 in series, in the isolated p-well on VWELL | |
+| pznet | Cf and Mf, with eight Cpz and eight Mpz units | |
+| core | csa and pznet, the block to be drawn | |
+| rbias | four rf_units against a poly resistor, loop amplifier driving VG | 5.4 uA |
+| ota | two-stage Miller OTA with pfet_01v8_lvt pair, sized per instance (the VBL follower alone) | 12.5 uA |
+| shaper | stage A (transimpedance on Y) and stage B (inverting), with a 1.8 pF output capacitor | 95 uA |
+| disc | lvt pair with cross-coupled loads, gain stage and inverter | 14 uA |
+| bias | cascoded mirrors from IBIAS, VREF and VWELL replicas with 23 pF each | 20 uA |
+| channel | top level, instances only | |
+
+Each block is described in doc/blocks/. Design failures met on the way are in doc/notes/, and the design review of the architecture is doc/design_review.rst.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block |
+| benches/ | ngspice decks, one per bench, and the shared channel fixture |
+| cairn_shaper/ | waveform measurements, bench post-processing, gm/ID tables, plots |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | Python tests, their inputs (tests/cases/) and planted faults (tests/faults/) |
+| doc/ | block descriptions, design notes and the design review |
