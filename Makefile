@@ -22,7 +22,10 @@ test:
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config; status=$$?; \
+		echo "== bench times of $$config"; \
+		$(PYTHON) -m cairn_shaper.timing build/signoff/$$(basename $$config .toml); \
+		[ $$status -eq 0 ] || exit $$status; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -23,7 +23,8 @@ Figures quoted here come from that hand calculation, not from simulation.
      - serious
      - Stage A is a transimpedance stage with Y as its inverting input, and
        stage B adds the last pole, so the blocks compose.
-     - ``pulse.y_swing_mv`` at every corner
+     - ``pulse.y_swing_mv`` at every corner. It reads 48 to 58 mV, not a few
+       mV, and stays on the pending list (y-swing)
    * - DR2
      - Reference noise reached IN through the 20:1 mirror of the fold sink
        (about 2,550 e at ff, 70 C), with 740 e more from the load and 470 e
@@ -49,8 +50,9 @@ Figures quoted here come from that hand calculation, not from simulation.
      - serious
      - VSG(M1) of at least 0.95 V at fs, 70 C, 1.98 V, with the swing
        budgeted at fs, 70 C and sf, 0 C, 1.62 V.
-     - Operating points at both crossings (doc/notes); the linearity and pulse
-       benches at the crossings are later work and stay on the pending list
+     - Operating points at both crossings (doc/notes/csa-input-vsg.md gives
+       VSG(M1) = 0.956 V at fs, 70 C, 1.98 V). The linearity and pulse benches
+       at the crossings are later work and stay on the pending list (crossings)
    * - DR5
      - The saturated current of the feedback unit is about Vov / 2n times
        1/R0, so 10 nA at 6.67 MOhm needs 0.17 V of overdrive. A 50 mV bias
@@ -67,7 +69,9 @@ Figures quoted here come from that hand calculation, not from simulation.
      - serious
      - At least 20 nA saturated, and the pulse bench runs for 60 us with 5 nA
        so that the return is seen.
-     - ``pulse.recovery_us`` at every corner
+     - ``pulse.recovery_us`` and ``pulse.recovered`` at every corner. The
+       unit saturates at 7 to 8 nA, not 20 nA, so the CSA returns in 79 us at
+       tt and not within the 200 us run at ss (pending list, recovery)
    * - DR7
      - The SHOUT baseline carries the shaper's offsets. With 10 um2 lvt pairs
        the spread was 6.9 mV against a 12.5 mV threshold.
@@ -87,7 +91,7 @@ Figures quoted here come from that hand calculation, not from simulation.
      - serious
      - Every deck sets its step from its physics (50 ns for start-up, 10 to
        20 ns for pulses).
-     - Per-bench times in the CI log
+     - Per-bench times printed by ``make signoff`` in the CI log
    * - DR10
      - The PZ network loads the CSA output with R0/8, so 80 dB of DC gain over
        the swing could not be met. The well also forward-biases briefly at

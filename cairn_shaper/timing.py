@@ -1,0 +1,40 @@
+"""Simulation time of each bench in a signoff run, from its run folders.
+
+Run as `python3 -m cairn_shaper.timing build/signoff/NAME`. A run's time is
+taken from its deck being written to its log being last written, so it holds
+the ngspice run and the post script.
+"""
+
+import sys
+from pathlib import Path
+
+
+def bench_times(folder):
+    times = {}
+    for run_deck in sorted(Path(folder).glob("spec/*/*/run.sp")):
+        run = run_deck.parent
+        logs = [path for path in (run / "post.log", run / "run.log") if path.is_file()]
+        if not logs:
+            continue
+        end = max(path.stat().st_mtime for path in logs)
+        times.setdefault(run.parent.name, []).append(max(0.0, end - run_deck.stat().st_mtime))
+    return times
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m cairn_shaper.timing build/signoff/NAME", file=sys.stderr)
+        return 2
+    times = bench_times(argv[0])
+    if not times:
+        print(f"no bench runs under {argv[0]}", file=sys.stderr)
+        return 1
+    print(f"{'bench':<14} {'runs':>5} {'longest s':>10} {'total s':>9}")
+    for bench, runs in sorted(times.items(), key=lambda item: -sum(item[1])):
+        print(f"{bench:<14} {len(runs):>5} {max(runs):>10.1f} {sum(runs):>9.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from cairn_shaper import measure, post
+
+TAU = 100e-9
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_values(path, values):
+    path.write_text("".join(f"{name} = {value:.9e}\n" for name, value in values.items()))
+
+
+def write_complex(path, freq, name, values):
+    """A wrdata table of one complex vector, which ngspice writes as two columns under one name."""
+    lines = [f"frequency {name} {name}"]
+    lines += [f"{f:.9e} {v.real:.9e} {v.imag:.9e}" for f, v in zip(freq, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_loop(folder, stem, freq, gain):
+    # an ideal current injection, so the voltage injection alone carries the loop gain
+    write_complex(folder / f"{stem}_v.txt", freq, "tv", gain)
+    write_complex(folder / f"{stem}_i.txt", freq, "ti", np.full(freq.shape, 1e12 + 0j))
+
+
+def two_pole(freq, unity, second):
+    s = 2j * np.pi * freq
+    return 1e5 / (1 + s / (2 * np.pi * unity / 1e5)) / (1 + s / (2 * np.pi * second))
+
+
+def test_pulse_figures_from_a_folder(tmp_path):
+    t = np.arange(0, 40e-6, 10e-9)
+    t_charge = 5e-6
+    x = np.clip((t - t_charge - post.CHARGE_CENTROID) / TAU, 0, None)
+    shout = 0.8 + 0.5 * x * x * np.exp(2 - x) / 4
+    arrival = t_charge + post.CHARGE_CENTROID
+    csaout = 0.8 + np.where(t >= arrival, 0.5 * np.exp(-(t - arrival) / 2e-6), 0)
+    flat = np.full_like(t, 0.8)
+    write_table(tmp_path / "pulse.txt", {"time": t, "v(shout)": shout, "v(xdut.csaout)": csaout,
+                                         "v(xdut.y)": flat, "v(xdut.vref)": flat, "v(xdut.vwell)": flat})
+    write_values(tmp_path / "stimulus.txt", {"t_charge": t_charge})
+    figures = post.pulse_figures(tmp_path)
+    assert figures["peak_mv"] == pytest.approx(500, rel=2e-3)
+    assert figures["peaking_ns"] == pytest.approx(200, abs=2)
+    assert figures["recovery_us"] == pytest.approx(2 * np.log(100), rel=1e-2)
+    assert figures["recovered"] == 1
+
+
+def test_pulse_figures_say_when_the_csa_has_not_returned(tmp_path):
+    t = np.arange(0, 12e-6, 10e-9)
+    t_charge = 5e-6
+    x = np.clip((t - t_charge - post.CHARGE_CENTROID) / TAU, 0, None)
+    shout = 0.8 + 0.5 * x * x * np.exp(2 - x) / 4
+    csaout = 0.8 + np.where(t >= t_charge, 0.5 * np.exp(-(t - t_charge) / 20e-6), 0)
+    flat = np.full_like(t, 0.8)
+    write_table(tmp_path / "pulse.txt", {"time": t, "v(shout)": shout, "v(xdut.csaout)": csaout,
+                                         "v(xdut.y)": flat, "v(xdut.vref)": flat, "v(xdut.vwell)": flat})
+    write_values(tmp_path / "stimulus.txt", {"t_charge": t_charge})
+    figures = post.pulse_figures(tmp_path)
+    assert figures["recovered"] == 0
+    assert "recovery_us" not in figures
+
+
+def test_pulse_figures_fail_without_a_file(tmp_path):
+    write_values(tmp_path / "stimulus.txt", {"t_charge": 5e-6})
+    assert post.main(["pulse", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("order", [("good", "poor"), ("poor", "good")])
+def test_loop_figures_take_the_worst_margin(tmp_path, order):
+    freq = np.logspace(0, 9, 2000)
+    loops = {"good": two_pole(freq, 1e6, 1e8), "poor": two_pole(freq, 1e6, 1e6)}
+    for stem in order:
+        write_loop(tmp_path, stem, freq, loops[stem])
+    figures = post.loop_figures(tmp_path, list(order))
+    assert figures["pm_deg"] == pytest.approx(51.8, abs=0.3)
+    assert figures["pm_good_deg"] > 85
+
+
+@pytest.mark.parametrize("gate_tau, shout_tau", [(20e-6, 40e-6), (40e-6, 20e-6)])
+def test_startup_takes_the_later_signal(tmp_path, gate_tau, shout_tau):
+    t = np.arange(0, 700e-6, 50e-9)
+    ramp = 10e-6
+
+    def settling(tau, final):
+        return final * (1 - np.exp(-np.clip(t - ramp, 0, None) / tau))
+
+    write_table(tmp_path / "startup.txt", {"time": t, "v(xdut.vg)": settling(gate_tau, 1.4),
+                                           "v(shout)": settling(shout_tau, 0.8)})
+    write_values(tmp_path / "stimulus.txt", {"t_ramp": ramp, "final_window": 50e-6, "tol_vg": 1e-3, "tol_shout": 1e-3})
+    figures = post.startup_figures(tmp_path)
+    slower = max(gate_tau * np.log(1.4 / 1e-3), shout_tau * np.log(0.8 / 1e-3))
+    assert figures["settle_us"] == pytest.approx(slower * 1e6, rel=2e-2)
+    assert figures["vg_settle_us"] == pytest.approx(gate_tau * np.log(1.4 / 1e-3) * 1e6, rel=2e-2)
+
+
+def test_noise_totals_must_add_up(tmp_path):
+    write_values(tmp_path / "noise_totals.txt", {
+        "onoise_total": 5e-3,
+        "onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-3,
+        "onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8.id": 3e-3,
+        "onoise_total_r.xdut.xshaper.xnet.xra": 4e-3,
+        "onoise_total_r.xdut.xshaper.xnet.xra_thermal": 4e-3,
+    })
+    total, devices = post._device_totals(post.read_values(tmp_path / "noise_totals.txt"))
+    assert total == 5e-3 and len(devices) == 2
+    write_values(tmp_path / "noise_totals.txt", {
+        "onoise_total": 6e-3,
+        "onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-3,
+        "onoise_total_r.xdut.xshaper.xnet.xra": 4e-3,
+    })
+    with pytest.raises(post.WaveformError):
+        post._device_totals(post.read_values(tmp_path / "noise_totals.txt"))
+
+
+def test_noise_groups():
+    assert post._noise_group("onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8") == "csa"
+    assert post._noise_group("onoise_total_r.xdut.xcore.xnet.xmf.xm1") == "feedback"
+    assert post._noise_group("onoise_total_r.xdut.xshaper.xnet.xra") == "shaper"
+    assert post._noise_group("onoise_total_rshot") == "detector"
+
+
+def test_rising_edges_are_the_leading_ones():
+    t = np.arange(0, 10e-6, 10e-9)
+    hit = np.where((t >= 2e-6) & (t < 3e-6), 1.8, 0.0)
+    edges = measure.rising_edges(t, hit, 0.9)
+    assert len(edges) == 1
+    assert edges[0] == pytest.approx(2e-6, abs=20e-9)
+    assert measure.rising_edges(t, 1.8 - hit, 0.9)[0] == pytest.approx(3e-6, abs=20e-9)

@@ -15,31 +15,6 @@ cairn-shaper is a transistor-level readout channel for one avalanche photodiode 
  VBL    <-- [ follower of VREF ]
 ```
 
-## Setting up and running
-
-The project needs the `signoff` command, ngspice, Python 3 and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. On a fresh machine two commands do all the set-up and work:
-
-```
-make sim      # main job: installs the Python packages, runs the 150 fC pulse bench at tt and writes build/pulse_tt.png
-make check    # the tests: Python tests, then signoff run on every configuration in signoff/
-```
-
-`make gmid` writes the gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff to build/gmid/, which the sizing comments in cells/ quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
-
-## Ports
-
-| port | direction | description |
-|---|---|---|
-| IN | in | detector node, 14 pF, sinks signal and leakage current (APD cathode) |
-| SHOUT | out | shaped pulse, positive-going from a baseline near VREF, drives 1 pF |
-| HIT | out | CMOS output, high while SHOUT is above VTH |
-| VTH | in | discriminator threshold, set as a fixed step above VBL (25 mV is 7.5 fC) |
-| VBL | out | baseline reference, a buffered copy of VREF, for a threshold input of at least 1 MOhm and up to 5 pF |
-| IBIAS | in | 10 uA reference current into the channel |
-| VDD, VSS | supply | 1.62 to 1.98 V |
-
-The threshold is given relative to VBL because the SHOUT baseline follows VREF, which is VDD minus VSG of the CSA input device and so moves with supply and temperature. A fixed step above VBL holds at every corner without a trim.
-
 ## Results
 
 Every figure comes from one `signoff run signoff/channel.toml` on the schematic netlists with estimated wire loads (no layout is drawn yet). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt.
@@ -68,6 +43,31 @@ Every figure comes from one `signoff run signoff/channel.toml` on the schematic 
 | undershoot stretch | at most 0.3 % | 0.36 % | 0.41 % | 0.23 % |
 
 The peaking time is a row at tt only; the ss and ff values are printed by the same bench. Other figures of the same run: 494 mV peak at 150 fC at tt (3.25 mV/fC from the gain bench), R0 of 7.2 MOhm and tau_f of 2.2 us at tt, Y moving 53 mV at full scale, and the CSA back on its baseline 79 us after a full-scale pulse with 5 nA at tt. What is not met or not built yet is listed in signoff/pending, which CI prints.
+
+## Setting up and running
+
+The project needs the `signoff` command, ngspice, Python 3 and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. On a fresh machine two commands do all the set-up and work:
+
+```
+make sim      # main job: installs the Python packages, runs the 150 fC pulse bench at tt and writes build/pulse_tt.png
+make check    # the tests: Python tests, then signoff run on every configuration in signoff/
+```
+
+`make gmid` writes the gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff to build/gmid/, which the sizing comments in cells/ quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| IN | in | detector node, 14 pF, sinks signal and leakage current (APD cathode) |
+| SHOUT | out | shaped pulse, positive-going from a baseline near VREF, drives 1 pF |
+| HIT | out | CMOS output, high while SHOUT is above VTH |
+| VTH | in | discriminator threshold, set as a fixed step above VBL (25 mV is 7.5 fC) |
+| VBL | out | baseline reference, a buffered copy of VREF, for a threshold input of at least 1 MOhm and up to 5 pF |
+| IBIAS | in | 10 uA reference current into the channel |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+The threshold is given relative to VBL because the SHOUT baseline follows VREF, which is VDD minus VSG of the CSA input device and so moves with supply and temperature. A fixed step above VBL holds at every corner without a trim.
 
 ## Blocks
 
