@@ -20,7 +20,7 @@ def pulse_plot(folder, output, title):
     t_charge = read_values(Path(folder) / "stimulus.txt")["t_charge"]
     t = (column(table, "time") - t_charge) * 1e6
     figure, (near, far) = plt.subplots(2, 1, figsize=(7, 6), constrained_layout=True)
-    for axis, span in ((near, (-0.5, 2.5)), (far, (-2, 30))):
+    for axis, span in ((near, (-0.5, 2.5)), (far, (-5, t[-1]))):
         axis.plot(t, column(table, "v(shout)"), label="SHOUT")
         axis.plot(t, column(table, "v(xdut.csaout)"), label="CSA output")
         axis.set_xlim(*span)
