@@ -28,21 +28,27 @@ def _arrival(folder, name="stimulus.txt"):
     return values
 
 
+def _shaped_figures(shaped):
+    return {
+        "peak_mv": 1e3 * shaped.peak,
+        "peaking_ns": 1e9 * shaped.peaking_time,
+        "undershoot_pct": shaped.undershoot_pct,
+        "baseline_2us_pct": shaped.baseline_2us_pct,
+    }
+
+
 def pulse_figures(folder):
     stimulus = _arrival(folder)
     table = _table(folder, "pulse.txt")
     t = column(table, "time")
     t_charge = stimulus["t_charge"] + CHARGE_CENTROID
     shaped = measure.pulse(t, column(table, "v(shout)"), t_charge)
-    figures = {
-        "peak_mv": 1e3 * shaped.peak,
-        "peaking_ns": 1e9 * shaped.peaking_time,
-        "undershoot_pct": shaped.undershoot_pct,
-        "baseline_2us_pct": shaped.baseline_2us_pct,
+    figures = _shaped_figures(shaped)
+    figures.update({
         "y_swing_mv": 1e3 * measure.excursion(t, column(table, "v(xdut.y)"), t_charge),
         "vref_step_mv": 1e3 * measure.excursion(t, column(table, "v(xdut.vref)"), t_charge),
         "vwell_step_mv": 1e3 * measure.excursion(t, column(table, "v(xdut.vwell)"), t_charge),
-    }
+    })
     # A CSA that has not returned by the end of the run leaves recovery_us out
     # and says so with recovered = 0, so that the pulse figures still count.
     try:
@@ -58,13 +64,7 @@ def pulse_small_figures(folder):
     stimulus = _arrival(folder)
     table = _table(folder, "pulse_small.txt")
     t_charge = stimulus["t_charge"] + CHARGE_CENTROID
-    shaped = measure.pulse(column(table, "time"), column(table, "v(shout)"), t_charge)
-    return {
-        "peak_mv": 1e3 * shaped.peak,
-        "peaking_ns": 1e9 * shaped.peaking_time,
-        "undershoot_pct": shaped.undershoot_pct,
-        "baseline_2us_pct": shaped.baseline_2us_pct,
-    }
+    return _shaped_figures(measure.pulse(column(table, "time"), column(table, "v(shout)"), t_charge))
 
 
 def gain_figures(folder):

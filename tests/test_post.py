@@ -35,17 +35,21 @@ def two_pole(freq, unity, second):
     return 1e5 / (1 + s / (2 * np.pi * unity / 1e5)) / (1 + s / (2 * np.pi * second))
 
 
-def test_pulse_figures_from_a_folder(tmp_path):
-    t = np.arange(0, 40e-6, 10e-9)
+def write_pulse_run(folder, end, csa_tail, csa_start):
+    """A pulse bench folder: a 500 mV CR-RC2 pulse on SHOUT and an exponential CSA return."""
+    t = np.arange(0, end, 10e-9)
     t_charge = 5e-6
     x = np.clip((t - t_charge - post.CHARGE_CENTROID) / TAU, 0, None)
     shout = 0.8 + 0.5 * x * x * np.exp(2 - x) / 4
-    arrival = t_charge + post.CHARGE_CENTROID
-    csaout = 0.8 + np.where(t >= arrival, 0.5 * np.exp(-(t - arrival) / 2e-6), 0)
+    csaout = 0.8 + np.where(t >= csa_start, 0.5 * np.exp(-(t - csa_start) / csa_tail), 0)
     flat = np.full_like(t, 0.8)
-    write_table(tmp_path / "pulse.txt", {"time": t, "v(shout)": shout, "v(xdut.csaout)": csaout,
-                                         "v(xdut.y)": flat, "v(xdut.vref)": flat, "v(xdut.vwell)": flat})
-    write_values(tmp_path / "stimulus.txt", {"t_charge": t_charge})
+    write_table(folder / "pulse.txt", {"time": t, "v(shout)": shout, "v(xdut.csaout)": csaout,
+                                       "v(xdut.y)": flat, "v(xdut.vref)": flat, "v(xdut.vwell)": flat})
+    write_values(folder / "stimulus.txt", {"t_charge": t_charge})
+
+
+def test_pulse_figures_from_a_folder(tmp_path):
+    write_pulse_run(tmp_path, 40e-6, 2e-6, 5e-6 + post.CHARGE_CENTROID)
     figures = post.pulse_figures(tmp_path)
     assert figures["peak_mv"] == pytest.approx(500, rel=2e-3)
     assert figures["peaking_ns"] == pytest.approx(200, abs=2)
@@ -54,15 +58,7 @@ def test_pulse_figures_from_a_folder(tmp_path):
 
 
 def test_pulse_figures_say_when_the_csa_has_not_returned(tmp_path):
-    t = np.arange(0, 12e-6, 10e-9)
-    t_charge = 5e-6
-    x = np.clip((t - t_charge - post.CHARGE_CENTROID) / TAU, 0, None)
-    shout = 0.8 + 0.5 * x * x * np.exp(2 - x) / 4
-    csaout = 0.8 + np.where(t >= t_charge, 0.5 * np.exp(-(t - t_charge) / 20e-6), 0)
-    flat = np.full_like(t, 0.8)
-    write_table(tmp_path / "pulse.txt", {"time": t, "v(shout)": shout, "v(xdut.csaout)": csaout,
-                                         "v(xdut.y)": flat, "v(xdut.vref)": flat, "v(xdut.vwell)": flat})
-    write_values(tmp_path / "stimulus.txt", {"t_charge": t_charge})
+    write_pulse_run(tmp_path, 12e-6, 20e-6, 5e-6)
     figures = post.pulse_figures(tmp_path)
     assert figures["recovered"] == 0
     assert "recovery_us" not in figures
