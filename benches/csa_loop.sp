@@ -10,10 +10,17 @@ cdetector IN 0 14p
 ileak IN 0 5n
 
 * the channel, with the core opened between the CSA output and its network
-xcsa IN OUT_AMP IBN_CSA IBP_CSA VDD 0 csa
+* The drawn core joins OUT_AMP and OUT on metal, so this bench takes the schematic
+* subcircuits of core and frontend apart, with the p-well junction and wire loads.
+xcsa IN OUT_AMP VBN VBP VCN VCP VDD 0 csa
+xcsa_bias IBN_CSA IBP_CSA VBN VBP VCN VCP VDD 0 csa_bias
 vprobe OUT OUT_AMP dc 0 ac 1
 iprobe 0 OUT_AMP dc 0 ac 0
-xnet IN OUT Y VG VWELL VDD 0 pznet
+xnet IN OUT Y VG VWELL VDD pznet
+xdpw VWELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-3 perim=1650
+cwout OUT 0 100f
+cwin IN 0 200f
+cwy Y 0 50f
 xrbias VG VREF VWELL IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xblbuf VREF VBL VBL IB_BL VDD 0 ota

@@ -1,6 +1,7 @@
 * channel with its detector, supply, reference current and loads
 .include cells/pznet.spice
 .include cells/core.spice
+.include cells/frontend.spice
 .include cells/rbias.spice
 .include cells/shaper.spice
 .include cells/channel.spice

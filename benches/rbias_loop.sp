@@ -2,6 +2,7 @@ cairn-shaper rbias loop: loop gain at VG, and R0 and Cf of one unit at the gate 
 .include cells/pznet.spice
 .include cells/rbias.spice
 .include cells/core.spice
+.include cells/frontend.spice
 .include cells/shaper.spice
 
 vdd VDD 0 {vdd}
@@ -11,7 +12,7 @@ cdetector IN 0 14p
 ileak IN 0 5n
 
 * the channel, with rbias opened between its amplifier and VG
-xcore IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 core
+xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
 xsense X XR VG VWELL IB_RB VDD 0 rbias_sense
 xamp X XR VG_AMP IB_RB VDD 0 rbias_amp
 vprobe VG VG_AMP dc 0 ac 1

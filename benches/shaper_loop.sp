@@ -2,6 +2,7 @@ cairn-shaper shaper loop: loop gain of stage A, stage B and the VBL buffer, each
 .include cells/pznet.spice
 .include cells/rbias.spice
 .include cells/core.spice
+.include cells/frontend.spice
 .include cells/shaper.spice
 
 vdd VDD 0 {vdd}
@@ -11,7 +12,7 @@ cdetector IN 0 14p
 ileak IN 0 5n
 
 * the channel, with every OTA output opened by a probe
-xcore IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 core
+xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
 xrbias VG VREF VWELL IB_RB VDD 0 rbias
 xamps VREF Y INB SA_AMP SHOUT_AMP IB_SA IB_SB VDD 0 shaper_amps
 xnet Y SA INB SHOUT 0 shaper_net

@@ -157,8 +157,11 @@ def _noise_group(name):
     if len(path) < 2:
         return "detector"
     parts = path[1].split(".")
-    if parts[0] == "xcore":
-        return "csa" if len(parts) > 1 and parts[1] == "xcsa" else "feedback"
+    if parts[0] == "xfrontend":
+        inner = parts[1:3]
+        if inner[:1] == ["xbias"] or inner == ["xcore", "xcsa"]:
+            return "csa"
+        return "feedback"
     return parts[0][1:] if parts[0].startswith("x") else parts[0]
 
 

@@ -2,7 +2,7 @@
 .subckt channel IN SHOUT HIT VTH VBL IBIAS VDD VSS
 
 * charge amplifier and pole-zero replica
-xcore IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD VSS core
+xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD VSS frontend
 xrbias VG VREF VWELL IB_RB VDD VSS rbias
 
 * shaper and baseline reference

@@ -5,7 +5,7 @@
 XC A B sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF, 2 fF/um2 plus fringe
 .ends cf_unit
 
-.subckt pznet IN OUT Y VG VWELL VDD VSS
+.subckt pznet IN OUT Y VG VWELL VDD
 * feedback, centre of the 3 x 3 array
 XCF OUT IN cf_unit $ 0.3 pF
 XMF OUT IN VG VWELL rf_unit $ R0 = 6.67 MOhm, 2 us with Cf
@@ -33,18 +33,4 @@ XMPZ5 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ6 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ7 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ8 OUT Y VG VWELL rf_unit $ Mf unit
-
-* isolated p-well under the 3 x 3 array, about 40 x 40 um (1600 um2, 160 um)
-* The junction is entered as perimeter only, with the same 0.48 pF at 1 V reverse bias.
-* The model's series resistance scales as 1/area, and at area=1600 the DC solution
-* breaks in ngspice (100 uA appear from nowhere on VWELL).
-XDPW VWELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-3 perim=1650
-
-* estimated wire loads
-* OUT runs to all 18 units of the array and to the csa, about 600 um of metal at 0.17 fF/um
-CWOUT OUT VSS 100f
-* IN runs from the pad across the 64 input devices, about 1 mm at 0.2 fF/um
-CWIN IN VSS 200f
-* Y runs from the array edge to stage A, about 300 um at 0.17 fF/um
-CWY Y VSS 50f
 .ends pznet

@@ -100,8 +100,8 @@ def test_startup_takes_the_later_signal(tmp_path, gate_tau, shout_tau):
 def test_noise_totals_must_add_up(tmp_path):
     write_values(tmp_path / "noise_totals.txt", {
         "onoise_total": 5e-3,
-        "onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-3,
-        "onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8.id": 3e-3,
+        "onoise_total.m.xdut.xfrontend.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-3,
+        "onoise_total.m.xdut.xfrontend.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8.id": 3e-3,
         "onoise_total_r.xdut.xshaper.xnet.xra": 4e-3,
         "onoise_total_r.xdut.xshaper.xnet.xra_thermal": 4e-3,
     })
@@ -109,7 +109,7 @@ def test_noise_totals_must_add_up(tmp_path):
     assert total == 5e-3 and len(devices) == 2
     write_values(tmp_path / "noise_totals.txt", {
         "onoise_total": 6e-3,
-        "onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-3,
+        "onoise_total.m.xdut.xfrontend.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8": 3e-3,
         "onoise_total_r.xdut.xshaper.xnet.xra": 4e-3,
     })
     with pytest.raises(post.WaveformError):
@@ -117,8 +117,9 @@ def test_noise_totals_must_add_up(tmp_path):
 
 
 def test_noise_groups():
-    assert post._noise_group("onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8") == "csa"
-    assert post._noise_group("onoise_total_r.xdut.xcore.xnet.xmf.xm1") == "feedback"
+    assert post._noise_group("onoise_total.m.xdut.xfrontend.xcore.xcsa.xm1.msky130_fd_pr__pfet_01v8") == "csa"
+    assert post._noise_group("onoise_total_r.xdut.xfrontend.xbias.xrfn") == "csa"
+    assert post._noise_group("onoise_total_r.xdut.xfrontend.xcore.xnet.xmf.xm1") == "feedback"
     assert post._noise_group("onoise_total_r.xdut.xshaper.xnet.xra") == "shaper"
     assert post._noise_group("onoise_total_rshot") == "detector"
 
