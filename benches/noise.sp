@@ -4,8 +4,12 @@ cairn-shaper noise: ENC at 14 pF from .noise and the small-pulse response
 .csparam t_charge={t_charge}
 .csparam charge={q}
 
-* shot noise of the 5 nA leakage: 2qI is the thermal noise of 2kT/(qI), here at 27 C, AC-coupled so that it carries no DC
-rshot IN SHOT_AC {2 * 1.380649e-23 * 300.15 / (1.602176634e-19 * 5n)}
+* shot noise of the 5 nA leakage
+* 2qI is the thermal noise of 2kT/(qI) at the run's own temperature. The value is
+* given at 27 C with tc1 = 1/300.15 per kelvin, which makes it exactly proportional
+* to absolute temperature; an expression in temper instead turns the resistor silent
+* in .noise. It is AC-coupled so that it carries no DC.
+rshot IN SHOT_AC {2 * 1.380649e-23 * 300.15 / (1.602176634e-19 * 5n)} tc1={1 / 300.15}
 cshot SHOT_AC 0 1u
 
 .control

@@ -13,6 +13,10 @@ Definitions used across the project:
   2 us after the peak, in percent of the peak.
 * Recovery: the time from the charge until the CSA output stays within 1% of
   its step of its own baseline.
+* Tail residual: the signed extreme of the output relative to its baseline,
+  from a given time after the peak to the end of the run, in percent of the
+  peak. A pulse of either polarity counts as positive, so a negative residual
+  is a tail on the far side of the baseline (undershoot).
 * INL: the largest deviation of the peaks from their least-squares straight
   line against charge, in percent of the full-scale (largest-charge) peak.
 * ENC: the rms output noise divided by the peak per unit input charge, in
@@ -123,6 +127,28 @@ def recovery_time(t, v, t_charge, band=0.01):
     if last == len(t) - 1:
         raise NotRecovered(f"still {abs(s[-1]) / step:.1%} of its step away from the baseline when the waveform ends")
     return float(t[last + 1] - t_charge)
+
+
+def tail_residual(t, v, t_charge, after=1e-6):
+    """Signed extreme of the tail from `after` past the peak, in percent of the peak."""
+    t, v = _check(t, v)
+    base = baseline(t, v, t_charge)
+    s = v - base
+    following = np.nonzero(t >= t_charge)[0]
+    if following.size < 3:
+        raise MeasurementError("the waveform ends at the charge")
+    index = following[np.argmax(np.abs(s[following]))]
+    peak = float(s[index])
+    if peak == 0:
+        raise MeasurementError("no pulse after the charge")
+    s = s / np.sign(peak)
+    _, peak = _refined_peak(t, s, index)
+    start = t[index] + after
+    if t[-1] < start + after:
+        raise MeasurementError(f"the waveform ends before {after * 1e6:g} us of tail past the peak")
+    tail = s[t >= start]
+    extreme = float(tail[np.argmax(np.abs(tail))])
+    return 100.0 * extreme / peak
 
 
 def excursion(t, v, t_charge):

@@ -92,6 +92,27 @@ def linearity_figures(folder):
     return figures
 
 
+def core_figures(folder):
+    """Replica residual at SA and the CSA step per femtocoulomb, for each charge of the run."""
+    stimulus = _arrival(folder)
+    t_charge = stimulus["t_charge"] + CHARGE_CENTROID
+    figures = {}
+    residuals = []
+    for index in range(1, int(stimulus["runs"]) + 1):
+        charge = read_values(Path(folder) / f"core_{index}.val")["charge"]
+        table = _table(folder, f"core_{index}.txt")
+        t = column(table, "time")
+        label = f"{charge * 1e15:.0f}fc"
+        residual = measure.tail_residual(t, column(table, "v(sa)"), t_charge)
+        residuals.append(residual)
+        figures[f"residual_{label}_pct"] = residual
+        figures[f"csa_step_{label}_mv_fc"] = 1e3 * measure.excursion(t, column(table, "v(csaout)"), t_charge) / (charge * 1e15)
+        figures[f"sa_peak_{label}_mv"] = 1e3 * measure.excursion(t, column(table, "v(sa)"), t_charge)
+        figures[f"shout_peak_{label}_mv"] = 1e3 * measure.excursion(t, column(table, "v(shout)"), t_charge)
+    figures["residual_pct"] = max(residuals, key=abs)
+    return figures
+
+
 def leakage_figures(folder):
     stimulus = _arrival(folder)
     table = _table(folder, "leakage.txt")
@@ -237,6 +258,7 @@ BENCHES = {
     "shaper_loop": lambda folder: loop_figures(folder, ["stage_a", "stage_b", "buffer"]),
     "rbias_loop": rbias_figures,
     "startup": startup_figures,
+    "core": core_figures,
 }
 
 

@@ -126,6 +126,46 @@ def test_excursion_takes_the_larger_side(up, down):
     assert measure.excursion(t, v, T_CHARGE) == pytest.approx(max(up, -down), rel=1e-3)
 
 
+SHORT_TAU = 50e-9
+
+
+def slow_tail(t, amplitude, start=T_CHARGE + 0.5e-6, tau=2e-6):
+    return np.where(t >= start, amplitude * np.exp(-(t - start) / tau), 0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_residual_of_either_polarity(sign):
+    # The tail is 1% of the peak where the window opens, 1 us past the peak at t0 + 2 tau.
+    # A 50 ns pulse has died out by then, which a 100 ns one has not (0.16%).
+    t = grid()
+    opens = T_CHARGE + 2 * SHORT_TAU + 1e-6
+    tail = -0.01 * 0.3 * np.exp((opens - T_CHARGE - 0.5e-6) / 2e-6)
+    v = 0.7 + sign * (cr_rc2(t, 0.3, SHORT_TAU) + slow_tail(t, tail))
+    assert measure.tail_residual(t, v, T_CHARGE) == pytest.approx(-1.0, rel=2e-2)
+    doubled = 0.7 + sign * (cr_rc2(t, 0.3, SHORT_TAU) + slow_tail(t, 2 * tail))
+    assert measure.tail_residual(t, doubled, T_CHARGE) == pytest.approx(-2.0, rel=2e-2)
+
+
+@pytest.mark.parametrize("late, early", [(0.004, -0.002), (-0.004, 0.002)])
+def test_tail_residual_keeps_the_larger_side_and_its_sign(late, early):
+    t = grid()
+    v = 0.7 + cr_rc2(t, 0.4) - dip(t, early, 7e-6) - dip(t, late, 12e-6)
+    assert measure.tail_residual(t, v, T_CHARGE) == pytest.approx(100 * late / 0.4, rel=1e-2)
+
+
+def test_tail_residual_ignores_the_pulse_itself():
+    t = grid()
+    assert abs(measure.tail_residual(t, 0.7 + cr_rc2(t, 0.4, SHORT_TAU), T_CHARGE)) < 1e-3
+
+
+def test_tail_residual_needs_a_tail():
+    t = grid(end=T_CHARGE + 1.5e-6)
+    with pytest.raises(measure.MeasurementError):
+        measure.tail_residual(t, 0.7 + cr_rc2(t, 0.4), T_CHARGE)
+    with pytest.raises(measure.MeasurementError):
+        measure.tail_residual(grid(), np.full(grid().shape, np.nan), T_CHARGE)
+
+
 def test_inl_of_a_straight_line_is_zero():
     charges = np.arange(15, 151, 15) * 1e-15
     assert measure.inl_percent(charges, 3.33e12 * charges + 0.001) == pytest.approx(0, abs=1e-9)

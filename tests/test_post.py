@@ -130,3 +130,38 @@ def test_rising_edges_are_the_leading_ones():
     assert len(edges) == 1
     assert edges[0] == pytest.approx(2e-6, abs=20e-9)
     assert measure.rising_edges(t, 1.8 - hit, 0.9)[0] == pytest.approx(3e-6, abs=20e-9)
+
+
+def write_core_run(folder, charges, tails):
+    """A core bench folder: a falling SA pulse with a slow tail, and the CSA step, for each charge."""
+    t = np.arange(0, 20e-6, 10e-9)
+    t_charge = 5e-6
+    x = np.clip((t - t_charge - post.CHARGE_CENTROID) / 50e-9, 0, None)
+    for index, (charge, tail) in enumerate(zip(charges, tails), start=1):
+        sa_peak = 2e12 * charge
+        slow = np.where(t >= t_charge + 0.5e-6, tail * sa_peak * np.exp(-(t - t_charge - 0.5e-6) / 2e-6), 0)
+        sa = 0.7 - sa_peak * x * x * np.exp(2 - x) / 4 - slow
+        top = t_charge + 0.2e-6
+        csaout = 0.8 + np.where(t >= t_charge, charge / 0.3e-12 * np.exp(-np.clip(t - top, 0, None) / 2e-6), 0)
+        write_table(folder / f"core_{index}.txt", {"time": t, "v(sa)": sa, "v(csaout)": csaout, "v(shout)": 0.7 - 1.6 * (sa - 0.7)})
+        write_values(folder / f"core_{index}.val", {"charge": charge})
+    write_values(folder / "stimulus.txt", {"t_charge": t_charge, "runs": len(charges)})
+
+
+@pytest.mark.parametrize("tails", [(0.002, -0.006), (-0.006, 0.002)])
+def test_core_figures_keep_the_larger_residual(tmp_path, tails):
+    write_core_run(tmp_path, [15e-15, 150e-15], tails)
+    figures = post.core_figures(tmp_path)
+    window = np.exp(-(2 * 50e-9 + 1e-6 - 0.5e-6) / 2e-6)
+    # a tail on the pulse's own side counts positive, one past the baseline negative
+    assert figures["residual_15fc_pct"] == pytest.approx(100 * tails[0] * window, rel=2e-2)
+    assert figures["residual_150fc_pct"] == pytest.approx(100 * tails[1] * window, rel=2e-2)
+    assert figures["residual_pct"] == pytest.approx(-100 * 0.006 * window, rel=2e-2)
+    assert figures["csa_step_15fc_mv_fc"] == pytest.approx(1e3 / 0.3e3, rel=1e-2)
+
+
+def test_core_figures_fail_without_a_run(tmp_path):
+    write_core_run(tmp_path, [15e-15, 150e-15], [0, 0])
+    (tmp_path / "core_2.txt").unlink()
+    with pytest.raises(post.WaveformError):
+        post.core_figures(tmp_path)
