@@ -85,20 +85,22 @@ class Drawing:
         return (x0, y0, x1, y1)
 
     def cuts(self, layer, box, width, space, margin):
+        """An array of square cuts centred in box, margin (or x and y margins) inside it."""
         x0, y0, x1, y1 = box
+        margins = margin if isinstance(margin, tuple) else (margin, margin)
         spans = []
-        for low, high in ((x0 + margin, x1 - margin), (y0 + margin, y1 - margin)):
+        for low, high, inset in ((x0, x1, margins[0]), (y0, y1, margins[1])):
+            low, high = low + inset, high - inset
             count = int((high - low + space + 1e-9) // (width + space))
             if count < 1:
                 sys.exit(f"core.py: no room for {layer} in {box}")
             used = count * width + (count - 1) * space
-            start = low + (high - low - used) / 2
-            spans.append([start + index * (width + space) for index in range(count)])
+            # a start on the grid keeps every spacing exact; round up so the margin holds
+            start = math.ceil((low + (high - low - used) / 2) / GRID - 1e-6) * GRID
+            spans.append([round(start + index * (width + space), 3) for index in range(count)])
         for x in spans[0]:
             for y in spans[1]:
-                # snap the corner and keep the cut exactly its size
-                cx, cy = snap(x), snap(y)
-                self.rect(layer, cx, cy, cx + width, cy + width)
+                self.rect(layer, x, y, x + width, y + width)
 
     def via(self, box, lower, upper):
         """Metal on every layer from lower to upper over box, with cuts between."""
@@ -177,14 +179,17 @@ def mos_row(draw, x0, y0, fingers, width, length, kind, lvt=False):
 
 
 def tap(draw, kind, x0, y0, x1, y1, metal=True):
-    """A substrate or well tie: diffusion, implant, licons, li and, if asked, m1."""
+    """A substrate or well tie: diffusion, implant, licons, li and, if asked, m1.
+
+    The tap encloses its contacts by 0.12 along its length (licon.7)."""
     draw.rect("tap", x0, y0, x1, y1)
     implant = "nsdm" if kind == "n" else "psdm"
     draw.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    draw.cuts("licon", (x0, y0, x1, y1), 0.17, 0.17, 0.06)
+    margin = (0.06, 0.13) if y1 - y0 > x1 - x0 else (0.13, 0.06)
+    draw.cuts("licon", (x0, y0, x1, y1), 0.17, 0.17, margin)
     draw.rect("li", x0, y0, x1, y1)
     if metal:
-        draw.cuts("mcon", (x0, y0, x1, y1), 0.17, 0.19, 0.06)
+        draw.cuts("mcon", (x0, y0, x1, y1), 0.17, 0.19, margin)
         return draw.rect("m1", x0, y0, x1, y1)
     return (x0, y0, x1, y1)
 
@@ -458,7 +463,8 @@ def amplifier(draw, csa, pznet, ports, pitch):
     m1_width = count // 4 * (m1_length + SD) + SD
     x1b = -pitch - 9.0
     x0b = x1b - m1_width
-    first_row = snap(in_y - 1.5 * row_pitch - size(input_device, "w") / 2 + 0.3)
+    # the IN line enters level with the gate bus of the third row, clear of the source buses
+    first_row = snap(in_y + 0.55 - 2 * row_pitch)
     m1_rows = [mos_row(draw, x0b, first_row + index * row_pitch, count // 4, size(input_device, "w"), m1_length, "p")
                for index in range(4)]
 
@@ -490,19 +496,25 @@ def amplifier(draw, csa, pznet, ports, pitch):
     startup_x = x1b - (fingers(startup) * (size(startup, "l") + SD) + SD)
     diode = mos_row(draw, startup_x, upper + 4.0, fingers(startup), size(startup, "w"), size(startup, "l"), "p")
 
-    # n-well over the PMOS column, with a tie strip on its left
+    # n-well over the PMOS column, with tie strips on both sides of M1
     well_top = load_row["source"][3] + 0.5
-    draw.rect("nwell", x0b - 1.6, first_row - 2.3, x1b + 0.6, well_top)
+    draw.rect("nwell", x0b - 1.6, first_row - 2.3, x1b + 1.2, well_top)
     vdd_tie = tap(draw, "n", x0b - 1.2, first_row - 1.8, x0b - 0.8, well_top - 0.5)
+    right_tie = tap(draw, "n", x1b + 0.3, first_row, x1b + 0.7, m1_rows[3]["source"][1] - 0.3, metal=False)
     diode_tie = tap(draw, "n", startup_x - 1.4, diode["box"][1], startup_x - 1.0, diode["box"][3])
 
     # VDD: sources of M1 and the load on a metal 3 collector at the right
-    vdd_x = x1b + 2.0
+    vdd_x = x1b + 2.4
     for row in m1_rows + [load_row]:
         source = row["source"]
         draw.rect("m2", vdd_tie[0], source[1], vdd_x + 1.0, source[3])
         draw.cuts("via1", (vdd_tie[0], source[1], vdd_tie[2], source[3]), 0.15, 0.17, 0.085)
         draw.via((vdd_x, source[1], vdd_x + 1.0, source[3]), "m2", "m3")
+    for row in m1_rows[:3]:
+        source = row["source"]
+        pad = (right_tie[0], source[1], right_tie[2], source[3])
+        draw.cuts("mcon", pad, 0.17, 0.19, (0.115, 0.13))
+        draw.via(pad, "m1", "m2")
     ring = ports["VDD_RING"][1]
     draw.via(ring, "m1", "m2")
     draw.rect("m2", vdd_x, ring[1] + 0.1, ring[2], ring[3] - 0.1)
@@ -529,7 +541,7 @@ def amplifier(draw, csa, pznet, ports, pitch):
     draw.rect("m3", fold_x, m1_rows[0]["drain"][1], fold_x + 1.0, source[3])
 
     # IN: gates of M1 and the start-up diode, and the diode's drain, on metal 1 at the right
-    in_x = x1b + 0.5
+    in_x = x1b + 1.2
     for row in m1_rows:
         pad = row["gate"]
         draw.rect("m1", pad[0], pad[1], in_x + 0.6, pad[3])
@@ -593,8 +605,16 @@ def amplifier(draw, csa, pznet, ports, pitch):
     draw.cuts("via1", (vss_tie[0], tab[1], vss_tie[2], tab[3]), 0.15, 0.17, 0.085)
     ports["VSS"] = ("m1", (vss_tie[0], first_row, vss_tie[2], first_row + 2.0))
 
+    # substrate tie right of the sink, on li, brought down to the VSS line on metal 1
+    sink_tie = tap(draw, "p", x1a + 0.3, first_row - 2.6, x1a + 0.7, sink_rows[3]["source"][1] - 0.3, metal=False)
+    foot = (sink_tie[0], sink_tie[1], sink_tie[2], sink_tie[1] + 0.7)
+    draw.cuts("mcon", foot, 0.17, 0.19, (0.115, 0.13))
+    draw.rect("m1", foot[0], dummy[1], foot[2], foot[3])
+    draw.rect("m2", foot[0], dummy[1], foot[2], dummy[3])
+    draw.cuts("via1", (foot[0], dummy[1], foot[2], dummy[3]), 0.15, 0.17, 0.085)
+
     # bias inputs: the gate pads, led out on metal 1
-    vbn_x = x1a + 0.6
+    vbn_x = x1a + 1.3
     for row in sink_rows:
         pad = row["gate"]
         draw.rect("m1", pad[0], pad[1], vbn_x + 0.6, pad[3])
