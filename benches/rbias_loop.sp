@@ -1,4 +1,4 @@
-cairn-shaper rbias loop: loop gain at VG, and R0 and Cf of one unit at the gate voltage that rbias gives
+cairn-shaper rbias loop: loop gain at VG, and R0, Cf and the saturated current of one unit at the gate voltage that rbias gives
 .include cells/pznet.spice
 .include cells/rbias.spice
 .include cells/core.spice
@@ -29,6 +29,10 @@ vunit UNIT_A VREF dc 0 ac 0
 xcf CF_A 0 cf_unit
 vcf CF_A 0 dc 0 ac 0
 
+* one unit with 0.5 V across it, drain above the source on VREF
+xsat SAT_A VREF VG VWELL rf_unit
+vsat SAT_A VREF dc 0.5
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -55,6 +59,10 @@ let cf = mag(i(vcf)) / (2 * pi * 1e6)
 print cf >> rbias_unit.val
 op
 let vg = v(vg)
+let vdd = v(vdd)
+let isat = -i(vsat)
 print vg >> rbias_unit.val
+print vdd >> rbias_unit.val
+print isat >> rbias_unit.val
 .endc
 .end

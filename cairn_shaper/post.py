@@ -207,9 +207,17 @@ def loop_figures(folder, stems):
 def rbias_figures(folder):
     figures = loop_figures(folder, ["rbias"])
     values = read_values(Path(folder) / "rbias_unit.val")
+    for name in ("r0", "cf", "vg", "vdd", "isat"):
+        if not math.isfinite(values[name]):
+            raise measure.MeasurementError(f"rbias_unit.val: {name} is {values[name]}")
     figures["r0_mohm"] = values["r0"] / 1e6
     figures["tau_f_us"] = values["r0"] * values["cf"] * 1e6
     figures["vg_v"] = values["vg"]
+    figures["vg_headroom_v"] = values["vdd"] - values["vg"]
+    # the unit with 0.5 V across it, which the bench biases from VREF towards VDD
+    if values["isat"] <= 0:
+        raise measure.MeasurementError(f"the unit with 0.5 V across it carries {values['isat']:.3g} A, not a positive current")
+    figures["isat_na"] = values["isat"] * 1e9
     return figures
 
 

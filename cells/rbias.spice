@@ -24,11 +24,11 @@ XCC VG O1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF Miller, dominant pole belo
 XMREF IB IB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.95 nf=1 mult=2 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA at the density of M1, so IB sits at VREF
 
 * four units against a poly resistor, equal currents
-XMR1 IB X VG VWELL rf_unit $ R0/4 in parallel, 13 mV at 8.5 nA
+XMR1 IB X VG VWELL rf_unit $ R0/4 in parallel, 14 mV at 8.5 nA
 XMR2 IB X VG VWELL rf_unit $ same
 XMR3 IB X VG VWELL rf_unit $ same
 XMR4 IB X VG VWELL rf_unit $ same
-XRP IB Y VSS sky130_fd_pr__res_high_po_0p35 l=1580 $ 1.58 MOhm, sets R0
+XRP IB Y VSS sky130_fd_pr__res_high_po_0p35 l=1597 $ R0/4, trimmed for R0 = 6.67 MOhm at tt
 
 * matched sinks
 XMC1 N0 IB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 25 nA with XMC2
