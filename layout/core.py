@@ -251,9 +251,9 @@ def rf_unit(draw, x0, y0, unit):
         draw.cuts("mcon", pad, 0.17, 0.19, 0.0)
         pads[name] = pad
 
-    # well tie along the right side
-    tie = tap(draw, "p", x1 + 0.4, y0, x1 + 0.8, top)
-    return {"a": pads["a"], "b": pads["b"], "gate": gate, "tie": tie, "box": (x0, y0, x1 + 0.8, top + 0.85)}
+    # well ties along both sides, no diffusion farther than 15 um from one (LU.2.1)
+    ties = [tap(draw, "p", x0 - 0.8, y0, x0 - 0.4, top), tap(draw, "p", x1 + 0.4, y0, x1 + 0.8, top)]
+    return {"a": pads["a"], "b": pads["b"], "gate": gate, "ties": ties, "box": (x0 - 0.8, y0, x1 + 0.8, top + 0.85)}
 
 
 def res_high_po(draw, cx, y0, width, length):
@@ -327,11 +327,12 @@ def feedback_array(draw, unit, side):
             draw.via(tab, "m2", "m3")
 
             # gate up to VG, well tie down to VWELL
-            gate, tie = pins["gate"], pins["tie"]
+            gate = pins["gate"]
             vg_y = gate[3] + 0.5
             draw.rect("m1", gate[0], gate[1], gate[0] + 0.4, vg_y + 0.4)
             vwell_y = cy + unit_y - 1.0
-            draw.rect("m1", tie[0], vwell_y, tie[2], tie[3])
+            for tie in pins["ties"]:
+                draw.rect("m1", tie[0], vwell_y, tie[2], tie[3])
             lines[(column, row)] = {"a_y": a_y, "b_y": b_y, "b": b, "tab": tab, "vg_y": vg_y,
                                     "vwell_y": vwell_y, "cap": cap, "unit": pins}
 
@@ -439,7 +440,7 @@ def rf_unit_box(unit):
     columns, rows = unit["columns"], unit["rows"]
     x1 = columns * unit["l"] + (columns + 1) * SD + 0.8
     y1 = (rows - 1) * (unit["w"] + 0.5) + unit["w"] + 0.85
-    return (0.0, 0.0, x1, y1)
+    return (-0.8, 0.0, x1, y1)
 
 
 def fingers(device):
