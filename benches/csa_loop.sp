@@ -1,5 +1,6 @@
 cairn-shaper csa loop: loop gain at the CSA output, with Cf, Mf, the PZ network and the 14 pF detector
 .include cells/pznet.spice
+.include cells/frontend.spice
 .include cells/rbias.spice
 .include cells/shaper.spice
 
@@ -11,16 +12,22 @@ ileak IN 0 5n
 
 * the channel, with the core opened between the CSA output and its network
 * The drawn core joins OUT_AMP and OUT on metal, so this bench takes the schematic
-* subcircuits of core and frontend apart, with the p-well junction and wire loads.
+* subcircuits of core and frontend apart, with the p-well junction and the core's wiring.
 xcsa IN OUT_AMP VBN VBP VCN VCP VDD 0 csa
 xcsa_bias IBN_CSA IBP_CSA VBN VBP VCN VCP VDD 0 csa_bias
 vprobe OUT OUT_AMP dc 0 ac 1
 iprobe 0 OUT_AMP dc 0 ac 0
 xnet IN OUT Y VG VWELL VDD pznet
-xdpw VWELL VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1e-3 perim=1650
-cwout OUT 0 100f
-cwin IN 0 200f
-cwy Y 0 50f
+xwell VWELL VDD well_junction
+
+* wiring of the drawn core, lumped from its extraction (signoff extract signoff/core.toml core)
+* OUT to Y and OUT to IN are mostly the fringe of each MIM's top plate over its bottom plate,
+* the same in every unit. The rest of each net's wiring is taken to ground.
+cwire_out_y OUT Y 123f
+cwire_out_in OUT IN 16f
+cwire_out OUT 0 132f
+cwire_in IN 0 114f
+cwire_y Y 0 80f
 xrbias VG VREF VWELL IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xblbuf VREF VBL VBL IB_BL VDD 0 ota

@@ -173,7 +173,30 @@ def _device_totals(values):
     return total, devices
 
 
-def _noise_group(name):
+def extracted_csa_devices(folder):
+    """Devices of the extracted core that touch a net of the csa (x1/n is x1_n there).
+
+    An extraction has flat device names, so the csa's devices are known by their nets:
+    every csa device has the fold node, the load node or the degeneration node on a
+    terminal, and no feedback device has. Returns None when the core is not extracted."""
+    cells = Path(folder) / "cells.spice"
+    if not cells.exists():
+        return None
+    devices, inside, extracted = set(), False, False
+    for line in cells.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "xX":
+            extracted = True
+            if any(word.lower().startswith("xcsa_") for word in words[1:]):
+                devices.add(words[0].lower())
+    return devices if extracted else None
+
+
+def _noise_group(name, csa_devices=None):
     path = name.split("xdut.", 1)
     if len(path) < 2:
         return "detector"
@@ -181,6 +204,8 @@ def _noise_group(name):
     if parts[0] == "xfrontend":
         inner = parts[1:3]
         if inner[:1] == ["xbias"] or inner == ["xcore", "xcsa"]:
+            return "csa"
+        if csa_devices is not None and inner[:1] == ["xcore"] and inner[1:] and inner[1] in csa_devices:
             return "csa"
         return "feedback"
     return parts[0][1:] if parts[0].startswith("x") else parts[0]
@@ -195,8 +220,9 @@ def noise_figures(folder):
     gain = shaped.peak / stimulus["charge"]
     figures = {"enc_e": measure.enc_electrons(total, gain)}
     groups = {}
+    csa_devices = extracted_csa_devices(folder)
     for name, value in devices.items():
-        group = _noise_group(name)
+        group = _noise_group(name, csa_devices)
         groups[group] = groups.get(group, 0.0) + value * value
     for group, square in sorted(groups.items()):
         figures[f"enc_{group}_e"] = math.sqrt(square) / gain / measure.ELECTRON_CHARGE

@@ -166,3 +166,24 @@ def test_core_figures_fail_without_a_run(tmp_path):
     (tmp_path / "core_2.txt").unlink()
     with pytest.raises(post.WaveformError):
         post.core_figures(tmp_path)
+
+
+def test_noise_groups_of_an_extracted_core(tmp_path):
+    (tmp_path / "cells.spice").write_text(
+        "* core, extracted by Magic\n"
+        ".subckt core IN OUT Y VG VWELL VBN VBP VCN VCP VDD VSS\n"
+        "X0 xcsa_sk VBN xcsa_f VSS sky130_fd_pr__nfet_01v8 w=8 l=2\n"
+        "X1 OUT VG net_9_55_42_24 VWELL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=15\n"
+        "X2 IN IN OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4\n"
+        "Cw0 IN OUT 1e-15\n"
+        ".ends core\n")
+    devices = post.extracted_csa_devices(tmp_path)
+    assert devices == {"x0"}
+    assert post._noise_group("onoise_total.m.xdut.xfrontend.xcore.x0.msky130_fd_pr__nfet_01v8", devices) == "csa"
+    assert post._noise_group("onoise_total.m.xdut.xfrontend.xcore.x1.msky130_fd_pr__nfet_01v8_lvt", devices) == "feedback"
+    assert post._noise_group("onoise_total.m.xdut.xfrontend.xcore.x2.msky130_fd_pr__pfet_01v8", devices) == "feedback"
+
+
+def test_noise_groups_of_a_schematic_core(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt csa IN OUT VBN VBP VCN VCP VDD VSS\n.ends csa\n")
+    assert post.extracted_csa_devices(tmp_path) is None
