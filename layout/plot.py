@@ -20,9 +20,9 @@ STYLE = [
     ((68, 20), "#3060d0", 0.35, "metal 1"),
     ((69, 20), "#d070d0", 0.35, "metal 2"),
     ((70, 20), "#30b0b0", 0.3, "metal 3"),
-    ((89, 44), "#404040", 0.3, "MIM"),
     ((71, 20), "#e09030", 0.3, "metal 4"),
 ]
+MIM = (89, 44)
 
 
 def main(argv):
@@ -35,6 +35,8 @@ def main(argv):
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == key]
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha, label=name))
+    caps = [p.points for p in polygons if (p.layer, p.datatype) == MIM]
+    axes.add_collection(PolyCollection(caps, facecolors="none", edgecolors="black", linewidths=0.8, label="MIM"))
     for label in top.labels:
         if label.texttype == 5:
             axes.annotate(label.text, label.origin, fontsize=7, ha="center", va="center", weight="bold")
