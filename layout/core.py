@@ -194,12 +194,15 @@ def tap(draw, kind, x0, y0, x1, y1, metal=True):
     return (x0, y0, x1, y1)
 
 
-def mim(draw, x0, y0, side):
-    """A MIM unit with its cap at (x0, y0). Returns the top plate and the tab of the bottom plate."""
-    draw.rect("capm", x0, y0, x0 + side, y0 + side)
+def mim(draw, x0, y0, side, cap=True):
+    """A MIM unit with its cap at (x0, y0), or only its plates' metal where cap is false.
+
+    Returns the top plate and the tab of the bottom plate."""
+    if cap:
+        draw.rect("capm", x0, y0, x0 + side, y0 + side)
+        draw.cuts("via3", (x0 + 0.35, y0 + 0.35, x0 + side - 0.35, y0 + side - 0.35), 0.2, 0.2, 0.0)
     plate = draw.rect("m3", x0 - MIM_PLATE, y0 - MIM_PLATE, x0 + side + MIM_TAB, y0 + side + MIM_PLATE)
     top = draw.rect("m4", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2)
-    draw.cuts("via3", (x0 + 0.35, y0 + 0.35, x0 + side - 0.35, y0 + side - 0.35), 0.2, 0.2, 0.0)
     tab = (x0 + side + 0.6, y0 + 0.4, x0 + side + MIM_TAB - 0.2, y0 + side - 0.4)
     return {"top": top, "plate": plate, "tab": tab}
 
@@ -281,12 +284,35 @@ def res_high_po(draw, cx, y0, width, length):
     return heads
 
 
-def feedback_array(draw, unit, side):
+RING = [(0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (1, 2), (0, 2), (0, 1)]
+
+
+def placement(pznet):
+    """Which MIM unit and which rf_unit of pznet sits in each cell of the 3 x 3 array.
+
+    Cf and Mf take the centre, XCPZk and XMPZk the k-th cell of the ring. A cell whose
+    device is not in the netlist is drawn without it."""
+    expected = {"XCF": ["OUT", "IN"], "XMF": ["OUT", "IN", "VG", "VWELL"]}
+    cells = {(1, 1): ("XCF", "XMF")}
+    for index, cell in enumerate(RING, start=1):
+        expected[f"XCPZ{index}"] = ["OUT", "Y"]
+        expected[f"XMPZ{index}"] = ["OUT", "Y", "VG", "VWELL"]
+        cells[cell] = (f"XCPZ{index}", f"XMPZ{index}")
+    for name, device in pznet.items():
+        if name in expected and device["nodes"] != expected[name]:
+            sys.exit(f"core.py: {name} on {device['nodes']}, the array is drawn for {expected[name]}")
+        if name not in expected and name != "XMH":
+            sys.exit(f"core.py: pznet device {name} has no place in the drawing")
+    return {cell: (cap in pznet, resistor in pznet) for cell, (cap, resistor) in cells.items()}
+
+
+def feedback_array(draw, unit, side, pznet):
     """Cf and Mf in the centre of a 3 x 3 array, the eight Cpz and Mpz around them.
 
     Every cell holds a MIM unit and, under it, an rf_unit whose B end lands on the
     MIM's bottom plate and whose A end climbs to the top plate beside it, so every
     unit is wired alike. A ring of dummy MIMs, both plates on VSS, surrounds the array."""
+    drawn = placement(pznet)
     offset = 1.0
     box = rf_unit_box(unit)
     width, height = box[2] - box[0], box[3] - box[1]
@@ -305,39 +331,43 @@ def feedback_array(draw, unit, side):
     for column in range(3):
         for row in range(3):
             cx, cy = column * pitch, row * pitch
-            cap = mim(draw, cx + offset, cy + offset, side)
-            pins = rf_unit(draw, cx + unit_x, cy + unit_y, unit)
+            has_cap, has_unit = drawn[(column, row)]
+            cap = mim(draw, cx + offset, cy + offset, side, has_cap)
+            # a cell without its unit still needs the unit's pin places for its wiring
+            pins = rf_unit(draw if has_unit else Drawing("unused"), cx + unit_x, cy + unit_y, unit)
             a, b = pins["a"], pins["b"]
             a_y, b_y = (a[1] + a[3]) / 2, (b[1] + b[3]) / 2
+            island = (cx + island_x - 0.3, a_y - 0.3, cx + island_x + 0.3, a_y + 1.1)
+            strap_right = island[2] if column == 2 else cx + pitch + offset + 0.2
+            draw.rect("m4", cap["top"][2] - 0.5, a_y + 0.45, strap_right, a_y + 1.15)
+            tab = (cap["tab"][0], b_y - 0.3, cap["tab"][2], b_y + 0.3)
+            gate = pins["gate"]
+            vg_y = gate[3] + 0.5
+            vwell_y = cy + unit_y - 1.0
+            lines[(column, row)] = {"a_y": a_y, "b_y": b_y, "b": b, "tab": tab, "vg_y": vg_y,
+                                    "vwell_y": vwell_y, "cap": cap, "unit": pins}
+            if not has_unit:
+                continue
 
             # A end to the top plate
             draw.via(a, "m1", "m2")
-            island = (cx + island_x - 0.3, a_y - 0.3, cx + island_x + 0.3, a_y + 1.1)
             draw.rect("m2", a[0], a_y - 0.2, island[2], a_y + 0.2)
             draw.via((island[0], island[1], island[2], a_y + 0.3), "m2", "m3")
             draw.via((island[0], a_y + 0.5, island[2], island[3]), "m3", "m4")
             draw.rect("m3", *island)
-            strap_right = island[2] if column == 2 else cx + pitch + offset + 0.2
-            draw.rect("m4", cap["top"][2] - 0.5, a_y + 0.45, strap_right, a_y + 1.15)
 
             # B end to the bottom plate
             draw.via(b, "m1", "m2")
-            tab = (cap["tab"][0], b_y - 0.3, cap["tab"][2], b_y + 0.3)
             draw.rect("m2", b[0], b_y - 0.2, tab[2], b_y + 0.2)
             draw.via(tab, "m2", "m3")
 
             # gate up to VG, well tie down to VWELL
-            gate = pins["gate"]
-            vg_y = gate[3] + 0.5
             draw.rect("m1", gate[0], gate[1], gate[0] + 0.4, vg_y + 0.4)
-            vwell_y = cy + unit_y - 1.0
             for tie in pins["ties"]:
                 draw.rect("m1", tie[0], vwell_y, tie[2], tie[3])
-            lines[(column, row)] = {"a_y": a_y, "b_y": b_y, "b": b, "tab": tab, "vg_y": vg_y,
-                                    "vwell_y": vwell_y, "cap": cap, "unit": pins}
 
     # Y: the eight outer bottom plates joined in a ring on metal 3
-    ring = [(0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (1, 2), (0, 2), (0, 1), (0, 0)]
+    ring = RING + RING[:1]
     for first, second in zip(ring, ring[1:]):
         bridge(draw, first, second, pitch, offset, side)
 
@@ -360,6 +390,7 @@ def feedback_array(draw, unit, side):
 
     # Y out to the right from the plate of the middle cell in the last column
     edge = lines[(2, 1)]
+    draw.via(edge["tab"], "m2", "m3")
     ports["Y"] = ("m2", (edge["tab"][0], edge["b_y"] - 0.2, 4 * pitch + 2.0, edge["b_y"] + 0.2))
     draw.rect("m2", *ports["Y"][1])
 
@@ -657,7 +688,7 @@ def main(argv):
         sys.exit("core.py: the Cf unit is not square")
 
     draw = Drawing("core")
-    ports, pitch, well = feedback_array(draw, unit, side)
+    ports, pitch, well = feedback_array(draw, unit, side, pznet)
     amplifier(draw, csa, pznet, ports, pitch)
     for name in ("IN", "OUT_LABEL", "Y", "VG", "VWELL", "VBN", "VBP", "VCN", "VCP", "VDD", "VSS"):
         metal, box = ports[name]
