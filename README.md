@@ -76,7 +76,8 @@ The threshold is given relative to VBL because the SHOUT baseline follows VREF, 
 | csa | folded cascode, 64 pfet_01v8 input fingers, degenerated NMOS fold sink, RC-filtered gate lines | 201 uA |
 | rf_unit | six nfet_01v8 W=0.42 L=7.5 in series, in the isolated p-well on VWELL | |
 | pznet | Cf and Mf, with eight Cpz and eight Mpz units | |
-| core | csa and pznet, the block to be drawn | |
+| core | csa and pznet, drawn by layout/core.py (doc/blocks/core.md) | |
+| csa_bias, frontend | the csa's references and gate filters (schematic), and the core with them and the p-well junction | |
 | rbias | four rf_units against a poly resistor, loop amplifier driving VG | 5.4 uA |
 | ota | two-stage Miller OTA with pfet_01v8_lvt pair, sized per instance (the VBL follower alone) | 12.5 uA |
 | shaper | stage A (transimpedance on Y) and stage B (inverting), with a 1.8 pF output capacitor | 95 uA |

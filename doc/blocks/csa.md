@@ -23,7 +23,7 @@ The sink and load references are mirrored up by 38 and 6, so their noise is filt
 
 ## Core
 
-All nine rf_units of the core sit in one isolated p-well on VWELL, laid out as a 3 x 3 array under the 3 x 3 MIM array with the feedback unit in the centre. The p-well to deep n-well junction is included for a well of 40 x 40 um, entered on the perimeter term only (see ../notes/csa-well-diode.md). Wire loads are estimated from the planned routing: 100 fF on OUT (600 um of metal), 200 fF on IN (1 mm from the pad across the input devices) and 50 fF on Y (300 um).
+The core is drawn, and its layout, extraction and wiring figures are described in core.md. The references, the gate filters and the cascode gate bias of this section are in cells/csa_bias.spice, which stays schematic, and cells/csa.spice holds only the devices of the drawn core. The p-well to deep n-well junction is entered in cells/frontend.spice on the perimeter term only (see ../notes/csa-well-diode.md).
 
 ## Ports
 
