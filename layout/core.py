@@ -1,9 +1,7 @@
-"""Draws the core (csa devices, Cf, Mf, Cpz, Mpz) on sky130A and writes build/gds/core.gds.
+"""Draws the core (csa devices, Cf, Mf, Cpz, Mpz) on sky130A into build/gds/core.gds.
 
-Device sizes come from cells/csa.spice, cells/pznet.spice and cells/rf_unit.spice, so the
-drawing follows the schematic. Cf and the eight Cpz sit on a 3 x 3 MIM array with a ring
-of dummies, and each MIM has its own rf_unit underneath, in one deep n-well p-well.
-"""
+Every size is read from cells/csa.spice, cells/pznet.spice and cells/rf_unit.spice, so the
+drawing cannot drift from the schematic."""
 
 import math
 import re
@@ -128,21 +126,28 @@ def diff_contacts(draw, x0, y0, x1, y1):
     draw.rect("li", centre - 0.165, y0 - 0.02, centre + 0.165, y1 + 0.02)
 
 
-def mos_row(draw, x0, y0, fingers, width, length, kind, lvt=False):
+KINDS = {"sky130_fd_pr__nfet_01v8": "n", "sky130_fd_pr__pfet_01v8": "p"}
+
+
+def mos_row(draw, x0, y0, device, fingers=None):
     """A row of gates on one diffusion, stripes alternating source and drain.
 
     The source stripes reach up to a metal 2 bus above the row and the drain stripes
     down to one below it; the gates join on a poly bus under the row, contacted to li
     and to an m1 pad at its right end. The last stripe is always a source, so nothing
-    crosses the gate bus right of the pad. Returns the buses and the pad as boxes."""
+    crosses the gate bus right of the pad. Returns the buses and the pad as boxes.
+    fingers, if given, is this row's share of the device's fingers."""
+    if device["model"] not in KINDS:
+        sys.exit(f"core.py: {device['model']} is not drawn by mos_row")
+    kind = KINDS[device["model"]]
+    width, length = size(device, "w"), size(device, "l")
+    fingers = fingers or int(size(device, "m", 1))
     pitch = length + SD
     x1 = x0 + fingers * pitch + SD
     y1 = y0 + width
     draw.rect("diff", x0, y0, x1, y1)
     implant = "psdm" if kind == "p" else "nsdm"
     draw.rect(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
-    if lvt:
-        draw.rect("lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
 
     # gates and their bus
     bus_top = y0 - 0.3
@@ -437,7 +442,7 @@ def feedback_array(draw, unit, side, pznet):
     draw.via(dummy_tab, "m2", "m3")
     ports["VSS_DUMMY"] = ("m2", dummy_tab)
 
-    well = {"area": (inner + 6.0) ** 2, "perimeter": 4 * (inner + 6.0)}
+    well = {"side": inner + 6.0, "perimeter": 4 * (inner + 6.0)}
     return ports, pitch, well
 
 
@@ -497,7 +502,7 @@ def amplifier(draw, csa, pznet, ports, pitch):
     x0b = x1b - m1_width
     # the IN line enters level with the gate bus of the third row, clear of the source buses
     first_row = snap(in_y + 0.55 - 2 * row_pitch)
-    m1_rows = [mos_row(draw, x0b, first_row + index * row_pitch, count // 4, size(input_device, "w"), m1_length, "p")
+    m1_rows = [mos_row(draw, x0b, first_row + index * row_pitch, input_device, count // 4)
                for index in range(4)]
 
     # fold sink in four rows, 19 + 19 fingers about the centre
@@ -511,22 +516,22 @@ def amplifier(draw, csa, pznet, ports, pitch):
     sink_width = max(split) * (sink_length + SD) + SD
     x1a = x0b - 6.0
     x0a = x1a - sink_width
-    sink_rows = [mos_row(draw, x0a, first_row + index * row_pitch, split[index], size(sink, "w"), sink_length, "n")
+    sink_rows = [mos_row(draw, x0a, first_row + index * row_pitch, sink, split[index])
                  for index in range(4)]
     top_of_rows = sink_rows[3]["source"][3]
 
     # NMOS cascode above the sink, PMOS cascode and load above M1
     upper = snap(max(top_of_rows, out_box[3]) + 2.6)
-    cascode_n = mos_row(draw, x0a, upper, fingers(n_cascode), size(n_cascode, "w"), size(n_cascode, "l"), "n")
-    cascode_p = mos_row(draw, x0b, upper, fingers(p_cascode), size(p_cascode, "w"), size(p_cascode, "l"), "p")
+    cascode_n = mos_row(draw, x0a, upper, n_cascode)
+    cascode_p = mos_row(draw, x0b, upper, p_cascode)
     load_y = snap(cascode_p["source"][3] + 0.65 + 1.75)
-    load_row = mos_row(draw, x0b, load_y, fingers(load), size(load, "w"), size(load, "l"), "p")
+    load_row = mos_row(draw, x0b, load_y, load)
     overlap = min(cascode_p["source"][2], load_row["drain"][2])
     draw.rect("m2", x0b, cascode_p["source"][1], overlap, load_row["drain"][3])
 
     # start-up diode at the right of the PMOS column
     startup_x = x1b - (fingers(startup) * (size(startup, "l") + SD) + SD)
-    diode = mos_row(draw, startup_x, upper + 4.0, fingers(startup), size(startup, "w"), size(startup, "l"), "p")
+    diode = mos_row(draw, startup_x, upper + 4.0, startup)
 
     # n-well over the PMOS column, with tie strips on both sides of M1
     well_top = load_row["source"][3] + 0.5
@@ -611,7 +616,10 @@ def amplifier(draw, csa, pznet, ports, pitch):
 
     # sink degeneration left of the sink, its far end and the bodies on VSS
     resistor = csa["XRSK"]
-    res_width = float(re.search(r"res_high_po_(\d+)p(\d+)", resistor["model"]).group(0).split("_")[-1].replace("p", "."))
+    model = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)", resistor["model"])
+    if not model:
+        sys.exit(f"core.py: XRSK is a {resistor['model']}, drawn only as res_high_po of a fixed width")
+    res_width = float(f"{model.group(1)}.{model.group(2)}")
     res_x = x0a - 5.0 - res_width / 2
     bottom, top = res_high_po(draw, res_x, first_row + 2.0, res_width, size(resistor, "l"))
     sk_x = x0a - 3.0
@@ -699,6 +707,7 @@ def main(argv):
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = draw.cell.bounding_box()
+    print(f"core.py: deep n-well {well['side']:.1f} um square, {well['perimeter']:.0f} um around")
     print(f"core.py: {out} {x1 - x0:.1f} x {y1 - y0:.1f} um, rf_unit {unit['count']} x {unit['l']} um "
           f"in {unit['rows']} rows{' (lvt)' if unit['lvt'] else ''}")
 

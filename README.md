@@ -17,7 +17,7 @@ cairn-shaper is a transistor-level readout channel for one avalanche photodiode 
 
 ## Results
 
-Every figure comes from one `signoff run signoff/channel.toml` on the schematic netlists with estimated wire loads (no layout is drawn yet). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt.
+Every figure comes from one `signoff run signoff/channel.toml` on the schematic netlists with estimated wire loads, before the core was drawn (doc/blocks/core.md gives the figures of the extracted core). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
