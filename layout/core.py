@@ -216,7 +216,7 @@ def rf_unit(draw, x0, y0, unit):
     """The series stack of one feedback unit, folded into rows that share poly columns.
 
     Rows run alternately left and right and join at their ends on li. Returns the
-    terminal pads (m1), the gate pad (m1) and the well-tie strip (m1)."""
+    terminal pads, the gate pad and the two well-tie strips, all on m1."""
     columns, rows = unit["columns"], unit["rows"]
     length, width = unit["l"], unit["w"]
     row_pitch = width + 0.5
@@ -666,8 +666,22 @@ def amplifier(draw, csa, pznet, ports, pitch):
         draw.rect("m1", *ports[name][1])
 
 
-def unit_shape(devices):
+def unit_shape(ports, devices):
     """Model, size and folding of the rf_unit stack from its netlist."""
+    if ports != ["A", "B", "G", "W"]:
+        sys.exit(f"core.py: rf_unit ports {ports}, the drawing is for A B G W")
+    chain, node = [], "A"
+    while node != "B":
+        step = [device for device in devices.values()
+                if device["nodes"][1] == "G" and device["nodes"][3] == "W" and node in device["nodes"][0:3:2]
+                and device not in chain]
+        if len(step) != 1:
+            sys.exit("core.py: rf_unit is not one series stack from A to B with its gates on G and bodies on W")
+        chain.append(step[0])
+        drain, _, source, _ = step[0]["nodes"]
+        node = source if drain == node else drain
+    if len(chain) != len(devices):
+        sys.exit("core.py: rf_unit holds devices outside its stack")
     models = {device["model"] for device in devices.values()}
     sizes = {(size(device, "w"), size(device, "l")) for device in devices.values()}
     if len(models) != 1 or len(sizes) != 1:
@@ -689,8 +703,8 @@ def main(argv):
     _, csa = subckt(ROOT / "cells/csa.spice", "csa")
     _, pznet = subckt(ROOT / "cells/pznet.spice", "pznet")
     _, cf = subckt(ROOT / "cells/pznet.spice", "cf_unit")
-    _, unit_devices = subckt(ROOT / "cells/rf_unit.spice", "rf_unit")
-    unit = unit_shape(unit_devices)
+    unit_ports, unit_devices = subckt(ROOT / "cells/rf_unit.spice", "rf_unit")
+    unit = unit_shape(unit_ports, unit_devices)
     side = size(cf["XC"], "w")
     if size(cf["XC"], "l") != side:
         sys.exit("core.py: the Cf unit is not square")
