@@ -69,7 +69,11 @@ Every row of signoff/channel.toml now simulates the extracted core. One corner e
 | ENC at 14 pF | tt | 983 e | 974 e |
 | peak at 15 fC, no leakage | tt | 45.4 mV | 46.0 mV |
 | undershoot at 15 fC | tt | 0.213% | 0.227% |
+| undershoot at 150 fC | ss | 0.373% | |
+| undershoot at 150 fC | ff | 0.145% | |
+| ENC at 14 pF | ss | 868 e | |
+| start-up after a 10 us ramp | tt | 198 us | |
 | core residual after 15 fC | ff | 0.490% | 0.485% |
 | core residual after 15 fC | tt | 0.312% | 0.307% |
 
-The ENC at ff stays under the 1200 e limit. IN carries 130 fF of wiring against the 200 fF that the schematic estimate assumed.
+The ENC at ff stays under the 1200 e limit. The dummy MIMs appear in the extraction as 16 capacitors from VSS to VSS, which the LVS drops before netgen compares. IN carries 130 fF of wiring against the 200 fF that the schematic estimate assumed.
