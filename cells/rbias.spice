@@ -10,7 +10,7 @@ XMNA D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=
 XMNB O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror output, O1 falls when X is low
 
 * output stage
-XMPO VG IB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PMOS output, about 0.2 uA, sets the start-up slew
+XMPO VG IB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=7 l=1.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ pull-up, 0.4 uA at tt; high VT for a 70 mV saturation voltage, since VG comes within 0.17 V of VDD at fs, 70 C
 XMNO VG O1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=2 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-down, same size as XMNA
 XCC VG O1 sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF Miller, dominant pole below the pole on X
 .ends rbias_amp

@@ -130,3 +130,42 @@ def test_rising_edges_are_the_leading_ones():
     assert len(edges) == 1
     assert edges[0] == pytest.approx(2e-6, abs=20e-9)
     assert measure.rising_edges(t, 1.8 - hit, 0.9)[0] == pytest.approx(3e-6, abs=20e-9)
+
+
+def write_rbias_run(folder, **values):
+    freq = np.logspace(-1, 8, 2000)
+    write_loop(folder, "rbias", freq, two_pole(freq, 1e5, 1e6))
+    unit = {"r0": 6.67e6, "cf": 0.3e-12, "vg": 1.41, "vdd": 1.8, "isat": 15.7e-9}
+    unit.update(values)
+    write_values(folder / "rbias_unit.val", unit)
+
+
+def test_rbias_figures_from_a_folder(tmp_path):
+    write_rbias_run(tmp_path)
+    figures = post.rbias_figures(tmp_path)
+    assert figures["r0_mohm"] == pytest.approx(6.67)
+    assert figures["tau_f_us"] == pytest.approx(2.001)
+    assert figures["vg_headroom_v"] == pytest.approx(0.39)
+    assert figures["isat_na"] == pytest.approx(15.7)
+    assert figures["pm_deg"] == pytest.approx(84.3, abs=0.3)
+
+
+@pytest.mark.parametrize("values", [{"isat": -2e-9}, {"isat": 0.0}, {"vg": float("nan")}])
+def test_rbias_figures_refuse_a_bad_unit(tmp_path, values):
+    write_rbias_run(tmp_path, **values)
+    with pytest.raises(measure.MeasurementError):
+        post.rbias_figures(tmp_path)
+
+
+def test_rbias_figures_fail_without_the_saturated_current(tmp_path):
+    write_rbias_run(tmp_path)
+    text = (tmp_path / "rbias_unit.val").read_text()
+    (tmp_path / "rbias_unit.val").write_text("".join(line + "\n" for line in text.splitlines() if not line.startswith("isat")))
+    assert post.main(["rbias_loop", str(tmp_path)]) == 1
+
+
+def test_rbias_figures_fail_on_a_garbled_value(tmp_path):
+    write_rbias_run(tmp_path)
+    with open(tmp_path / "rbias_unit.val", "a") as values:
+        values.write("isat = 1.2e-08 nA\n")
+    assert post.main(["rbias_loop", str(tmp_path)]) == 1
