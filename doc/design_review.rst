@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before any circuit was drawn, by hand calculation from the
 kit's model files and threshold tables. Each finding below names the case that
 broke the architecture, the change made for it and the run or test that now covers it.
-Figures quoted here come from that hand calculation, not from simulation.
+Figures in the first two columns of DR1 to DR11 come from that hand calculation, not from
+simulation. DR12, DR19 and DR20 come from the review of the first cut's schematic runs, and
+the figures in the last column come from schematic runs of the benches named there.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +25,7 @@ Figures quoted here come from that hand calculation, not from simulation.
      - serious
      - Stage A is a transimpedance stage with Y as its inverting input, and
        stage B adds the last pole, so the blocks compose.
-     - ``pulse.y_swing_mv`` at every corner. It reads 48 to 58 mV, not a few
+     - ``pulse.y_swing_mv`` at every corner. It reads 45 to 54 mV, not a few
        mV, and stays on the pending list (y-swing)
    * - DR2
      - Reference noise reached IN through the 20:1 mirror of the fold sink
@@ -69,9 +71,10 @@ Figures quoted here come from that hand calculation, not from simulation.
      - serious
      - At least 20 nA saturated, and the pulse bench runs for 60 us with 5 nA
        so that the return is seen.
-     - ``pulse.recovery_us`` and ``pulse.recovered`` at every corner. The
-       unit saturates at 7 to 8 nA, not 20 nA, so the CSA returns in 79 us at
-       tt and not within the 200 us run at ss (pending list, recovery)
+     - ``recovery`` row on ``pulse.recovery_us`` (at most 40 us, every
+       corner) in an 80 us run. The first cut's unit saturated at 7 to 8 nA;
+       the present one (DR12) returns in 18.5 us at tt, 26.1 us at ss and
+       12.0 us at ff
    * - DR7
      - The SHOUT baseline carries the shaper's offsets. With 10 um2 lvt pairs
        the spread was 6.9 mV against a 12.5 mV threshold.
@@ -112,3 +115,30 @@ Figures quoted here come from that hand calculation, not from simulation.
        VTH as a fixed step above VBL. The hits bench applies the same 25 mV
        step at every corner and never reads the idle SHOUT level.
      - ``hits`` and ``hits_mismatch`` rows
+   * - DR12
+     - The feedback unit saturated at 7 to 8 nA and idled near its knee with
+       5 nA of leakage, so the CSA had not returned 200 us after 150 fC at
+       ss.
+     - serious
+     - Ten nfet_01v8_lvt devices of W=0.42, L=15 in series (150 um), the
+       longest stack that keeps 0.15 V of gate headroom (DR19).
+     - ``rbias_loop.isat_na`` at every corner and crossing (15.7 nA at tt,
+       12.8 nA at ss, 21.3 nA at ff), ``recovery`` row
+   * - DR19
+     - VDD - VG = VSG(M1) - VGS(unit) is smallest at fs, 70 C, where the rbias
+       pull-up leaves saturation.
+     - serious
+     - The unit is sized at fs, 70 C, 1.98 V with R low, and the pull-up is
+       a pfet_01v8_hvt with a low saturation voltage.
+     - ``rbias_loop.vg_headroom_v`` at the fs crossing (0.171 V), and the
+       ``bias_loop_phase_margin`` rows
+   * - DR20
+     - At fixed R0, I_sat falls as 1/R0 squared, so the fast NMOS with R high
+       is the weakest case, and mismatch spreads it further.
+     - serious
+     - At least 12 nA at the corners and 10 nA at the crossings, recovery
+       within 40 us.
+     - ``recovery`` row, ``rbias_loop.isat_na`` at the crossings (10.2 nA at
+       ff, 27 C with R high, 10.9 nA at sf, 0 C, where the CSA returns in
+       37.3 and 33.3 us) and across 30 samples
+       (``bias_loop_phase_margin_mismatch``)

@@ -74,7 +74,7 @@ The threshold is given relative to VBL because the SHOUT baseline follows VREF, 
 | cell | function | current at tt |
 |---|---|---|
 | csa | folded cascode, 64 pfet_01v8 input fingers, degenerated NMOS fold sink, RC-filtered gate lines | 201 uA |
-| rf_unit | six nfet_01v8 W=0.42 L=7.5 in series, in the isolated p-well on VWELL | |
+| rf_unit | ten nfet_01v8_lvt W=0.42 L=15 in series, in the isolated p-well on VWELL | |
 | pznet | Cf and Mf, with eight Cpz and eight Mpz units | |
 | core | csa and pznet, the block to be drawn | |
 | rbias | four rf_units against a poly resistor, loop amplifier driving VG | 5.4 uA |

@@ -2,4 +2,6 @@
 
 With one of the eight Mpz units removed (tests/faults/drop_mpz_unit.patch), a 150 fC pulse at tt undershoots by only 0.07% and a 15 fC pulse with no leakage by 0.79% (schematic, pulse and pulse_small benches at tt). We had expected an eighth of the 18% uncompensated undershoot, about 2.3%. At full scale Mf is saturated and the uncancelled tail is limited to the unit's saturation current of about 7 nA. In the linear region the tail is an eighth of Q/tau_f, but the shaper's pulse gain is higher than its DC transimpedance R_a, so the tail is a smaller share of the peak than the ideal CR-RC2 ratio gives. With all eight units removed the 15 fC pulse undershoots by 2.9% with 5 nA of leakage.
 
-The fault therefore does not fail the undershoot row, and it stays on the pending list as a missed case. The design is not changed for it. The project's own row undershoot_small (15 fC, no leakage) now holds the replica in its linear region, where it measures 0.05% at tt.
+With the 150 um lvt unit, which saturates at about 16 nA at tt, the same fault gives 0.40% at tt and 0.43% at ss after 150 fC, and 0.68% at tt after 15 fC (schematic, pulse and pulse_small benches), against 0.27%, 0.34% and 0.23% without it. Still inside 1%.
+
+The fault therefore does not fail the undershoot row, and it stays on the pending list as a missed case. The design is not changed for it. The project's own row undershoot_small (15 fC, no leakage) now holds the replica in its linear region, where it measured 0.05% at tt with the first cut's unit and measures 0.23% with the present one.
