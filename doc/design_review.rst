@@ -25,7 +25,7 @@ the figures in the last column come from schematic runs of the benches named the
      - serious
      - Stage A is a transimpedance stage with Y as its inverting input, and
        stage B adds the last pole, so the blocks compose.
-     - ``pulse.y_swing_mv`` at every corner. It reads 45 to 54 mV, not a few
+     - ``pulse.y_swing_mv`` at every corner. It reads 45 to 55 mV, not a few
        mV, and stays on the pending list (y-swing)
    * - DR2
      - Reference noise reached IN through the 20:1 mirror of the fold sink

@@ -28,23 +28,23 @@ The overdrive is paid for on the gate line. VREF is VDD - VSG(M1), so VDD - VG =
 
 ## Results
 
-Schematic, rbias_loop bench (`signoff sim` on a scratch configuration with the nine corners, `--samples 0`). VG comes from rbias in the full channel, R0 is taken on a separate unit with its source on VREF, and I_sat on another unit with its drain 0.5 V above its source on VREF. tau_f is R0 times the simulated Cf unit.
+Schematic, rbias_loop and pulse benches (`signoff sim` on a scratch configuration with the nine corners, `--samples 0`). VG comes from rbias in the full channel, R0 is taken on a separate unit with its source on VREF, and I_sat on another unit with its drain 0.5 V above its source on VREF. tau_f is R0 times the simulated Cf unit. Recovery is the time until the CSA output is back within 1% of its step after 150 fC with 5 nA of leakage (limit 40 us).
 
-| Corner | VG (V) | VDD - VG (V) | R0 (MOhm) | tau_f (us) | I_sat at 0.5 V (nA) |
-|--------|--------|--------------|-----------|------------|---------------------|
-| tt, 27 C, 1.8 V | 1.411 | 0.389 | 6.67 | 2.00 | 15.7 |
-| ss, 0 C, 1.62 V, R high | 1.195 | 0.425 | 7.43 | 2.52 | 12.8 |
-| ff, 70 C, 1.98 V, R low | 1.671 | 0.309 | 5.87 | 1.54 | 21.3 |
-| ss, 0 C, 1.98 V, R high | 1.554 | 0.426 | 7.46 | 2.54 | 12.7 |
-| ff, 70 C, 1.62 V, R low | 1.312 | 0.308 | 5.85 | 1.54 | 21.5 |
-| ss, 27 C, 1.8 V, R low | 1.516 | 0.284 | 5.37 | 1.41 | 26.3 |
-| ff, 27 C, 1.8 V, R high | 1.339 | 0.461 | 8.13 | 2.76 | 10.2 |
-| sf, 0 C, 1.62 V, R high | 1.075 | 0.545 | 7.70 | 2.62 | 10.9 |
-| fs, 70 C, 1.98 V, R low | 1.809 | 0.171 | 5.66 | 1.49 | 25.7 |
+| Corner | VG (V) | VDD - VG (V) | R0 (MOhm) | tau_f (us) | I_sat at 0.5 V (nA) | Recovery (us) |
+|--------|--------|--------------|-----------|------------|---------------------|---------------|
+| tt, 27 C, 1.8 V | 1.411 | 0.389 | 6.67 | 2.00 | 15.7 | 18.5 |
+| ss, 0 C, 1.62 V, R high | 1.195 | 0.425 | 7.43 | 2.52 | 12.8 | 26.1 |
+| ff, 70 C, 1.98 V, R low | 1.671 | 0.309 | 5.87 | 1.54 | 21.3 | 12.0 |
+| ss, 0 C, 1.98 V, R high | 1.554 | 0.426 | 7.46 | 2.54 | 12.7 | 26.5 |
+| ff, 70 C, 1.62 V, R low | 1.312 | 0.308 | 5.85 | 1.54 | 21.5 | 11.8 |
+| ss, 27 C, 1.8 V, R low | 1.516 | 0.284 | 5.37 | 1.41 | 26.3 | 9.5 |
+| ff, 27 C, 1.8 V, R high | 1.339 | 0.461 | 8.13 | 2.76 | 10.2 | 37.3 |
+| sf, 0 C, 1.62 V, R high | 1.075 | 0.545 | 7.70 | 2.62 | 10.9 | 33.3 |
+| fs, 70 C, 1.98 V, R low | 1.809 | 0.171 | 5.66 | 1.49 | 25.7 | 9.8 |
 
 R0 follows the poly resistor of rbias, so it spreads from 5.4 to 8.1 MOhm over the res corners, and the saturated current goes as 1/R0 squared: the weakest cases are R high with the fast NMOS. Across 30 mismatch samples at tt (rbias_loop, `signoff sim signoff/channel.toml rbias_loop --corner tt`) R0 spreads from 5.85 to 7.14 MOhm (sigma 0.39), tau_f from 1.75 to 2.14 us and I_sat from 13.9 to 19.9 nA (sigma 1.8).
 
-The CSA output is back within 1% of its step after 150 fC with 5 nA of leakage (pulse bench, schematic) after 18.5 us at tt, 26.1 us at ss, 12.0 us at ff, 33.3 us at sf, 0 C and 37.3 us at ff, 27 C with R and C high, against 40 us.
+In 30 mismatch samples of the pulse bench at tt (`signoff sim signoff/channel.toml pulse --corner tt`) the recovery spreads from 13.9 to 22.2 us and the undershoot from 0.22 to 0.30%.
 
 ## Side effects
 
