@@ -2,7 +2,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PULSE_RUN := build/signoff/channel.sim.pulse/spec/pulse/tt
 
-.PHONY: all deps sim check test signoff gmid clean
+# crossings of the specification's ranges beyond the closed corners
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS := ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high,sf_cold,fs_hot
+CROSSINGS_BENCHES := startup hits pulse_small power csa_loop shaper_loop rbias_loop
+CROSSINGS_JOBS ?= 2
+
+.PHONY: all deps sim check test signoff crossings gmid clean
 
 all: check
 
@@ -29,6 +35,23 @@ signoff:
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Each bench runs once at every crossing, linearity at fs_hot only. A run that crashes
+# leaves its folder without figures, and the table calls it failed to run.
+crossings: deps
+	@start=$$(date +%s); \
+	rm -rf build/signoff/crossings.sim.*; \
+	for bench in $(CROSSINGS_BENCHES); do \
+		echo "== crossings: $$bench"; \
+		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS); \
+	done; \
+	echo "== crossings: linearity"; \
+	signoff sim $(CROSSINGS_CONFIG) linearity --corner fs_hot --samples 0 -j 1; \
+	$(PYTHON) -m cairn_shaper.crossings $(CROSSINGS_CONFIG) build/signoff doc/crossings.md; status=$$?; \
+	echo "== bench times of the crossings"; \
+	$(PYTHON) -m cairn_shaper.timing build/signoff/crossings.sim.*; \
+	echo "crossings: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 gmid:
 	$(PYTHON) -m cairn_shaper.gmid build/gmid

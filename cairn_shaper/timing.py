@@ -1,6 +1,7 @@
 """Simulation time of each bench in a signoff run, from its run folders.
 
-Run as `python3 -m cairn_shaper.timing build/signoff/NAME`. A run's time is
+Run as `python3 -m cairn_shaper.timing build/signoff/NAME [...]`; the runs of
+several folders are added up by bench. A run's time is
 taken from its deck being written to its log being last written, so it holds
 the ngspice run and the post script.
 """
@@ -23,12 +24,15 @@ def bench_times(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m cairn_shaper.timing build/signoff/NAME", file=sys.stderr)
+    if not argv:
+        print("usage: python3 -m cairn_shaper.timing build/signoff/NAME [...]", file=sys.stderr)
         return 2
-    times = bench_times(argv[0])
+    times = {}
+    for folder in argv:
+        for bench, runs in bench_times(folder).items():
+            times.setdefault(bench, []).extend(runs)
     if not times:
-        print(f"no bench runs under {argv[0]}", file=sys.stderr)
+        print(f"no bench runs under {' '.join(argv)}", file=sys.stderr)
         return 1
     print(f"{'bench':<14} {'runs':>5} {'longest s':>10} {'total s':>9}")
     for bench, runs in sorted(times.items(), key=lambda item: -sum(item[1])):
