@@ -181,9 +181,10 @@ def collect(config, config_name, build):
             runs[(bench, corner)] = run
             for row in holding:
                 value = values.get((row.name, corner))
-                if value is None:
-                    cause = run.failure or f"{row.figure} not recorded"
-                    verdicts.append((row, corner, None, f"failed to run ({cause})"))
+                if value is None and (run.failure or not run.figures):
+                    verdicts.append((row, corner, None, f"failed to run ({run.failure})"))
+                elif value is None:
+                    verdicts.append((row, corner, None, f"failed, no value ({row.figure} not recorded by signoff)"))
                 else:
                     verdicts.append((row, corner, value, "met" if row.holds(value) else "missed"))
     return verdicts, runs, netlists
@@ -213,7 +214,7 @@ def render(config, config_path, verdicts, runs, netlists):
         "# Crossings",
         "",
         "Each block's shortest bench runs once at each crossing of the specification's ranges beyond the"
-        " tt, ss and ff corners, and every row is judged against the limit of the locked row of the same name.",
+        f" tt, ss and ff corners, and every row is judged against its limit in {config_path}.",
         "",
         "| crossing | process | temperature | supply | R and C |",
         "|---|---|---|---|---|",

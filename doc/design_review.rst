@@ -51,8 +51,9 @@ Figures quoted here come from that hand calculation, not from simulation.
      - VSG(M1) of at least 0.95 V at fs, 70 C, 1.98 V, with the swing
        budgeted at fs, 70 C and sf, 0 C, 1.62 V.
      - Operating points at both crossings (doc/notes/csa-input-vsg.md gives
-       VSG(M1) = 0.956 V at fs, 70 C, 1.98 V). The linearity and pulse benches
-       at the crossings are later work and stay on the pending list (crossings)
+       VSG(M1) = 0.956 V at fs, 70 C, 1.98 V). ``make crossings`` runs the
+       linearity bench at fs, 70 C, 1.98 V and the pulse bench there and at
+       sf, 0 C, 1.62 V (doc/crossings.md)
    * - DR5
      - The saturated current of the feedback unit is about Vov / 2n times
        1/R0, so 10 nA at 6.67 MOhm needs 0.17 V of overdrive. A 50 mV bias
@@ -112,3 +113,15 @@ Figures quoted here come from that hand calculation, not from simulation.
        VTH as a fixed step above VBL. The hits bench applies the same 25 mV
        step at every corner and never reads the idle SHOUT level.
      - ``hits`` and ``hits_mismatch`` rows
+   * - DR18
+     - The corners were closed on three process sections only. The crossings
+       of the specification's ranges (slow and cold at the high supply, fast
+       and hot at the low supply, passives against transistors) and the sf
+       and fs sections, where VREF and VG reach their extremes, had been run
+       as operating points only.
+     - serious
+     - Each block's shortest bench runs once at six crossings, set in
+       crossings/crossings.toml, and every row is judged there with the
+       limit of its locked row.
+     - ``make crossings`` and doc/crossings.md. The thinnest case, hits at
+       ff, 70 C, 1.62 V, is kept as the ``hits_fast_low_supply`` row

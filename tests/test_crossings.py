@@ -128,3 +128,17 @@ def test_a_run_where_no_row_holds_is_recorded(tmp_path):
     assert status == 0
     assert "| linearity | sf_cold | inl_pct | 2.500 % | 0 to 1.5 % | recorded, no row (swing) |" in text
     assert "4 cases: 3 met, 0 missed, 0 failed to run, 1 recorded where no row holds, 0 not run." in text
+
+
+def test_a_run_without_the_row_figure_is_failed(tmp_path):
+    build = tmp_path / "build"
+    for corner in ("sf_cold", "fs_hot"):
+        write_run(build, "rbias_loop", corner, "vg_v = 1.2\n")
+    write_values(build, "rbias_loop", [])
+    write_run(build, "linearity", "fs_hot", "inl_pct = 0.4\n")
+    write_values(build, "linearity", [("inl", "fs_hot", 0.4)])
+
+    status, text = run_generator(tmp_path)
+
+    assert status == 1
+    assert "| rbias_loop | fs_hot | pm_deg |  | at least 60 deg | failed, no value (pm_deg not recorded by signoff) |" in text
