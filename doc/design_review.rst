@@ -124,4 +124,6 @@ Figures quoted here come from that hand calculation, not from simulation.
        crossings/crossings.toml, and every row is judged there with the
        limit of its locked row.
      - ``make crossings`` and doc/crossings.md. The thinnest case, hits at
-       ff, 70 C, 1.62 V, is kept as the ``hits_fast_low_supply`` row
+       ff, 70 C, 1.62 V, is kept as the ``hits_fast_low_supply`` row and over
+       mismatch as ``hits_mismatch_fast_low_supply``, which misses in one of
+       30 samples and is pending
