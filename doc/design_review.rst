@@ -53,8 +53,9 @@ the figures in the last column come from schematic runs of the benches named the
      - VSG(M1) of at least 0.95 V at fs, 70 C, 1.98 V, with the swing
        budgeted at fs, 70 C and sf, 0 C, 1.62 V.
      - Operating points at both crossings (doc/notes/csa-input-vsg.md gives
-       VSG(M1) = 0.956 V at fs, 70 C, 1.98 V). The linearity and pulse benches
-       at the crossings are later work and stay on the pending list (crossings)
+       VSG(M1) = 0.956 V at fs, 70 C, 1.98 V). ``make crossings`` runs the
+       linearity bench at fs, 70 C, 1.98 V and the pulse bench there and at
+       sf, 0 C, 1.62 V (doc/crossings.md)
    * - DR5
      - The saturated current of the feedback unit is about Vov / 2n times
        1/R0, so 10 nA at 6.67 MOhm needs 0.17 V of overdrive. A 50 mV bias
@@ -124,6 +125,20 @@ the figures in the last column come from schematic runs of the benches named the
        longest stack that keeps 0.15 V of gate headroom (DR19).
      - ``rbias_loop.isat_na`` at every corner and crossing (15.7 nA at tt,
        12.8 nA at ss, 21.3 nA at ff), ``recovery`` row
+   * - DR18
+     - The corners were closed on three process sections only. The crossings
+       of the specification's ranges (slow and cold at the high supply, fast
+       and hot at the low supply, passives against transistors) and the sf
+       and fs sections, where VREF and VG reach their extremes, had been run
+       as operating points only.
+     - serious
+     - Each block's shortest bench runs once at six crossings, set in
+       crossings/crossings.toml, and every row is judged there with the
+       limit of its locked row.
+     - ``make crossings`` and doc/crossings.md. The thinnest case, hits at
+       ff, 70 C, 1.62 V, is kept as the ``hits_fast_low_supply`` row and over
+       mismatch as ``hits_mismatch_fast_low_supply``, which misses in one of
+       30 samples and is pending
    * - DR19
      - VDD - VG = VSG(M1) - VGS(unit) is smallest at fs, 70 C, where the rbias
        pull-up leaves saturation.
