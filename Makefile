@@ -5,7 +5,7 @@ PULSE_RUN := build/signoff/channel.sim.pulse/spec/pulse/tt
 # crossings of the specification's ranges beyond the closed corners
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high,sf_cold,fs_hot
-CROSSINGS_BENCHES := startup hits pulse_small power csa_loop shaper_loop rbias_loop
+CROSSINGS_BENCHES := startup hits pulse_small core power csa_loop shaper_loop rbias_loop
 CROSSINGS_JOBS ?= 2
 
 .PHONY: all deps gds picture sim check test signoff crossings gmid clean
@@ -48,7 +48,7 @@ signoff: gds
 # linearity at fs_hot only. signoff judges every row at each corner given to --corner, while
 # the table holds a row to its own corners and records the other runs. A run that crashes
 # leaves its folder without figures, and the table calls it failed to run.
-crossings: deps
+crossings: gds
 	@start=$$(date +%s); \
 	rm -rf build/signoff/crossings.sim.*; \
 	for bench in $(CROSSINGS_BENCHES); do \

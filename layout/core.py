@@ -311,7 +311,7 @@ def placement(pznet):
     return {cell: (cap in pznet, resistor in pznet) for cell, (cap, resistor) in cells.items()}
 
 
-def feedback_array(draw, unit, side, pznet):
+def feedback_array(draw, unit, side, centre_side, pznet):
     """Cf and Mf in the centre of a 3 x 3 array, the eight Cpz and Mpz around them.
 
     Every cell holds a MIM unit and, under it, an rf_unit whose B end lands on the
@@ -337,7 +337,8 @@ def feedback_array(draw, unit, side, pznet):
         for row in range(3):
             cx, cy = column * pitch, row * pitch
             has_cap, has_unit = drawn[(column, row)]
-            cap = mim(draw, cx + offset, cy + offset, side, has_cap)
+            # Cf is the smaller unit; it keeps the ring's plate places, so the wiring is alike
+            cap = mim(draw, cx + offset, cy + offset, centre_side if (column, row) == (1, 1) else side, has_cap)
             # a cell without its unit still needs the unit's pin places for its wiring
             pins = rf_unit(draw if has_unit else Drawing("unused"), cx + unit_x, cy + unit_y, unit)
             a, b = pins["a"], pins["b"]
@@ -703,14 +704,17 @@ def main(argv):
     _, csa = subckt(ROOT / "cells/csa.spice", "csa")
     _, pznet = subckt(ROOT / "cells/pznet.spice", "pznet")
     _, cf = subckt(ROOT / "cells/pznet.spice", "cf_unit")
+    _, cpz = subckt(ROOT / "cells/pznet.spice", "cpz_unit")
     unit_ports, unit_devices = subckt(ROOT / "cells/rf_unit.spice", "rf_unit")
     unit = unit_shape(unit_ports, unit_devices)
-    side = size(cf["XC"], "w")
-    if size(cf["XC"], "l") != side:
-        sys.exit("core.py: the Cf unit is not square")
+    centre_side, side = size(cf["XC"], "w"), size(cpz["XC"], "w")
+    if size(cf["XC"], "l") != centre_side or size(cpz["XC"], "l") != side:
+        sys.exit("core.py: a MIM unit is not square")
+    if centre_side > side:
+        sys.exit("core.py: the array is spaced for the Cpz unit, so Cf may not be larger")
 
     draw = Drawing("core")
-    ports, pitch, well = feedback_array(draw, unit, side, pznet)
+    ports, pitch, well = feedback_array(draw, unit, side, centre_side, pznet)
     amplifier(draw, csa, pznet, ports, pitch)
     for name in ("IN", "OUT_LABEL", "Y", "VG", "VWELL", "VBN", "VBP", "VCN", "VCP", "VDD", "VSS"):
         metal, box = ports[name]
