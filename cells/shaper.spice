@@ -9,10 +9,12 @@
 .subckt shaper_amps VREF Y INB SA SHOUT IBA IBB VDD VSS
 
 * stage A, transimpedance on Y
-* Pair at L=2 (half the gate capacitance on Y of the old L=4 pair), 20 uA tail, quieter
-* mirror load (wlu=0.1). The output NMOS is sized on its own (wlo=1, W=10 L=2 at 5 uA) so
-* that it stays saturated when SA falls to 0.21 V at sf/0C/1.62V.
-XA VREF Y SA IBA VDD VSS ota itail=20 iout=5 wp=140 lp=2 lload=10 wlu=0.1 wlo=1 wcc=40 lrz=140 $ 30 uA with the reference, Cc 3.2 pF, Rz 46 kOhm
+* Pair at L=2 (half the gate capacitance on Y of the old L=4 pair), 20 uA tail. The
+* mirror load is the default wlu=0.2, because the quieter wlu=0.1 left the pair 75 mV of
+* headroom at ff, 70 C, 1.62 V and a 14.5 mV baseline offset there. The output NMOS is sized
+* on its own (wlo=1, W=10 L=2 at 5 uA) so that it stays saturated when SA falls to 0.21 V
+* at sf/0C/1.62V.
+XA VREF Y SA IBA VDD VSS ota itail=20 iout=5 wp=140 lp=2 lload=10 wlu=0.2 wlo=1 wcc=40 lrz=140 $ 30 uA with the reference, Cc 3.2 pF, Rz 46 kOhm
 
 * stage B, inverting
 * 20 uA tail with a 2.7 pF Cc holds the loop near 2.2 MHz, so its own noise is band-limited;
