@@ -23,10 +23,10 @@ xwell VWELL VDD well_junction
 * wiring of the drawn core, lumped from its extraction (signoff extract signoff/core.toml core)
 * OUT to Y and OUT to IN are mostly the fringe of each MIM's top plate over its bottom plate,
 * the same in every unit. The rest of each net's wiring is taken to ground.
-cwire_out_y OUT Y 123f
+cwire_out_y OUT Y 128f
 cwire_out_in OUT IN 16f
 cwire_out OUT 0 132f
-cwire_in IN 0 114f
+cwire_in IN 0 113f
 cwire_y Y 0 80f
 xrbias VG VREF VWELL IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
