@@ -5,8 +5,9 @@ The architecture was reviewed before any circuit was drawn, by hand calculation 
 kit's model files and threshold tables. Each finding below names the case that
 broke the architecture, the change made for it and the run or test that now covers it.
 Figures in the first two columns of DR1 to DR11 come from that hand calculation, not from
-simulation. DR12, DR19 and DR20 come from the review of the first cut's schematic runs, and
-the figures in the last column come from schematic runs of the benches named there.
+simulation. DR12 to DR18 come from a reading of the first cut's netlists and sign-off runs,
+and DR19 to DR23 from a hand calculation on the revised plan. The figures in the last column
+come from the runs named there: schematic unless the extracted core is named.
 
 .. list-table::
    :header-rows: 1
@@ -119,12 +120,58 @@ the figures in the last column come from schematic runs of the benches named the
    * - DR12
      - The feedback unit saturated at 7 to 8 nA and idled near its knee with
        5 nA of leakage, so the CSA had not returned 200 us after 150 fC at
-       ss.
+       ss, and a few kHz of full-scale pulses would latch it.
      - serious
      - Ten nfet_01v8_lvt devices of W=0.42, L=15 in series (150 um), the
        longest stack that keeps 0.15 V of gate headroom (DR19).
-     - ``rbias_loop.isat_na`` at every corner and crossing (15.7 nA at tt,
-       12.8 nA at ss, 21.3 nA at ff), ``recovery`` row
+     - ``recovery`` row (at most 40 us after 150 fC with 5 nA, every corner)
+       and ``rbias_loop.isat_na`` at every corner and crossing (15.7 nA at
+       tt, 12.8 nA at ss, 21.3 nA at ff, rbias_loop)
+   * - DR13
+     - The fault that drops one of eight Mpz units was not caught, and no
+       figure saw the replica's residual directly.
+     - serious
+     - The core bench (benches/core.sp) prints the residual tail at SA after
+       15 and 150 fC. Its row exposed a 3 to 4% slow tail from the CSA's
+       finite gain (the 14 pF detector keeps Cdet/A of the charge), which the
+       Cpz units, 4% larger than Cf, now cancel
+       (doc/notes/core-residual-finite-gain.md).
+     - ``core_residual`` row in signoff/channel.toml and signoff/core.toml;
+       faults ``drop_mpz_unit_core`` (caught), ``drop_mpz_unit`` and
+       ``drop_mpz_unit_small`` (missed and listed)
+   * - DR14
+     - The shot-noise resistor of the noise bench was sized at 27 C at every
+       corner.
+     - minor
+     - The resistor is given at 27 C with tc1 = 1/300.15 per kelvin, so it
+       is 2kT/(qI) at the run's own temperature. An expression in temper made
+       ngspice drop its noise altogether.
+     - ``noise.enc_detector_e`` at ss and ff
+   * - DR15
+     - ENC was 1141 e at ff against 1200 e with estimated wire loads, and
+       extraction of IN's wiring would eat the margin.
+     - moderate
+     - ENC is judged on the extracted core. IN carries about 113 fF of
+       drawn wiring against the 200 fF estimate, so the levers (sink
+       degeneration, gain moved into stage A) were not needed.
+     - ``enc`` row on the extracted core
+   * - DR16
+     - Idle SHOUT sits about 9 mV above VBL at tt, so the 25 mV step is a
+       16 mV threshold.
+     - moderate
+     - Listed. The hits rows hold, also over mismatch at ff, 70 C, 1.62 V,
+       where stage A's mirror load is now wlu=0.2 for its pair's headroom.
+     - ``hits``, ``hits_mismatch``, ``hits_supply_temperature``,
+       ``hits_fast_low_supply`` and ``hits_mismatch_fast_low_supply`` rows;
+       pending (baseline-offset)
+   * - DR17
+     - Y moves about 50 mV at full scale against a few mV, and the pulse dips
+       about 0.4% below its baseline 0.8 us after the peak.
+     - moderate
+     - Listed. The levers are stage A's crossover (power) or a larger C_a
+       with the gain moved to stage B (noise).
+     - ``pulse.y_swing_mv``, ``undershoot_stretch``; pending (y-swing,
+       undershoot-stretch)
    * - DR18
      - The corners were closed on three process sections only. The crossings
        of the specification's ranges (slow and cold at the high supply, fast
@@ -137,8 +184,8 @@ the figures in the last column come from schematic runs of the benches named the
        limit of its locked row.
      - ``make crossings`` and doc/crossings.md. The thinnest case, hits at
        ff, 70 C, 1.62 V, is kept as the ``hits_fast_low_supply`` row and over
-       mismatch as ``hits_mismatch_fast_low_supply``, which misses in one of
-       30 samples and is pending
+       mismatch as ``hits_mismatch_fast_low_supply``. The core bench was added
+       to the crossings too
    * - DR19
      - VDD - VG = VSG(M1) - VGS(unit) is smallest at fs, 70 C, where the rbias
        pull-up leaves saturation.
@@ -157,3 +204,26 @@ the figures in the last column come from schematic runs of the benches named the
        ff, 27 C with R high, 10.9 nA at sf, 0 C, where the CSA returns in
        37.3 and 33.3 us) and across 30 samples
        (``bias_loop_phase_margin_mismatch``)
+   * - DR21
+     - The chain is not three real poles (area over peak 259 ns against at
+       least 369 ns), so a model of three real poles peaks 30% low.
+     - serious
+     - The model will take each stage's closed-loop transfer from AC runs
+       with its real source and load.
+     - Not built: pending (model, channel:spec:model_agreement)
+   * - DR22
+     - A core bench that held Y with a source would hide the replica's first
+       failure mode, the movement of Y.
+     - serious
+     - The core bench loads the core with shaper stage A (stage B stays as
+       stage A's own load), and the channel's rows run on the extracted core.
+       The limit of 0.45% of the SA peak is derived in signoff/channel.toml
+       from the 1% undershoot row. csa_loop alone keeps the schematic csa and
+       pznet, because it opens the loop inside the drawn core.
+     - ``core_residual`` row; the undershoot rows on the extracted core
+   * - DR23
+     - A Poisson rate run cannot measure the mean baseline shift within CI.
+     - serious
+     - The rate bench will compare the model with the transistors pulse by
+       pulse on seeded arrivals.
+     - Not built: pending (model)
