@@ -142,3 +142,16 @@ def test_a_run_without_the_row_figure_is_failed(tmp_path):
 
     assert status == 1
     assert "| rbias_loop | fs_hot | pm_deg |  | at least 60 deg | failed, no value (pm_deg not recorded by signoff) |" in text
+
+
+def test_a_drawn_cell_is_named_in_the_heading(tmp_path):
+    build = tmp_path / "build"
+    write_run(build, "rbias_loop", "sf_cold", "pm_deg = 78.9\n")
+    write_values(build, "rbias_loop", [("bias_loop_phase_margin", "sf_cold", 78.9)])
+    config = tmp_path / "scratch.toml"
+    config.write_text(CONFIG + '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
+    output = tmp_path / "crossings.md"
+    crossings.main([str(config), str(build), str(output)])
+    heading = output.read_text().splitlines()[0]
+    assert "the extracted layout of core with the schematic netlists of the other blocks" in heading
+    assert "estimated wire loads" not in heading
