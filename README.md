@@ -55,6 +55,8 @@ make check    # the tests: Python tests, then signoff run on every configuration
 
 `make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the three corners leave out, the full-scale pulse at sf and fs and the linearity bench at fs, and writes the table doc/crossings.md with every figure and its verdict. The crossings are set in crossings/crossings.toml: ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss and ff transistors with the opposite R and C at 27 C and 1.8 V, sf at 0 C and 1.62 V with R and C high, and fs at 70 C and 1.98 V with R and C low. The target runs two simulations at a time (CROSSINGS_JOBS), takes about three minutes, and is not part of CI, so run it again and commit the table whenever a cell changes.
 
+`make gds` draws the core with layout/core.py (gdstk) into build/gds/core.gds, and `make check` builds it before the sign-off, which checks it in Magic, KLayout and netgen (signoff/core.toml) and simulates its extraction in every bench that instantiates it. `make picture` redraws doc/layout_core.png from it.
+
 `make gmid` writes the gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at tt, ss and ff to build/gmid/, which the sizing comments in cells/ quote. CI runs `.ci/run`, which installs what it needs and calls `make check`.
 
 ## Ports
