@@ -1,6 +1,6 @@
 # cairn-shaper
 
-cairn-shaper is a transistor-level readout channel for one avalanche photodiode of a PET detector module, on SKY130. A folded-cascode charge-sensitive amplifier (CSA) integrates the detector charge on a 0.3 pF MIM capacitor and is discharged by an NMOS feedback resistor. The pole-zero network is made of eight copies of the same feedback capacitor and resistor units, on the same gate and well, so the current it passes into the shaper is eight times the detector current at every corner and amplitude. A two-stage CR-RC2 shaper turns that current into a 200 ns semi-Gaussian pulse of about 3.3 mV/fC, and a continuous-time discriminator with hysteresis flags pulses above a threshold set on a pin. The channel runs from 1.62 to 1.98 V and one 10 uA reference current, at 0 to 70 C.
+cairn-shaper is a transistor-level readout channel for one avalanche photodiode of a PET detector module, on SKY130. A folded-cascode charge-sensitive amplifier (CSA) integrates the detector charge on a 0.3 pF MIM capacitor and is discharged by an NMOS feedback resistor. The pole-zero network is made of eight copies of the feedback resistor unit, on the same gate and well, and eight capacitor units 4% larger than the feedback capacitor, which make up for the charge that the CSA's finite gain leaves on the detector. The current it passes into the shaper is therefore eight times the detector current at every corner and amplitude. A two-stage CR-RC2 shaper turns that current into a 200 ns semi-Gaussian pulse of about 3.2 mV/fC, and a continuous-time discriminator with hysteresis flags pulses above a threshold set on a pin. The channel runs from 1.62 to 1.98 V and one 10 uA reference current, at 0 to 70 C.
 
 ```
             Cf (1 unit)
@@ -17,32 +17,39 @@ cairn-shaper is a transistor-level readout channel for one avalanche photodiode 
 
 ## Results
 
-Every figure comes from one `signoff run signoff/channel.toml` on the schematic netlists with estimated wire loads, before the core was drawn (doc/blocks/core.md gives the figures of the extracted core). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt.
+Every figure below comes from the `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` of one `bash .ci/run` on a clean clone of commit 28c81ab, with an empty HOME. The core (the CSA's signal devices, Cf, Mf and the pole-zero network) is drawn by layout/core.py, and every row simulates its Magic extraction (C only) with the other blocks as schematic netlists, except the CSA phase margin (see below). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt, and the ff, 70 C, 1.62 V rows at ff.
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| undershoot after 150 fC | 0 to 1 % | 0.36 % | 0.41 % | 0.23 % |
-| undershoot, 30 mismatch samples | 0 to 1 % | 0.33 to 0.42 % | | |
-| baseline 2 us after the peak | within 0.5 % | 0.004 % | 0.001 % | 0.006 % |
-| ENC at 14 pF | at most 1200 e | 964 e | 851 e | 1141 e |
-| INL, 15 to 150 fC | at most 1.5 % | 0.19 % | 0.36 % | 0.49 % |
-| gain sigma/mean, 30 samples | at most 1 % | 0.75 % | | |
-| baseline shift with 5 nA | within 20 mV | 4.2 mV | 4.7 mV | 3.7 mV |
-| power | at most 650 uW | 637 uW | | |
-| peaking time | 190 to 210 ns | 200.0 ns | 207 ns | 199 ns |
-| hits (3, 15, 75, 150 fC) | no error | 0 | 0 | 0 |
-| hits, 30 mismatch samples | no error | 0 | | |
-| hits at 1.62/1.98 V and 0/70 C | no error | 0 | | |
-| undershoot after 15 fC, no leakage | 0 to 1 % | 0.05 % | 0.006 % | 0.11 % |
-| CSA phase margin | at least 60 deg | 97 deg | 98 deg | 96 deg |
-| shaper phase margin (worst loop) | at least 60 deg | 69 deg | 73 deg | 66 deg |
-| rbias loop phase margin | at least 60 deg | 85 deg | 80 deg | 91 deg |
-| start-up after a 10 us ramp | at most 500 us | 218 us | 239 us | 196 us |
-| model peak against transistors | at most 2 % | not built | | |
-| ENC stretch | at most 800 e | 964 e | 851 e | 1141 e |
-| undershoot stretch | at most 0.3 % | 0.36 % | 0.41 % | 0.23 % |
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| undershoot after 150 fC | 0 to 1 % | 0.40 % | 0.45 % | 0.21 % | extracted core |
+| undershoot, 30 mismatch samples | 0 to 1 % | 0.34 to 0.46 % | | | extracted core |
+| baseline 2 us after the peak | within 0.5 % | 0.015 % | 0.012 % | 0.018 % | extracted core |
+| ENC at 14 pF | at most 1200 e | 983 e | 868 e | 1164 e | extracted core |
+| INL, 15 to 150 fC | at most 1.5 % | 0.40 % | 0.14 % | 0.63 % | extracted core |
+| gain sigma/mean, 30 samples | at most 1 % | 0.77 % | | | extracted core |
+| baseline shift with 5 nA | within 20 mV | 4.2 mV | 4.7 mV | 3.7 mV | extracted core |
+| power | at most 650 uW | 637 uW | | | extracted core |
+| peaking time | 190 to 210 ns | 205.3 ns | 212 ns | 205 ns | extracted core |
+| hits (3, 15, 75, 150 fC) | no error | 0 | 0 | 0 | extracted core |
+| hits, 30 mismatch samples | no error | 0 | | | extracted core |
+| hits at 1.62/1.98 V and 0/70 C | no error | 0 | | | extracted core |
+| hits at ff, 70 C, 1.62 V, and over 30 samples there | no error | | | 0, 0 | extracted core |
+| undershoot after 15 fC, no leakage | 0 to 1 % | 0.29 % | 0.20 % | 0.36 % | extracted core |
+| undershoot after 15 fC, 30 mismatch samples | 0 to 1 % | 0.27 to 0.33 % | | | extracted core |
+| CSA back within 1 % after 150 fC, 5 nA | at most 40 us | 19.0 us | 26.6 us | 12.3 us | extracted core |
+| replica residual at SA (core bench) | within 0.45 % | -0.20 % | -0.25 % | 0.33 % | extracted core, load schematic |
+| CSA phase margin | at least 60 deg | 99 deg | 100 deg | 99 deg | schematic core, extracted wiring lumped |
+| shaper phase margin (worst loop) | at least 60 deg | 69 deg | 72 deg | 65 deg | extracted core |
+| rbias loop phase margin | at least 60 deg | 71 deg | 67 deg | 75 deg | extracted core |
+| rbias loop phase margin, 30 mismatch samples | at least 60 deg | 66 to 78 deg | | | extracted core |
+| start-up after a 10 us ramp | at most 500 us | 198 us | 215 us | 179 us | extracted core |
+| model peak against transistors | at most 2 % | not built | | | |
+| ENC stretch | at most 800 e | 983 e | 868 e | 1164 e | extracted core |
+| undershoot stretch | at most 0.3 % | 0.40 % | 0.45 % | 0.21 % | extracted core |
 
-The peaking time is a row at tt only; the ss and ff values are printed by the same bench. Other figures of the same run: 494 mV peak at 150 fC at tt (3.25 mV/fC from the gain bench), R0 of 7.2 MOhm and tau_f of 2.2 us at tt, Y moving 53 mV at full scale, and the CSA back on its baseline 79 us after a full-scale pulse with 5 nA at tt. What is not met or not built yet is listed in signoff/pending, which CI prints.
+The peaking time is a row at tt only; the ss and ff values are printed by the same bench. The replica residual row is a project row, and its limit is derived in signoff/channel.toml from the 1 % undershoot row. Other figures of the same run: 496 mV peak at 150 fC at tt (3.23 mV/fC from the gain bench), R0 of 6.67 MOhm and tau_f of 2.00 us at tt (rbias_loop), the feedback unit's saturated current of 15.7, 12.8 and 21.3 nA at tt, ss and ff with VG 0.39, 0.42 and 0.31 V below VDD, and Y moving 53 mV at full scale at tt. The drawn core has no DRC error in Magic or KLayout, matches its schematic in netgen, covers 28332 um2 and carries 2779 fF of extracted wiring.
+
+csa_loop opens the loop between the CSA output and the pole-zero network, which the drawn core joins on metal, so that one row runs on the schematic csa and pznet with the extraction's wiring lumped onto IN, OUT and Y. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Setting up and running
 
@@ -77,9 +84,9 @@ The threshold is given relative to VBL because the SHOUT baseline follows VREF, 
 
 | cell | function | current at tt |
 |---|---|---|
-| csa | folded cascode, 64 pfet_01v8 input fingers, degenerated NMOS fold sink, RC-filtered gate lines | 201 uA |
+| csa | folded cascode, 64 pfet_01v8 input fingers, degenerated NMOS fold sink, cascodes and a 1.4 pF output MIM | 196 uA |
 | rf_unit | ten nfet_01v8_lvt W=0.42 L=15 in series, in the isolated p-well on VWELL | |
-| pznet | Cf and Mf, with eight Cpz and eight Mpz units | |
+| pznet | Cf and Mf, with eight Cpz units (4% larger than Cf) and eight Mpz units | |
 | core | csa and pznet, drawn by layout/core.py (doc/blocks/core.md) | |
 | csa_bias, frontend | the csa's references and gate filters (schematic), and the core with them and the p-well junction | |
 | rbias | four rf_units against a poly resistor, loop amplifier driving VG | 5.4 uA |

@@ -16,7 +16,7 @@ Every gate line enters on metal 1 at a labelled pad (VBN, VBP, VCN, VCP). The bi
 
 ## Feedback array
 
-Cf and the eight Cpz are 12.1 x 12.1 um cap_mim_m3_1 units on a 25.5 um pitch, Cf in the centre, with a ring of 16 dummy units around the 3 x 3 array. The dummies have both plates on VSS, and LVS drops them. Under every MIM sits its own rf_unit (ten nfet_01v8_lvt W 0.42 L 15, folded into ten rows on one poly column), Mf under Cf and each Mpz under its Cpz. The wiring of every cell is the same:
+Cf is a 12.1 x 12.1 um cap_mim_m3_1 unit and the eight Cpz are 12.34 x 12.34 um units, 4% more area, on a 25.5 um pitch, Cf in the centre, with a ring of 16 dummy units of the Cpz size around the 3 x 3 array. The larger Cpz puts the replica's zero where the CSA's finite gain puts its pole (see ../notes/core-residual-finite-gain.md). Cf keeps the ring's plate places, so its wiring is the same as every other cell's. The dummies have both plates on VSS, and LVS drops them. Under every MIM sits its own rf_unit (ten nfet_01v8_lvt W 0.42 L 15, folded into ten rows on one poly column), Mf under Cf and each Mpz under its Cpz. The wiring of every cell is the same:
 
 - the unit's B end climbs on metal 1 and metal 2 to the tab of its own MIM's bottom plate (metal 3),
 - the A end runs on metal 2 to a metal 3 island beside the MIM and up to a metal 4 strap that joins the top plates,
@@ -41,39 +41,32 @@ The old core ports (IN OUT Y VG VWELL IBN IBP VDD VSS) belong to cells/frontend.
 
 ## Sign-off
 
-`signoff run signoff/core.toml` finds no DRC error in Magic's full rules or in the KLayout deck, and netgen matches the layout with the schematic (cells/core.spice with cells/pznet.spice). The cell is 203.3 x 139.1 um (core.area_um2 28283) and carries 2772 fF of wiring capacitance (core.wiring_fF), most of it between the supplies (1161 fF) and from VDD to VWELL (768 fF, the well area).
+`signoff run signoff/core.toml` finds no DRC error in Magic's full rules or in the KLayout deck, and netgen matches the layout with the schematic (cells/core.spice with cells/pznet.spice). The cell is 203.3 x 139.3 um (core.area_um2 28332) and carries 2779 fF of wiring capacitance (core.wiring_fF), most of it between the supplies and from VDD to VWELL (the well area). These figures come from the sign-off run of one `bash .ci/run` on a clean clone of commit 28c81ab.
 
 | net pair | extracted |
 |---|---|
-| OUT to Y | 123.1 fF |
+| OUT to Y | 127.5 fF |
 | OUT to IN | 15.7 fF |
-| IN, total | 130 fF |
-| OUT, total | 271 fF |
-| Y, total | 204 fF |
+| IN to everything else | 113 fF |
+| OUT to everything else | 132 fF |
+| Y to everything else | 80 fF |
 
-OUT to Y and OUT to IN are mostly the fringe of each MIM's top plate to its own bottom plate, about 15.4 fF a unit, which Cf and the Cpz share alike. It raises Cf and Cpz by about 5% together and leaves 0.3 fF of IN to OUT that the replica does not copy, 0.1% of Cf.
+OUT to Y and OUT to IN are mostly the fringe of each MIM's top plate to its own bottom plate, about 15.5 fF a unit, which Cf and the Cpz share alike (signoff extract signoff/core.toml core). It raises Cf and Cpz by about 5% together and leaves about 0.3 fF of IN to OUT that the replica does not copy, 0.1% of Cf.
 
-The same run simulates the core bench on the extracted core with the other blocks schematic. The replica residual is 0.31% of the SA peak at tt, 0.26% at ss and 0.49% at ff, so the core_residual row misses at ff (see ../notes/core-residual-ff.md). The planted layout fault tests/faults/core_bridge_on_island.patch moves the bottom-plate bridges onto the OUT islands and is caught by LVS (OUT and Y shorted). The fault that drops one Mpz unit cannot be judged on that row while the row misses at ff without it.
+The same run simulates the core bench on the extracted core with the other blocks schematic. The replica residual is -0.20% of the SA peak at tt, -0.25% at ss and +0.33% at ff against the 0.45% of the core_residual row. The row stays on the pending list only because its load (stage A, the bias cells and rbias) is not drawn yet. The planted layout fault tests/faults/core_bridge_on_island.patch moves the bottom-plate bridges onto the OUT islands and is caught by LVS (OUT and Y shorted). The fault that drops one Mpz unit from pznet, and so from the drawing, is caught by the core_residual row.
 
 ## Results in the channel
 
-Every row of signoff/channel.toml now simulates the extracted core. One corner each, `signoff sim signoff/channel.toml BENCH --corner C --samples 0`, against the same cells with the schematic core (`--schematic`, no wire loads):
+Every row of signoff/channel.toml but the CSA phase margin simulates the extracted core. From the same CI run:
 
-| figure | corner | extracted | schematic |
+| figure | tt | ss | ff |
 |---|---|---|---|
-| peak at 150 fC | tt | 480.3 mV | 487.0 mV |
-| peaking time | tt | 202.6 ns | 200.7 ns |
-| undershoot at 150 fC | tt | 0.322% | 0.281% |
-| baseline 2 us after the peak | tt | 0.073% | 0.066% |
-| ENC at 14 pF | ff | 1163 e | 1152 e |
-| ENC at 14 pF | tt | 983 e | 974 e |
-| peak at 15 fC, no leakage | tt | 45.4 mV | 46.0 mV |
-| undershoot at 15 fC | tt | 0.213% | 0.227% |
-| undershoot at 150 fC | ss | 0.373% | |
-| undershoot at 150 fC | ff | 0.145% | |
-| ENC at 14 pF | ss | 868 e | |
-| start-up after a 10 us ramp | tt | 198 us | |
-| core residual after 15 fC | ff | 0.490% | 0.485% |
-| core residual after 15 fC | tt | 0.312% | 0.307% |
+| peak at 150 fC | 496 mV | 514 mV | 456 mV |
+| peaking time | 205.3 ns | 212.0 ns | 205.1 ns |
+| undershoot at 150 fC | 0.40% | 0.45% | 0.21% |
+| undershoot at 15 fC, no leakage | 0.29% | 0.20% | 0.36% |
+| ENC at 14 pF | 983 e | 868 e | 1164 e |
+| CSA step per fC at 15 fC (core bench) | 2.79 mV | 2.53 mV | 3.04 mV |
+| start-up after a 10 us ramp | 198 us | 215 us | 179 us |
 
-The ENC at ff stays under the 1200 e limit. The dummy MIMs appear in the extraction as 16 capacitors from VSS to VSS, which the LVS drops before netgen compares. IN carries 130 fF of wiring against the 200 fF that the schematic estimate assumed.
+The ENC at ff stays under the 1200 e limit. The dummy MIMs appear in the extraction as capacitors from VSS to VSS, which the LVS drops before netgen compares. IN carries 113 fF of drawn wiring against the 200 fF that the schematic estimate assumed.
