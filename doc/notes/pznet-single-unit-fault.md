@@ -4,4 +4,6 @@ With one of the eight Mpz units removed (tests/faults/drop_mpz_unit.patch), a 15
 
 With the 150 um lvt unit, which saturates at about 16 nA at tt, the same fault gives 0.40% at tt and 0.43% at ss after 150 fC, and 0.68% at tt after 15 fC (schematic, pulse and pulse_small benches), against 0.27%, 0.34% and 0.23% without it. Still inside 1%.
 
-The fault therefore does not fail the undershoot row, and it stays on the pending list as a missed case. The design is not changed for it. The project's own row undershoot_small (15 fC, no leakage) now holds the replica in its linear region, where it measured 0.05% at tt with the first cut's unit and measures 0.23% with the present one.
+With the core drawn and the Cpz units 4% larger than Cf, the fault (which now drops the unit from the drawing too) gives 0.43 to 0.54% after 150 fC and 0.72 to 0.88% after 15 fC at tt, ss and ff (extracted core, signoff sim with the patch applied). The core bench sees it directly: the residual at SA goes to -0.50 to -0.70% of the SA peak against the 0.45% of the core_residual row, which catches it (fault drop_mpz_unit_core).
+
+The fault therefore does not fail the two undershoot rows, and those two entries stay on the pending list as missed cases. The design is not changed for it. The project's own row undershoot_small (15 fC, no leakage) now holds the replica in its linear region, where it measured 0.05% at tt with the first cut's unit and measures 0.23% with the present one.
