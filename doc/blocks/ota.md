@@ -24,7 +24,7 @@ Currents are in uA and lengths in um. Widths follow from the currents, because m
 | iout | second-stage current | 5 | 40 | 5 |
 | wp, lp | input pair W and L | 140, 2 | 120, 4 | 80, 4 |
 | lload | mirror load L | 10 | 10 | 6 |
-| wlu | mirror load W/L per uA | 0.1 | 0.1 | 0.2 |
+| wlu | mirror load W/L per uA | 0.2 | 0.1 | 0.2 |
 | wlo | second-stage W/L per uA, 0 for wlu | 1 (W=10 L=2) | 0 | 0 |
 | wcc | side of the square Cc | 40 (3.2 pF) | 37 (2.7 pF) | 30 (1.8 pF) |
 | lrz | length of the nulling resistor | 140 (46 kOhm) | 8 (2.9 kOhm) | 250 (82 kOhm) |
