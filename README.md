@@ -47,7 +47,7 @@ Every figure below comes from the `signoff run signoff/channel.toml` and `signof
 | ENC stretch | at most 800 e | 983 e | 868 e | 1164 e | extracted core |
 | undershoot stretch | at most 0.3 % | 0.40 % | 0.45 % | 0.21 % | extracted core |
 
-The peaking time is a row at tt only; the ss and ff values are printed by the same bench. The replica residual row is a project row, and its limit is derived in signoff/channel.toml from the 1 % undershoot row. Other figures of the same run: 496 mV peak at 150 fC at tt (3.23 mV/fC from the gain bench), R0 of 6.67 MOhm and tau_f of 2.00 us at tt (rbias_loop), the feedback unit's saturated current of 15.7, 12.8 and 21.3 nA at tt, ss and ff with VG 0.39, 0.42 and 0.31 V below VDD, and Y moving 53 mV at full scale at tt. The drawn core has no DRC error in Magic or KLayout, matches its schematic in netgen, covers 28332 um2 and carries 2779 fF of extracted wiring.
+The peaking time is a row at tt only; the ss and ff values are printed by the same bench. The replica residual row is a project row, and its limit is derived in signoff/channel.toml from the 1 % undershoot row. Other figures of the same run: 496 mV peak at 150 fC at tt (3.23 mV/fC from the gain bench), R0 of 6.67 MOhm and tau_f of 2.00 us at tt (rbias_loop), the feedback unit's saturated current of 15.7, 12.8 and 21.3 nA at tt, ss and ff with VG 0.39, 0.42 and 0.31 V below VDD, and Y moving 53 mV at full scale at tt. Across the 30 mismatch samples of rbias_loop at tt, R0 spans 5.86 to 7.53 MOhm (sigma 0.37), tau_f 1.76 to 2.26 us (sigma 0.11) and the unit's saturated current 12.8 to 19.6 nA (sigma 1.5), read from the samples' post.log files of the same run; `signoff sim signoff/channel.toml rbias_loop --corner tt` prints the same ranges. The drawn core has no DRC error in Magic or KLayout, matches its schematic in netgen, covers 28332 um2 and carries 2779 fF of extracted wiring.
 
 csa_loop opens the loop between the CSA output and the pole-zero network, which the drawn core joins on metal, so that one row runs on the schematic csa and pznet with the extraction's wiring lumped onto IN, OUT and Y. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). What is not met or not built yet is listed in signoff/pending, which CI prints.
 
