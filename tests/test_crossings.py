@@ -57,9 +57,9 @@ def write_values(build, bench, rows):
     (build / f"scratch.sim.{bench}" / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
 
 
-def run_generator(tmp_path):
+def run_generator(tmp_path, extra=""):
     config = tmp_path / "scratch.toml"
-    config.write_text(CONFIG)
+    config.write_text(CONFIG + extra)
     output = tmp_path / "crossings.md"
     status = crossings.main([str(config), str(tmp_path / "build"), str(output)])
     return status, output.read_text()
@@ -148,10 +148,7 @@ def test_a_drawn_cell_is_named_in_the_heading(tmp_path):
     build = tmp_path / "build"
     write_run(build, "rbias_loop", "sf_cold", "pm_deg = 78.9\n")
     write_values(build, "rbias_loop", [("bias_loop_phase_margin", "sf_cold", 78.9)])
-    config = tmp_path / "scratch.toml"
-    config.write_text(CONFIG + '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
-    output = tmp_path / "crossings.md"
-    crossings.main([str(config), str(build), str(output)])
-    heading = output.read_text().splitlines()[0]
+    _, text = run_generator(tmp_path, '\n[[cell]]\nname = "core"\nlayout = "build/gds/core.gds"\n')
+    heading = text.splitlines()[0]
     assert "the extracted layout of core with the schematic netlists of the other blocks" in heading
     assert "estimated wire loads" not in heading
