@@ -1,0 +1,397 @@
+"""The channel as its equations, with parameters from the model bench's block runs.
+
+The chain is linear from the detector current to SHOUT: the CSA's transimpedance, then
+stage A (pole-zero network into the transimpedance stage) and stage B, each a sum of
+poles and residues fitted to an AC run with its real source and load. The CSA's own
+level follows the feedback unit's current law, which the rate terms need.
+"""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cairn_shaper import measure
+
+ELECTRON_CHARGE = 1.602176634e-19
+FWHM_PER_SIGMA = 2.0 * math.sqrt(2.0 * math.log(2.0))
+
+# fixture's charge pulse: 0.5 ns edges and 1.5 ns flat, taken as a 2 ns rectangle
+CHARGE_WIDTH = 2e-9
+CHARGE_CENTROID = 1.25e-9
+
+# APD and crystal at 511 keV (see doc/blocks/model.md for the sources)
+PRIMARY_PAIRS_511 = 2000.0
+EXCESS_NOISE_FACTOR = 3.4
+CHARGE_511 = 100e-15
+
+# pile-up inspection: pulses closer than this are rejected, not measured
+RESOLVING_TIME = 1e-6
+
+STAGES = ("csa", "stage_a", "stage_b")
+
+
+class ModelError(ValueError):
+    """A parameter file is missing or garbled, or a figure can't be made from it."""
+
+
+def _number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ModelError(f"{where}: not a number ({value!r})")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ModelError(f"{where}: not finite")
+    return value
+
+
+def _complex_list(value, where):
+    if not isinstance(value, list) or not value:
+        raise ModelError(f"{where}: not a list of [real, imaginary] pairs")
+    out = []
+    for index, pair in enumerate(value):
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise ModelError(f"{where}[{index}]: not a [real, imaginary] pair")
+        out.append(complex(_number(pair[0], where), _number(pair[1], where)))
+    return np.array(out)
+
+
+def _get(mapping, key, where):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise ModelError(f"{where}: no '{key}'")
+    return mapping[key]
+
+
+@dataclass
+class Stage:
+    """A transfer as direct term plus poles and residues (complex pairs both listed)."""
+
+    poles: np.ndarray
+    residues: np.ndarray
+    direct: float = 0.0
+
+    def __call__(self, s):
+        s = np.asarray(s, dtype=complex)
+        value = np.full(s.shape, self.direct, dtype=complex)
+        for pole, residue in zip(self.poles, self.residues):
+            value = value + residue / (s - pole)
+        return value
+
+    def to_json(self):
+        return {"poles": [[p.real, p.imag] for p in self.poles],
+                "residues": [[r.real, r.imag] for r in self.residues],
+                "direct": float(self.direct)}
+
+    @classmethod
+    def from_json(cls, data, where):
+        poles = _complex_list(_get(data, "poles", where), f"{where}.poles")
+        residues = _complex_list(_get(data, "residues", where), f"{where}.residues")
+        if len(poles) != len(residues):
+            raise ModelError(f"{where}: {len(poles)} poles against {len(residues)} residues")
+        if np.any(poles.real >= 0):
+            raise ModelError(f"{where}: a pole is not in the left half-plane")
+        return cls(poles, residues, _number(_get(data, "direct", where), f"{where}.direct"))
+
+
+def load_parameters(path):
+    """Read a parameter file that the model bench wrote, and check every key."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter file")
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path}: not a readable parameter file ({error})") from None
+    Channel(data)
+    return data
+
+
+def _rectangle_response(pole, t, width):
+    """Response of 1/(s - pole) to a unit-area rectangle of the given width, from t = 0."""
+    t = np.asarray(t, dtype=float)
+    out = np.zeros(t.shape, dtype=complex)
+    rising = (t > 0) & (t < width)
+    after = t >= width
+    out[rising] = (np.exp(pole * t[rising]) - 1.0) / (pole * width)
+    out[after] = np.exp(pole * t[after]) * (1.0 - np.exp(-pole * width)) / (pole * width)
+    return out
+
+
+class Channel:
+    """Shaped pulse, noise and rate figures of one corner's block runs."""
+
+    def __init__(self, parameters):
+        if not isinstance(parameters, dict):
+            raise ModelError("parameters: not a table")
+        self.parameters = parameters
+        self.stages = {name: Stage.from_json(_get(parameters, name, "parameters"), name) for name in STAGES}
+        unit = _get(parameters, "unit", "parameters")
+        self.r0 = _number(_get(unit, "r0_ohm", "unit"), "unit.r0_ohm")
+        self.isat = _number(_get(unit, "isat_a", "unit"), "unit.isat_a")
+        self.unit_sigma = _number(_get(unit, "sigma_pct", "unit"), "unit.sigma_pct") / 100.0
+        self.replica_units = _number(_get(unit, "replica_units", "unit"), "unit.replica_units")
+        self.leakage = _number(_get(parameters, "leakage_a", "parameters"), "leakage_a")
+        self.top_swing = _number(_get(parameters, "top_swing_v", "parameters"), "top_swing_v")
+        noise = _get(parameters, "noise", "parameters")
+        self.noise_capacitance = np.array([_number(c, "noise.capacitance_f") for c in _get(noise, "capacitance_f", "noise")])
+        self.noise_terms = {}
+        for term in ("parallel_flicker", "parallel_white", "series_flicker", "series_white"):
+            values = _get(noise, term, "noise")
+            if not isinstance(values, list) or len(values) != len(self.noise_capacitance):
+                raise ModelError(f"noise.{term}: needs one value for each capacitance")
+            self.noise_terms[term] = np.array([_number(v, f"noise.{term}") for v in values])
+        if len(self.noise_capacitance) < 3:
+            raise ModelError("noise: needs at least three detector capacitances")
+        for name in ("r0", "isat", "top_swing"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name}: must be positive")
+        if self.isat <= self.leakage:
+            raise ModelError("unit.isat_a: not above the leakage, so the CSA latches at any rate")
+        self._poles, self._residues = self._chain_expansion()
+        self._unit_peak, self._peaking = self._find_peak()
+
+    @classmethod
+    def from_file(cls, path):
+        return cls(load_parameters(path))
+
+    # chain
+
+    def transfer(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        value = np.ones(s.shape, dtype=complex)
+        for stage in self.stages.values():
+            value = value * stage(s)
+        return value
+
+    def _chain_expansion(self):
+        """Poles and residues of the product of the three stages."""
+        poles, residues = [], []
+        for name, stage in self.stages.items():
+            others = [self.stages[other] for other in STAGES if other != name]
+            for pole, residue in zip(stage.poles, stage.residues):
+                value = residue
+                for other in others:
+                    value = value * other(pole)
+                poles.append(pole)
+                residues.append(complex(value))
+        poles = np.array(poles)
+        for index, pole in enumerate(poles):
+            if np.any(np.abs(np.delete(poles, index) - pole) < 1e-9 * abs(pole)):
+                raise ModelError("two stages share a pole, so the chain has no simple expansion")
+        if sum(abs(stage.direct) > 0 for stage in self.stages.values()) == len(STAGES):
+            raise ModelError("every stage has a direct term, so the chain passes the charge pulse straight through")
+        return poles, np.array(residues)
+
+    def pulse(self, t, charge):
+        """SHOUT less its idle level for a charge arriving at t = 0."""
+        t = np.asarray(t, dtype=float)
+        value = np.zeros(t.shape, dtype=complex)
+        start = CHARGE_CENTROID - CHARGE_WIDTH / 2
+        for pole, residue in zip(self._poles, self._residues):
+            value = value + residue * _rectangle_response(pole, t - start, CHARGE_WIDTH)
+        return charge * value.real
+
+    def _find_peak(self):
+        t = np.arange(0.0, 5e-6, 1e-9)
+        v = self.pulse(t, 1.0)
+        index = int(np.argmax(v))
+        if index == 0 or index == len(t) - 1 or v[index] <= 0:
+            raise ModelError("the modelled pulse has no positive peak within 5 us")
+        fine = np.linspace(t[index - 1], t[index + 1], 201)
+        values = self.pulse(fine, 1.0)
+        best = int(np.argmax(values))
+        return float(values[best]), float(fine[best] - CHARGE_CENTROID)
+
+    def peak(self, charge):
+        return charge * self._unit_peak, self._peaking
+
+    @property
+    def gain(self):
+        """Shaped peak per charge, V/C."""
+        return self._unit_peak
+
+    # CSA and pole-zero figures
+
+    def csa_response(self, t):
+        """CSA output above idle per unit charge, from the CSA stage alone."""
+        stage = self.stages["csa"]
+        value = np.zeros(np.shape(t), dtype=complex)
+        start = CHARGE_CENTROID - CHARGE_WIDTH / 2
+        for pole, residue in zip(stage.poles, stage.residues):
+            value = value + residue * _rectangle_response(pole, np.asarray(t, dtype=float) - start, CHARGE_WIDTH)
+        return value.real
+
+    def _csa_figures(self):
+        t = np.arange(0.0, 20e-6, 1e-9)
+        v = self.csa_response(t)
+        index = int(np.argmax(v))
+        top = float(v[index])
+        if top <= 0 or index == len(t) - 1:
+            raise ModelError("the CSA response has no positive peak within 20 us")
+        low = t[np.argmax(v >= 0.1 * top)]
+        high = t[np.argmax(v >= 0.9 * top)]
+        fallen = np.nonzero(v[index:] <= top / math.e)[0]
+        if len(fallen) == 0:
+            raise ModelError("the CSA response does not decay to 1/e within 20 us")
+        return top, float(high - low), float(t[index + fallen[0]] - t[index])
+
+    @property
+    def charge_gain(self):
+        """CSA output peak per charge, V/C (its decay during the rise included)."""
+        return self._csa_figures()[0]
+
+    @property
+    def csa_rise_time(self):
+        """10 to 90 % rise of the CSA output after a charge."""
+        return self._csa_figures()[1]
+
+    @property
+    def feedback_time_constant(self):
+        """Time from the CSA peak until it has fallen to 1/e of it."""
+        return self._csa_figures()[2]
+
+    @property
+    def pz_residual_pct(self):
+        """Signed extreme of the shaped tail from 1 us after the peak, in % of peak."""
+        t = np.arange(-1e-6, 30e-6, 2e-9)
+        return float(measure.tail_residual(t, self.pulse(t, 1.0), 0.0))
+
+    @property
+    def replica_residual_sigma_pct(self):
+        """Sigma of the slow tail from the replica units' mismatch, in % of peak.
+
+        A ratio error e between the network and Cf R0 leaves a slow current of e Q / tau_f
+        per unit input charge, which the shaper passes at its DC transimpedance.
+        """
+        ratio_sigma = self.unit_sigma * math.sqrt(1.0 + 1.0 / self.replica_units)
+        return float(100.0 * ratio_sigma * self.dc_transimpedance / (self.feedback_time_constant * self._unit_peak))
+
+    # noise
+
+    def noise_density(self, frequency, detector_capacitance=14e-12):
+        """Input-referred current noise density at IN, A^2/Hz, from the four fitted terms."""
+        f = np.asarray(frequency, dtype=float)
+        terms = self.noise_coefficients(detector_capacitance)
+        return (terms["parallel_flicker"] / f + terms["parallel_white"]
+                + terms["series_flicker"] * f + terms["series_white"] * f * f)
+
+    def noise_coefficients(self, detector_capacitance=14e-12):
+        """The four density coefficients at a detector capacitance, each quadratic in it."""
+        low, high = self.noise_capacitance.min(), self.noise_capacitance.max()
+        if not (0.0 < detector_capacitance <= 3.0 * high) or detector_capacitance < 0.1 * low:
+            raise ModelError(f"detector capacitance {detector_capacitance:g} F is far outside the block runs")
+        out = {}
+        for term, values in self.noise_terms.items():
+            order = min(2, len(values) - 1)
+            fit = np.polyfit(self.noise_capacitance * 1e12, values, order)
+            out[term] = float(np.polyval(fit, detector_capacitance * 1e12))
+        return out
+
+    def enc(self, detector_capacitance=14e-12):
+        """Equivalent noise charge in electrons rms, over 100 Hz to 100 MHz."""
+        f = np.logspace(2, 8, 2401)
+        density = self.noise_density(f, detector_capacitance) * np.abs(self.transfer(f)) ** 2
+        rms = math.sqrt(float(np.trapezoid(density, f)))
+        return rms / self._unit_peak / ELECTRON_CHARGE
+
+    def enc_terms(self, detector_capacitance=14e-12):
+        """ENC of each density term alone, electrons rms."""
+        f = np.logspace(2, 8, 2401)
+        gain = np.abs(self.transfer(f)) ** 2
+        coefficients = self.noise_coefficients(detector_capacitance)
+        shapes = {"parallel_flicker": 1.0 / f, "parallel_white": np.ones_like(f),
+                  "series_flicker": f, "series_white": f * f}
+        return {term: math.sqrt(max(0.0, float(np.trapezoid(coefficients[term] * shapes[term] * gain, f))))
+                / self._unit_peak / ELECTRON_CHARGE for term in shapes}
+
+    # rate
+
+    @property
+    def dc_transimpedance(self):
+        """SHOUT shift per ampere of mean input current."""
+        return float(self.transfer(np.array([1e-3]))[0].real)
+
+    def latch_rate(self, charge):
+        return (self.isat - self.leakage) / charge
+
+    def baseline_shift(self, rate, charge):
+        if rate < 0 or charge <= 0:
+            raise ModelError("rate must be positive and charge above zero")
+        if rate >= self.latch_rate(charge):
+            raise ModelError(f"{rate:g} Hz of {charge:g} C is past the latch rate, where the CSA saturates")
+        return self.dc_transimpedance * rate * charge
+
+    def unit_current(self, voltage):
+        """Feedback unit current at a drain-source voltage: linear at R0, saturating at I_sat."""
+        return self.isat * np.tanh(np.asarray(voltage, dtype=float) / (self.r0 * self.isat))
+
+    def csa_levels(self, arrivals, charges):
+        """CSA output above idle just before each arrival, with the unit's current law."""
+        arrivals, charges = _train_inputs(arrivals, charges)
+        capacitance = 1.0 / self.charge_gain
+        idle = self.r0 * self.isat * math.atanh(self.leakage / self.isat)
+        step = self.feedback_time_constant / 200.0
+        level = idle
+        now = 0.0 if len(arrivals) == 0 else min(0.0, arrivals[0])
+        levels = []
+        for arrival, charge in zip(arrivals, charges):
+            while now < arrival:
+                dt = min(step, arrival - now)
+                level = _rk4(level, dt, lambda v: (self.leakage - self.unit_current(v)) / capacitance)
+                now += dt
+            levels.append(level - idle)
+            level += charge / capacitance
+        return np.array(levels)
+
+    def train(self, t, arrivals, charges):
+        """SHOUT less its idle level for a train, by superposition of the linear chain."""
+        arrivals, charges = _train_inputs(arrivals, charges)
+        t = np.asarray(t, dtype=float)
+        total = np.zeros(t.shape)
+        for arrival, charge in zip(arrivals, charges):
+            later = t > arrival
+            total[later] += self.pulse(t[later] - arrival, charge)
+        return total
+
+    def baseline_sigma(self, rate, charge):
+        """Spread of the level under a pulse from earlier pulses' tails (Campbell), V rms."""
+        t = np.arange(RESOLVING_TIME, 200e-6, 2e-9)
+        tail = self.pulse(t, charge)
+        return math.sqrt(rate * float(np.trapezoid(tail * tail, t)))
+
+    def energy_resolution(self, rate, charge=CHARGE_511, detector_capacitance=14e-12):
+        """FWHM energy resolution at 511 keV in percent, with each term."""
+        peak = self.peak(charge)[0]
+        statistics = FWHM_PER_SIGMA * math.sqrt(EXCESS_NOISE_FACTOR / PRIMARY_PAIRS_511)
+        electrons = charge / ELECTRON_CHARGE
+        noise = FWHM_PER_SIGMA * self.enc(detector_capacitance) / electrons
+        baseline = FWHM_PER_SIGMA * self.baseline_sigma(rate, charge) / peak
+        shift = self.baseline_shift(rate, charge) / peak
+        terms = {"statistics_pct": 100 * statistics, "noise_pct": 100 * noise, "baseline_pct": 100 * baseline}
+        terms["fwhm_pct"] = math.sqrt(sum(value * value for value in terms.values()))
+        terms["peak_shift_pct"] = 100 * shift
+        terms["pile_up_loss_pct"] = 100 * (1.0 - math.exp(-2.0 * rate * RESOLVING_TIME))
+        return terms
+
+
+def _rk4(value, dt, slope):
+    k1 = slope(value)
+    k2 = slope(value + 0.5 * dt * k1)
+    k3 = slope(value + 0.5 * dt * k2)
+    k4 = slope(value + dt * k3)
+    return float(value + dt * (k1 + 2 * k2 + 2 * k3 + k4) / 6.0)
+
+
+def _train_inputs(arrivals, charges):
+    arrivals = np.asarray(arrivals, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if charges.ndim == 0:
+        charges = np.full(arrivals.shape, float(charges))
+    if arrivals.ndim != 1 or arrivals.shape != charges.shape:
+        raise ModelError("arrivals and charges differ in shape")
+    if not (np.all(np.isfinite(arrivals)) and np.all(np.isfinite(charges))):
+        raise ModelError("arrivals or charges are not finite")
+    if np.any(np.diff(arrivals) < 0):
+        raise ModelError("arrivals are not in time order")
+    return arrivals, charges

@@ -1,0 +1,404 @@
+"""Block runs of the channel model, run by the model bench at one corner."""
+
+import json
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cairn_shaper import model
+from cairn_shaper.waveform import column, read_table, read_values
+
+ROOT = Path(__file__).resolve().parent.parent
+FIXTURE = ROOT / "benches" / "fixture.spice"
+BLOCK_DECKS = ROOT / "benches" / "model"
+
+# the drawn core comes from the sign-off's netlist, extracted or schematic
+DRAWN = {"cells/core.spice", "cells/pznet.spice"}
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed or left no usable output."""
+
+
+def _assembled(lines):
+    """Deck lines with project includes made absolute, the fixture inlined, drawn cells dropped."""
+    out = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            name = words[1].strip("\"'")
+            if name in DRAWN:
+                continue
+            if name == "benches/fixture.spice":
+                out += _assembled(FIXTURE.read_text().splitlines())
+                continue
+            line = f".include {(ROOT / name).resolve()}"
+        out.append(line)
+    return out
+
+
+def _deck(title, header, netlist, lines):
+    text = [title, f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"]
+    text += _assembled(lines)
+    if text[-1].strip().lower() != ".end":
+        text.append(".end")
+    return "\n".join(text) + "\n"
+
+
+def channel_deck(body_lines, header, netlist, title="cairn-shaper model block run"):
+    """A deck of the channel fixture on the sign-off's header and netlist, then the body."""
+    return _deck(title, header, netlist, [".include benches/fixture.spice"] + list(body_lines))
+
+
+def block_deck(name, header, netlist, parameters=None):
+    """One of the model's block decks (benches/model/NAME.sp) on the sign-off's netlist."""
+    path = BLOCK_DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"no block deck {path}")
+    lines = path.read_text().splitlines()
+    values = [f".param {key}={value!r}" for key, value in (parameters or {}).items()]
+    return _deck(lines[0], header, netlist, values + lines[1:])
+
+
+def run_ngspice(deck_path):
+    """Run one deck in batch mode in its own folder; any error voids the run."""
+    deck_path = Path(deck_path)
+    log = deck_path.with_suffix(".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                                stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck_path.name} (see {log.name})")
+    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses"):
+        if marker in text:
+            raise SimulationError(f"{deck_path.name}: '{marker}' in {log.name}")
+    return text
+
+
+# rational fits
+
+def _basis(s, poles):
+    """Real basis of partial fractions: one column per real pole, two per complex pair."""
+    columns = []
+    index = 0
+    while index < len(poles):
+        pole = poles[index]
+        if abs(pole.imag) > 0:
+            columns.append(1.0 / (s - pole) + 1.0 / (s - np.conj(pole)))
+            columns.append(1j / (s - pole) - 1j / (s - np.conj(pole)))
+            index += 2
+        else:
+            columns.append(1.0 / (s - pole))
+            index += 1
+    return np.stack(columns, axis=1)
+
+
+def _residues(coefficients, poles):
+    residues = []
+    index = 0
+    while index < len(poles):
+        if abs(poles[index].imag) > 0:
+            residue = coefficients[index] + 1j * coefficients[index + 1]
+            residues += [residue, np.conj(residue)]
+            index += 2
+        else:
+            residues.append(complex(coefficients[index]))
+            index += 1
+    return np.array(residues)
+
+
+def _pole_matrix(poles):
+    size = len(poles)
+    matrix = np.zeros((size, size))
+    ones = np.zeros(size)
+    index = 0
+    while index < size:
+        pole = poles[index]
+        if abs(pole.imag) > 0:
+            matrix[index:index + 2, index:index + 2] = [[pole.real, pole.imag], [-pole.imag, pole.real]]
+            ones[index:index + 2] = [2.0, 0.0]
+            index += 2
+        else:
+            matrix[index, index] = pole.real
+            ones[index] = 1.0
+            index += 1
+    return matrix, ones
+
+
+def _sorted_poles(poles):
+    poles = np.array(poles, dtype=complex)
+    poles = np.where(poles.real > 0, -np.conj(poles), poles)
+    out = []
+    for pole in sorted(poles, key=lambda p: (abs(p), p.imag)):
+        if abs(pole.imag) < 1e-6 * abs(pole):
+            out.append(complex(pole.real, 0.0))
+        elif pole.imag > 0:
+            out += [pole, np.conj(pole)]
+    return np.array(out)
+
+
+def fit_stage(frequency, response, order, direct=False, iterations=40):
+    """Vector fit of a transfer to `order` poles (relative error weighting)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    weight = 1.0 / np.abs(response)
+    low, high = np.log10(frequency[0]), np.log10(frequency[-1])
+    pairs = order // 2
+    start = []
+    for beta in 2 * np.pi * np.logspace(low, high, max(pairs, 1)):
+        if pairs:
+            start += [complex(-beta / 100, beta), complex(-beta / 100, -beta)]
+    if order % 2:
+        start.append(complex(-2 * np.pi * 10 ** ((low + high) / 2), 0))
+    poles = _sorted_poles(start)
+
+    for _ in range(iterations):
+        basis = _basis(s, poles)
+        columns = [basis]
+        if direct:
+            columns.append(np.ones((len(s), 1)))
+        columns.append(-response[:, None] * basis)
+        matrix = np.hstack(columns) * weight[:, None]
+        target = response * weight
+        solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                       np.concatenate([target.real, target.imag]), rcond=None)
+        sigma = solution[-len(poles):]
+        pole_matrix, ones = _pole_matrix(poles)
+        poles = _sorted_poles(np.linalg.eigvals(pole_matrix - np.outer(ones, sigma)))
+
+    basis = _basis(s, poles)
+    columns = [basis] + ([np.ones((len(s), 1))] if direct else [])
+    matrix = np.hstack(columns) * weight[:, None]
+    target = response * weight
+    solution, *_ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                   np.concatenate([target.real, target.imag]), rcond=None)
+    residues = _residues(solution[:basis.shape[1]], poles)
+    stage = model.Stage(poles, residues, float(solution[-1]) if direct else 0.0)
+    error = float(np.max(np.abs(stage(s) / response - 1.0)))
+    return stage, error
+
+
+def fit_best(frequency, response, direct=False, orders=range(2, 11), tolerance=0.005):
+    """The lowest order whose largest relative error in the band is within tolerance."""
+    best = None
+    for order in orders:
+        stage, error = fit_stage(frequency, response, order, direct)
+        if best is None or error < best[1]:
+            best = (stage, error, order)
+        if error <= tolerance:
+            break
+    return best
+
+
+# block runs
+
+FIT_BAND = (300.0, 2e7)
+NOISE_BAND = (100.0, 1e8)
+DETECTOR = 14e-12
+LEAKAGE = 5e-9
+REPLICA_UNITS = 8
+SWING_STEP = 30e-15
+SWING_PERIOD = 0.5e-6
+SWING_START = 5e-6
+SWING_DROOP = 0.9
+
+
+def _stages(folder):
+    table = read_table(Path(folder) / "ac.txt")
+    frequency = column(table, "frequency").real
+    csa = column(table, "v(xdut.csaout)")
+    sa = column(table, "v(xdut.sa)")
+    shout = column(table, "v(shout)")
+    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
+    if band.sum() < 40:
+        raise SimulationError("ac.txt: too few points in the fitting band")
+    out, errors = {}, {}
+    for name, response, direct in (("csa", csa, False), ("stage_a", sa / csa, True), ("stage_b", shout / sa, False)):
+        stage, error, order = fit_best(frequency[band], response[band], direct)
+        out[name] = stage.to_json()
+        errors[name] = (error, order)
+    return out, errors
+
+
+def _unit(folder):
+    table = read_table(Path(folder) / "unit.txt")
+    voltage = column(table, "v-sweep").real if "v-sweep" in table else column(table, next(iter(table))).real
+    current = column(table, "current").real
+    if voltage[0] != 0 or voltage[-1] < 0.5:
+        raise SimulationError("unit.txt: the sweep must run from 0 to at least 0.5 V")
+    r0 = (voltage[1] - voltage[0]) / (current[1] - current[0])
+    isat = float(np.interp(0.5, voltage, current))
+    replica = read_table(Path(folder) / "replica.txt")
+    currents = np.array([column(replica, name).real[0] for name in replica if name.startswith("i(")])
+    if len(currents) < 8:
+        raise SimulationError("replica.txt: fewer than eight units")
+    resistances = 0.01 / np.abs(currents)
+    sigma = 100.0 * float(np.std(resistances, ddof=1) / np.mean(resistances))
+    return {"r0_ohm": float(r0), "isat_a": isat, "sigma_pct": sigma, "replica_units": REPLICA_UNITS}
+
+
+def _top_swing(folder, idle):
+    table = read_table(Path(folder) / "swing.txt")
+    t = column(table, "time").real
+    v = column(table, "v(xdut.csaout)").real
+    levels, steps = [], []
+    arrival = SWING_START
+    while arrival + SWING_PERIOD <= t[-1] + 1e-12:
+        before = float(np.interp(arrival - 10e-9, t, v))
+        after = float(np.interp(arrival + SWING_PERIOD - 10e-9, t, v))
+        levels.append(before - idle)
+        steps.append(after - before)
+        arrival += SWING_PERIOD
+    steps = np.array(steps)
+    if len(steps) < 4 or steps[0] <= 0:
+        raise SimulationError("swing.txt: no staircase of charge steps")
+    low = np.nonzero(steps < SWING_DROOP * steps[0])[0]
+    if len(low) == 0:
+        raise SimulationError("swing.txt: the CSA never lost its gain, so the staircase was too short")
+    index = int(low[0])
+    # interpolate the level at which the step crosses the droop
+    fraction = (steps[index - 1] - SWING_DROOP * steps[0]) / (steps[index - 1] - steps[index])
+    return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+
+
+def _noise(folder):
+    capacitances, terms = [], {name: [] for name in ("parallel_flicker", "parallel_white", "series_flicker", "series_white")}
+    fits = []
+    for index in (1, 2, 3):
+        values = read_values(Path(folder) / f"noise_{index}.val")
+        table = read_table(Path(folder) / f"noise_{index}.txt")
+        f = column(table, "frequency").real
+        density = column(table, "inoise_spectrum").real ** 2
+        output = column(table, "onoise_spectrum").real ** 2
+        band = (f >= NOISE_BAND[0]) & (f <= NOISE_BAND[1])
+        f, density, output = f[band], density[band], output[band]
+        basis = np.stack([1.0 / f, np.ones_like(f), f, f * f], axis=1)
+        weight = np.sqrt(output * f / np.max(output * f))
+        solution, *_ = np.linalg.lstsq(basis / density[:, None] * weight[:, None], weight, rcond=None)
+        fitted = basis @ solution
+        share = output * f
+        fits.append(float(np.sum(share * np.abs(fitted / density - 1)) / np.sum(share)))
+        capacitances.append(values["capacitance"])
+        for name, value in zip(terms, solution):
+            terms[name].append(float(value))
+    return {"capacitance_f": capacitances, **terms}, fits
+
+
+def build_parameters(folder, header, netlist, run=True):
+    """Block runs at this corner, their fits, and folder/model_parameters.json."""
+    folder = Path(folder)
+    decks = ("ac", "noise", "swing")
+    if run:
+        for name in decks:
+            deck = folder / f"model_{name}.sp"
+            deck.write_text(block_deck(name, header, netlist))
+            run_ngspice(deck)
+    levels = read_values(folder / "levels.val")
+    bias = {"gate": levels["gate"], "source": levels["source"], "well": levels["well"]}
+    if run:
+        for name in ("unit", "replica"):
+            deck = folder / f"model_{name}.sp"
+            deck.write_text(block_deck(name, header, netlist, bias))
+            run_ngspice(deck)
+
+    stages, errors = _stages(folder)
+    noise, noise_errors = _noise(folder)
+    parameters = dict(stages)
+    parameters.update({
+        "unit": _unit(folder),
+        "leakage_a": LEAKAGE,
+        "top_swing_v": _top_swing(folder, levels["idle_csaout"]),
+        "noise": noise,
+        "idle": {"csaout_v": levels["idle_csaout"], "in_v": levels["idle_in"], "shout_v": levels["idle_shout"]},
+        "fit": {"stage_error": {name: error for name, (error, _) in errors.items()},
+                "stage_order": {name: order for name, (_, order) in errors.items()},
+                "noise_error": noise_errors},
+        "corner": {key: os.environ.get(f"SIGNOFF_{key.upper()}", "") for key in ("corner", "process", "vdd", "temp", "res", "cap")},
+    })
+    path = folder / "model_parameters.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    model.load_parameters(path)
+    return path
+
+
+# the model bench
+
+def _transistor_peaks(folder):
+    from cairn_shaper import measure
+
+    values = read_values(Path(folder) / "pulse.val")
+    arrival = values["t_charge"] + model.CHARGE_CENTROID
+    peaks = {}
+    for name in ("pulse_large", "pulse_small"):
+        table = read_table(Path(folder) / f"{name}.txt")
+        shaped = measure.pulse(column(table, "time").real, column(table, "v(shout)").real, arrival)
+        peaks[name] = (shaped.peak, shaped.peaking_time)
+    return peaks
+
+
+def figures(channel, peaks):
+    large, large_time = peaks["pulse_large"]
+    small, small_time = peaks["pulse_small"]
+    model_large, model_time = channel.peak(150e-15)
+    model_small, _ = channel.peak(15e-15)
+    error = 100.0 * (model_large / large - 1.0)
+    small_error = 100.0 * (model_small / small - 1.0)
+    return {
+        "peak_error_pct": abs(error),
+        "peak_deviation_pct": error,
+        "small_peak_error_pct": abs(small_error),
+        "small_peak_deviation_pct": small_error,
+        "peak_mv": 1e3 * model_large,
+        "transistor_peak_mv": 1e3 * large,
+        "transistor_small_peak_mv": 1e3 * small,
+        "peaking_ns": 1e9 * model_time,
+        "transistor_peaking_ns": 1e9 * large_time,
+        "gain_mv_fc": channel.gain * 1e-12,
+        "csa_charge_gain_mv_fc": channel.charge_gain * 1e-12,
+        "csa_rise_ns": 1e9 * channel.csa_rise_time,
+        "csa_decay_us": 1e6 * channel.feedback_time_constant,
+        "pz_residual_pct": channel.pz_residual_pct,
+        "replica_residual_sigma_pct": channel.replica_residual_sigma_pct,
+        "enc_e": channel.enc(DETECTOR),
+        "dc_transimpedance_mv_na": channel.dc_transimpedance * 1e-6,
+        "isat_na": channel.isat * 1e9,
+        "r0_mohm": channel.r0 * 1e-6,
+        "top_swing_mv": channel.top_swing * 1e3,
+        "latch_rate_khz": channel.latch_rate(model.CHARGE_511) * 1e-3,
+        "energy_resolution_pct": channel.energy_resolution(40e3)["fwhm_pct"],
+    }
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"model: {missing} is not set; the bench runs under signoff", file=sys.stderr)
+        return 2
+    try:
+        path = build_parameters(folder, header, netlist)
+        deck = folder / "model_pulse.sp"
+        deck.write_text(block_deck("pulse", header, netlist))
+        run_ngspice(deck)
+        channel = model.Channel.from_file(path)
+        values = figures(channel, _transistor_peaks(folder))
+    except (SimulationError, model.ModelError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
