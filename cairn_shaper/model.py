@@ -148,8 +148,9 @@ class Channel:
                 raise ModelError(f"{name}: must be positive")
         if self.isat <= self.leakage:
             raise ModelError("unit.isat_a: not above the leakage, so the CSA latches at any rate")
-        self._poles, self._residues = self._chain_expansion()
+        self._poles, self._residues = _chain_expansion(self.stages)
         self._unit_peak, self._peaking = self._find_peak()
+        self._levels, self._level_gains = self._shaper_levels(_get(parameters, "levels", "parameters"))
 
     @classmethod
     def from_file(cls, path):
@@ -164,51 +165,69 @@ class Channel:
             value = value * stage(s)
         return value
 
-    def _chain_expansion(self):
-        """Poles and residues of the product of the three stages."""
-        poles, residues = [], []
-        for name, stage in self.stages.items():
-            others = [self.stages[other] for other in STAGES if other != name]
-            for pole, residue in zip(stage.poles, stage.residues):
-                value = residue
-                for other in others:
-                    value = value * other(pole)
-                poles.append(pole)
-                residues.append(complex(value))
-        poles = np.array(poles)
-        for index, pole in enumerate(poles):
-            if np.any(np.abs(np.delete(poles, index) - pole) < 1e-9 * abs(pole)):
-                raise ModelError("two stages share a pole, so the chain has no simple expansion")
-        if sum(abs(stage.direct) > 0 for stage in self.stages.values()) == len(STAGES):
-            raise ModelError("every stage has a direct term, so the chain passes the charge pulse straight through")
-        return poles, np.array(residues)
+    def _shaper_levels(self, entries):
+        """Small-signal peak gain with the shaper held at each raised level."""
+        if not isinstance(entries, list) or len(entries) < 2:
+            raise ModelError("levels: needs the idle point and at least one raised level")
+        levels, gains = [], []
+        for index, entry in enumerate(entries):
+            where = f"levels[{index}]"
+            stages = {"csa": self.stages["csa"]}
+            for name in ("stage_a", "stage_b"):
+                stages[name] = Stage.from_json(_get(entry, name, where), f"{where}.{name}")
+            poles, residues = _chain_expansion(stages)
+            t = np.arange(0.0, 3e-6, 1e-9)
+            shape = _expansion_pulse(poles, residues, t)
+            levels.append(_number(_get(entry, "shout_v", where), f"{where}.shout_v"))
+            gains.append(float(np.max(shape)))
+        order = np.argsort(levels)
+        levels, gains = np.array(levels)[order], np.array(gains)[order]
+        if abs(levels[0]) > 1e-3 or np.any(np.diff(levels) <= 0) or np.any(gains <= 0):
+            raise ModelError("levels: must start at idle and rise, with positive gains")
+        return levels, gains
+
+    def gain_at(self, level):
+        """Small-signal peak gain (V/C) with SHOUT held at a level above idle."""
+        return float(np.interp(level, self._levels, self._level_gains))
+
+    def amplitude(self, charge):
+        """Shaped peak for a charge: the small-signal gain integrated over the rising level."""
+        if charge < 0:
+            raise ModelError("charge must not be negative")
+        steps = 200
+        dq = charge / steps
+        level = 0.0
+        for _ in range(steps):
+            level = _rk4(level, dq, self.gain_at)
+        return level
+
+    def shape(self, t):
+        """Small-signal SHOUT response at idle per unit charge arriving at t = 0."""
+        return _expansion_pulse(self._poles, self._residues, t)
 
     def pulse(self, t, charge):
-        """SHOUT less its idle level for a charge arriving at t = 0."""
-        t = np.asarray(t, dtype=float)
-        value = np.zeros(t.shape, dtype=complex)
-        start = CHARGE_CENTROID - CHARGE_WIDTH / 2
-        for pole, residue in zip(self._poles, self._residues):
-            value = value + residue * _rectangle_response(pole, t - start, CHARGE_WIDTH)
-        return charge * value.real
+        """SHOUT less its idle level for a charge arriving at t = 0, scaled to its amplitude."""
+        if charge == 0:
+            return np.zeros(np.shape(t))
+        return self.shape(t) * (self.amplitude(charge) / self._unit_peak)
 
     def _find_peak(self):
         t = np.arange(0.0, 5e-6, 1e-9)
-        v = self.pulse(t, 1.0)
+        v = self.shape(t)
         index = int(np.argmax(v))
         if index == 0 or index == len(t) - 1 or v[index] <= 0:
             raise ModelError("the modelled pulse has no positive peak within 5 us")
         fine = np.linspace(t[index - 1], t[index + 1], 201)
-        values = self.pulse(fine, 1.0)
+        values = self.shape(fine)
         best = int(np.argmax(values))
         return float(values[best]), float(fine[best] - CHARGE_CENTROID)
 
     def peak(self, charge):
-        return charge * self._unit_peak, self._peaking
+        return self.amplitude(charge), self._peaking
 
     @property
     def gain(self):
-        """Shaped peak per charge, V/C."""
+        """Small-signal shaped peak per charge at idle, V/C."""
         return self._unit_peak
 
     # CSA and pole-zero figures
@@ -255,7 +274,7 @@ class Channel:
     def pz_residual_pct(self):
         """Signed extreme of the shaped tail from 1 us after the peak, in % of peak."""
         t = np.arange(-1e-6, 30e-6, 2e-9)
-        return float(measure.tail_residual(t, self.pulse(t, 1.0), 0.0))
+        return float(measure.tail_residual(t, self.shape(t), 0.0))
 
     @property
     def replica_residual_sigma_pct(self):
@@ -357,7 +376,7 @@ class Channel:
     def baseline_sigma(self, rate, charge):
         """Spread of the level under a pulse from earlier pulses' tails (Campbell), V rms."""
         t = np.arange(RESOLVING_TIME, 200e-6, 2e-9)
-        tail = self.pulse(t, charge)
+        tail = self.shape(t) * charge
         return math.sqrt(rate * float(np.trapezoid(tail * tail, t)))
 
     def energy_resolution(self, rate, charge=CHARGE_511, detector_capacitance=14e-12):
@@ -373,6 +392,35 @@ class Channel:
         terms["peak_shift_pct"] = 100 * shift
         terms["pile_up_loss_pct"] = 100 * (1.0 - math.exp(-2.0 * rate * RESOLVING_TIME))
         return terms
+
+
+def _chain_expansion(stages):
+    """Poles and residues of the product of the stages."""
+    poles, residues = [], []
+    for name, stage in stages.items():
+        others = [other for key, other in stages.items() if key != name]
+        for pole, residue in zip(stage.poles, stage.residues):
+            value = residue
+            for other in others:
+                value = value * other(pole)
+            poles.append(pole)
+            residues.append(complex(value))
+    poles = np.array(poles)
+    for index, pole in enumerate(poles):
+        if np.any(np.abs(np.delete(poles, index) - pole) < 1e-9 * abs(pole)):
+            raise ModelError("two stages share a pole, so the chain has no simple expansion")
+    if all(abs(stage.direct) > 0 for stage in stages.values()):
+        raise ModelError("every stage has a direct term, so the chain passes the charge pulse straight through")
+    return poles, np.array(residues)
+
+
+def _expansion_pulse(poles, residues, t):
+    t = np.asarray(t, dtype=float)
+    value = np.zeros(t.shape, dtype=complex)
+    start = CHARGE_CENTROID - CHARGE_WIDTH / 2
+    for pole, residue in zip(poles, residues):
+        value = value + residue * _rectangle_response(pole, t - start, CHARGE_WIDTH)
+    return value.real
 
 
 def _rk4(value, dt, slope):

@@ -208,20 +208,42 @@ SWING_START = 5e-6
 SWING_DROOP = 0.9
 
 
-def _stages(folder):
-    table = read_table(Path(folder) / "ac.txt")
+LEVELS = 5
+
+
+def _ac(folder, index):
+    table = read_table(Path(folder) / f"ac_{index}.txt")
     frequency = column(table, "frequency").real
-    csa = column(table, "v(xdut.csaout)")
-    sa = column(table, "v(xdut.sa)")
-    shout = column(table, "v(shout)")
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     if band.sum() < 40:
-        raise SimulationError("ac.txt: too few points in the fitting band")
+        raise SimulationError(f"ac_{index}.txt: too few points in the fitting band")
+    return frequency[band], {name: column(table, name)[band] for name in ("v(csaout)", "v(sa)", "v(shout)")}
+
+
+def _ratios(nodes):
+    return (("csa", nodes["v(csaout)"], False), ("stage_a", nodes["v(sa)"] / nodes["v(csaout)"], True),
+            ("stage_b", nodes["v(shout)"] / nodes["v(sa)"], False))
+
+
+def _stages(folder):
+    """Stage fits at idle, and the shaper's stages again at each raised level."""
+    frequency, nodes = _ac(folder, 1)
     out, errors = {}, {}
-    for name, response, direct in (("csa", csa, False), ("stage_a", sa / csa, True), ("stage_b", shout / sa, False)):
-        stage, error, order = fit_best(frequency[band], response[band], direct)
+    for name, response, direct in _ratios(nodes):
+        stage, error, order = fit_best(frequency, response, direct)
         out[name] = stage.to_json()
         errors[name] = (error, order)
+    idle = read_values(Path(folder) / "ac_1.val")["level"]
+    levels = []
+    for index in range(1, LEVELS + 1):
+        frequency, nodes = _ac(folder, index)
+        entry = {"shout_v": read_values(Path(folder) / f"ac_{index}.val")["level"] - idle}
+        for name, response, direct in _ratios(nodes)[1:]:
+            stage, error, order = fit_best(frequency, response, direct)
+            entry[name] = stage.to_json()
+            errors[f"{name}_{index}"] = (error, order)
+        levels.append(entry)
+    out["levels"] = levels
     return out, errors
 
 

@@ -1,24 +1,68 @@
-cairn-shaper model block run: small-signal transfer of each stage with its real source and load
-.include benches/fixture.spice
+cairn-shaper model block run: small-signal transfer of each stage with its real source and load, at shaper levels up to full scale
+.include cells/pznet.spice
+.include cells/rbias.spice
+.include cells/core.spice
+.include cells/frontend.spice
+.include cells/shaper.spice
+
+vdd VDD 0 {vdd}
+ibias VDD IBIAS 10u
+rbias_source VDD IBIAS 10meg
+cdetector IN 0 14p
+icharge IN 0 dc 0 ac 1
+ileak IN 0 5n
+
+* the channel from its blocks, with an ammeter and a level shift at the shaper input
+* A DC current into Y moves SA and SHOUT as a pulse would, while the CSA stays at idle.
+xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
+xrbias VG VREF VWELL IB_RB VDD 0 rbias
+vyprobe Y YS dc 0
+ilevel YS 0 dc 0
+xshaper YS SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
+xblbuf VREF VBL VBL IB_BL VDD 0 ota
+xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
+xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
+vthreshold VTH_SET VBL 25m
+rthreshold VTH_SET VTH 1k
+cshout SHOUT 0 1p
+xhit_load HIT 0 0 VDD VDD HIT_B sky130_fd_sc_hd__inv_1
+cvbl VBL 0 2p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let idle_csaout = v(xdut.csaout)
+let idle_csaout = v(csaout)
 let idle_in = v(in)
 let idle_shout = v(shout)
-let gate = v(xdut.vg)
-let source = v(xdut.vref)
-let well = v(xdut.vwell)
+let gate = v(vg)
+let source = v(vref)
+let well = v(vwell)
 print idle_csaout > levels.val
 print idle_in >> levels.val
 print idle_shout >> levels.val
 print gate >> levels.val
 print source >> levels.val
 print well >> levels.val
-ac dec 40 100 1g
-wrdata ac.txt v(xdut.csaout) v(xdut.y) v(xdut.sa) v(shout)
+
+* the idle point first, then SHOUT raised by about 0.16 V a step
+setplot const
+let shifts = vector(5)
+let shifts[1] = -1.5e-6
+let shifts[2] = -3e-6
+let shifts[3] = -4.5e-6
+let shifts[4] = -6e-6
+foreach index 1 2 3 4 5
+  let shift = shifts[$index - 1]
+  alter ilevel dc = $&shift
+  op
+  let level = v(shout)
+  print level > ac_{$index}.val
+  ac dec 40 100 1g
+  wrdata ac_{$index}.txt v(csaout) v(sa) v(shout)
+  setplot const
+  destroy all
+end
 .endc
 .end

@@ -17,6 +17,7 @@ foreach index 1 2 3
   let capacitance = capacitances[$index - 1]
   alter cdetector = $&capacitance
   noise v(shout) icharge dec 20 100 100meg 1
+  setplot noise1
   wrdata noise_{$index}.txt inoise_spectrum onoise_spectrum
   print capacitance > noise_{$index}.val
   setplot const

@@ -1,0 +1,164 @@
+import copy
+import json
+import math
+
+import numpy as np
+import pytest
+
+from cairn_shaper import model, modelbench
+
+FEEDBACK = 0.3e-12
+TAU = 100e-9
+SPLIT = 1e-3
+
+
+def _stage(pole, residue, direct=0.0):
+    return {"poles": [[pole, 0.0]], "residues": [[residue, 0.0]], "direct": direct}
+
+
+def cr_rc2(level_gain=1.0):
+    """CR-RC2 of 100 ns after an ideal CSA: three poles near -1/tau, peak 2 e^-2 Q / Cf at 2 tau."""
+    a = 1.0 / TAU
+    csa = _stage(-a * (1 + SPLIT), 1.0 / FEEDBACK)
+    first = _stage(-a, a)
+    second = _stage(-a * (1 - SPLIT), a)
+    raised = _stage(-a * (1 - SPLIT), a * level_gain)
+    return {
+        "csa": csa,
+        "stage_a": first,
+        "stage_b": second,
+        "levels": [{"shout_v": 0.0, "stage_a": first, "stage_b": second},
+                   {"shout_v": 0.5, "stage_a": first, "stage_b": raised}],
+        "unit": {"r0_ohm": 6.67e6, "isat_a": 15e-9, "sigma_pct": 0.3, "replica_units": 8},
+        "leakage_a": 5e-9,
+        "top_swing_v": 0.7,
+        "noise": {"capacitance_f": [7e-12, 14e-12, 21e-12],
+                  "parallel_flicker": [0.0, 0.0, 0.0], "parallel_white": [1e-26, 1e-26, 1e-26],
+                  "series_flicker": [0.0, 0.0, 0.0], "series_white": [0.0, 0.0, 0.0]},
+    }
+
+
+def test_pulse_matches_analytic_cr_rc2():
+    channel = model.Channel(cr_rc2())
+    peak, peaking = channel.peak(15e-15)
+    assert peak == pytest.approx(2 * math.exp(-2) * 15e-15 / FEEDBACK, rel=2e-3)
+    assert peaking == pytest.approx(2 * TAU, abs=1e-9)
+
+    t = np.array([TAU, 2 * TAU, 4 * TAU]) + model.CHARGE_CENTROID
+    expected = 15e-15 / FEEDBACK * (t - model.CHARGE_CENTROID) ** 2 / (2 * TAU ** 2) * np.exp(-(t - model.CHARGE_CENTROID) / TAU)
+    assert channel.pulse(t, 15e-15) == pytest.approx(expected, rel=5e-3)
+    assert np.all(channel.pulse(np.array([-1e-6, 0.0]), 15e-15) == 0)
+
+
+def test_level_gain_raises_large_pulses_only():
+    flat = model.Channel(cr_rc2())
+    rising = model.Channel(cr_rc2(level_gain=1.1))
+    assert rising.peak(1e-15)[0] == pytest.approx(flat.peak(1e-15)[0], rel=2e-3)
+    # gain g0 (1 + 0.2 P) with P in volts: P = (exp(0.2 g0 Q) - 1) / 0.2, 4.7 % up at g0 Q = 0.451 V
+    charge = 500e-15
+    small_signal = flat.peak(charge)[0]
+    assert small_signal == pytest.approx(0.451, rel=3e-3)
+    expected = (math.exp(0.2 * small_signal) - 1) / 0.2
+    assert rising.peak(charge)[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_rate_terms_hand_case():
+    channel = model.Channel(cr_rc2())
+    # DC transimpedance tau / Cf, so 10 kHz of 100 fC (1 nA) moves SHOUT by 0.333 mV
+    assert channel.dc_transimpedance == pytest.approx(TAU / FEEDBACK / ((1 + SPLIT) * (1 - SPLIT)), rel=1e-6)
+    assert channel.baseline_shift(10e3, 100e-15) == pytest.approx(0.333e-3, rel=3e-3)
+    assert channel.latch_rate(100e-15) == pytest.approx(100e3)
+    with pytest.raises(model.ModelError):
+        channel.baseline_shift(150e3, 100e-15)
+
+    # a saturated unit ramps the CSA down at (I_sat - I_leak) / C: 10 nA over 1 us on 0.3 pF
+    levels = channel.csa_levels([1e-6, 2e-6], [150e-15, 15e-15])
+    capacitance = 1.0 / channel.charge_gain
+    assert levels[0] == pytest.approx(0.0, abs=1e-9)
+    assert levels[1] == pytest.approx(150e-15 / capacitance - 10e-9 * 1e-6 / capacitance, rel=0.02)
+
+    single = channel.pulse(np.array([2 * TAU + model.CHARGE_CENTROID]), 100e-15)[0]
+    train = channel.train(np.array([1e-6 + 2 * TAU + model.CHARGE_CENTROID]), [0.0, 1e-6], [100e-15, 100e-15])[0]
+    assert train == pytest.approx(single + channel.pulse(np.array([1e-6 + 2 * TAU + model.CHARGE_CENTROID]), 100e-15)[0])
+
+
+def test_energy_resolution_terms():
+    channel = model.Channel(cr_rc2())
+    terms = channel.energy_resolution(1e3)
+    statistics = 100 * 2.3548 * math.sqrt(model.EXCESS_NOISE_FACTOR / model.PRIMARY_PAIRS_511)
+    assert terms["statistics_pct"] == pytest.approx(statistics, rel=1e-3)
+    assert terms["fwhm_pct"] >= terms["statistics_pct"]
+    assert channel.energy_resolution(50e3)["baseline_pct"] > terms["baseline_pct"]
+
+
+def test_enc_of_white_parallel_noise():
+    channel = model.Channel(cr_rc2())
+    f = np.logspace(2, 8, 2401)
+    rms = math.sqrt(np.trapezoid(1e-26 * np.abs(channel.transfer(f)) ** 2, f))
+    assert channel.enc() == pytest.approx(rms / channel.gain / model.ELECTRON_CHARGE, rel=1e-6)
+    assert 10 < channel.enc() < 1e5
+
+
+def test_missing_or_garbled_parameter_file_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.load_parameters(tmp_path / "absent.json")
+
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"csa": {"poles": [[-1e7, 0]], ')
+    with pytest.raises(model.ModelError):
+        model.load_parameters(garbled)
+
+    for key, value in (("unit", None), ("top_swing_v", float("nan")), ("leakage_a", "5n")):
+        parameters = copy.deepcopy(cr_rc2())
+        if value is None:
+            del parameters[key]
+        else:
+            parameters[key] = value
+        path = tmp_path / f"{key}.json"
+        path.write_text(json.dumps(parameters))
+        with pytest.raises(model.ModelError):
+            model.load_parameters(path)
+
+    unstable = copy.deepcopy(cr_rc2())
+    unstable["stage_b"]["poles"][0][0] = 1e6
+    path = tmp_path / "unstable.json"
+    path.write_text(json.dumps(unstable))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(path)
+
+
+def test_vector_fit_recovers_known_stage():
+    f = np.logspace(3, 7, 161)
+    s = 2j * np.pi * f
+    poles = np.array([-2e6 + 5e6j, -2e6 - 5e6j, -3e5])
+    residues = np.array([1e6 - 2e6j, 1e6 + 2e6j, 4e5])
+    response = sum(r / (s - p) for p, r in zip(poles, residues))
+    stage, error = modelbench.fit_stage(f, response, 3)
+    assert error < 1e-6
+    assert sorted(stage.poles, key=lambda p: (abs(p), p.imag)) == pytest.approx(
+        sorted(poles, key=lambda p: (abs(p), p.imag)), rel=1e-6)
+
+
+def _staircase(tmp_path, steps):
+    t = np.arange(0.0, modelbench.SWING_START + len(steps) * modelbench.SWING_PERIOD, 5e-9)
+    v = np.full(t.shape, 0.8)
+    for index, step in enumerate(steps):
+        v[t >= modelbench.SWING_START + index * modelbench.SWING_PERIOD + 5e-9] += step
+    lines = ["time v(xdut.csaout)"] + [f"{a:.9e} {b:.9e}" for a, b in zip(t, v)]
+    (tmp_path / "swing.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_top_swing_from_staircase(tmp_path):
+    _staircase(tmp_path, [0.1, 0.1, 0.1, 0.1, 0.08, 0.05, 0.02, 0.01])
+    # the step falls through 90 mV between the levels 0.3 and 0.4 V above idle
+    assert modelbench._top_swing(tmp_path, 0.8) == pytest.approx(0.35, abs=1e-3)
+
+    _staircase(tmp_path, [0.1] * 8)
+    with pytest.raises(modelbench.SimulationError):
+        modelbench._top_swing(tmp_path, 0.8)
+
+
+def test_missing_block_output_fails(tmp_path):
+    (tmp_path / "levels.val").write_text("idle_csaout = 0.77\n")
+    with pytest.raises(Exception):
+        modelbench.build_parameters(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", run=False)
