@@ -30,7 +30,7 @@ CHARGE_511 = 100e-15
 # pile-up inspection: pulses closer than this are rejected, not measured
 RESOLVING_TIME = 1e-6
 
-STAGES = ("csa", "stage_a", "stage_b")
+STAGES = ("network", "stage_a", "stage_b")
 
 
 class ModelError(ValueError):
@@ -126,6 +126,13 @@ class Channel:
             raise ModelError("parameters: not a table")
         self.parameters = parameters
         self.stages = {name: Stage.from_json(_get(parameters, name, "parameters"), name) for name in STAGES}
+        self.csa = Stage.from_json(_get(parameters, "csa", "parameters"), "csa")
+        frontend = _get(parameters, "frontend", "parameters")
+        self._frontend_charges = np.array([_number(q, "frontend.charge_c") for q in _get(frontend, "charge_c", "frontend")])
+        self._frontend_factors = np.array([_number(k, "frontend.factor") for k in _get(frontend, "factor", "frontend")])
+        if (len(self._frontend_charges) < 2 or len(self._frontend_charges) != len(self._frontend_factors)
+                or np.any(np.diff(self._frontend_charges) <= 0) or np.any(self._frontend_factors <= 0)):
+            raise ModelError("frontend: needs rising charges with a positive factor each")
         unit = _get(parameters, "unit", "parameters")
         self.r0 = _number(_get(unit, "r0_ohm", "unit"), "unit.r0_ohm")
         self.isat = _number(_get(unit, "isat_a", "unit"), "unit.isat_a")
@@ -172,7 +179,7 @@ class Channel:
         levels, gains = [], []
         for index, entry in enumerate(entries):
             where = f"levels[{index}]"
-            stages = {"csa": self.stages["csa"]}
+            stages = {"network": self.stages["network"]}
             for name in ("stage_a", "stage_b"):
                 stages[name] = Stage.from_json(_get(entry, name, where), f"{where}.{name}")
             poles, residues = _chain_expansion(stages)
@@ -190,12 +197,17 @@ class Channel:
         """Small-signal peak gain (V/C) with SHOUT held at a level above idle."""
         return float(np.interp(level, self._levels, self._level_gains))
 
+    def frontend_factor(self, charge):
+        """The front end's large-signal charge gain into the network, relative to small pulses."""
+        return float(np.interp(charge, self._frontend_charges, self._frontend_factors))
+
     def amplitude(self, charge):
-        """Shaped peak for a charge: the small-signal gain integrated over the rising level."""
+        """Shaped peak for a charge: the shaper's small-signal gain integrated over the rising
+        level, driven by the charge that the front end passes at that amplitude."""
         if charge < 0:
             raise ModelError("charge must not be negative")
         steps = 200
-        dq = charge / steps
+        dq = charge * self.frontend_factor(charge) / steps
         level = 0.0
         for _ in range(steps):
             level = _rk4(level, dq, self.gain_at)
@@ -234,7 +246,7 @@ class Channel:
 
     def csa_response(self, t):
         """CSA output above idle per unit charge, from the CSA stage alone."""
-        stage = self.stages["csa"]
+        stage = self.csa
         value = np.zeros(np.shape(t), dtype=complex)
         start = CHARGE_CENTROID - CHARGE_WIDTH / 2
         for pole, residue in zip(stage.poles, stage.residues):

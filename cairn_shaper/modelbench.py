@@ -217,11 +217,12 @@ def _ac(folder, index):
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     if band.sum() < 40:
         raise SimulationError(f"ac_{index}.txt: too few points in the fitting band")
-    return frequency[band], {name: column(table, name)[band] for name in ("v(csaout)", "v(sa)", "v(shout)")}
+    return frequency[band], {name: column(table, name)[band] for name in ("v(csaout)", "i(vyprobe)", "v(sa)", "v(shout)")}
 
 
 def _ratios(nodes):
-    return (("csa", nodes["v(csaout)"], False), ("stage_a", nodes["v(sa)"] / nodes["v(csaout)"], True),
+    return (("csa", nodes["v(csaout)"], False), ("network", nodes["i(vyprobe)"], True),
+            ("stage_a", nodes["v(sa)"] / nodes["i(vyprobe)"], False),
             ("stage_b", nodes["v(shout)"] / nodes["v(sa)"], False))
 
 
@@ -238,13 +239,47 @@ def _stages(folder):
     for index in range(1, LEVELS + 1):
         frequency, nodes = _ac(folder, index)
         entry = {"shout_v": read_values(Path(folder) / f"ac_{index}.val")["level"] - idle}
-        for name, response, direct in _ratios(nodes)[1:]:
+        for name, response, direct in _ratios(nodes)[2:]:
             stage, error, order = fit_best(frequency, response, direct)
             entry[name] = stage.to_json()
             errors[f"{name}_{index}"] = (error, order)
         levels.append(entry)
     out["levels"] = levels
     return out, errors
+
+
+FRONTEND_RUNS = 4
+
+
+def _frontend(folder, stages):
+    """The network's current into a held Y at each charge, weighted by the idle shaper.
+
+    The factor is the shaped peak per charge that this current would give, relative to
+    the smallest charge, so it holds the front end's own large-signal gain alone.
+    """
+    shaper = {name: model.Stage.from_json(stages[name], name) for name in ("stage_a", "stage_b")}
+    poles, residues = model._chain_expansion(shaper)
+    step = 1e-9
+    grid = np.arange(0.0, 3e-6, step)
+    response = np.zeros(grid.shape, dtype=complex)
+    for pole, residue in zip(poles, residues):
+        response = response + residue * np.exp(pole * grid)
+    response = response.real
+    charges, gains = [], []
+    for index in range(1, FRONTEND_RUNS + 1):
+        charge = read_values(Path(folder) / f"frontend_{index}.val")["charge"]
+        table = read_table(Path(folder) / f"frontend_{index}.txt")
+        t = column(table, "time").real
+        current = column(table, "i(vyprobe)").real
+        arrival = 1e-6
+        idle = float(np.interp(arrival - 5e-9, t, current))
+        shifted = np.interp(arrival + grid, t, current) - idle
+        shaped = np.convolve(response, shifted)[:len(grid)] * step
+        charges.append(charge)
+        gains.append(float(np.max(shaped)) / charge)
+    if gains[0] <= 0:
+        raise SimulationError("frontend: no positive shaped response")
+    return {"charge_c": charges, "factor": [gain / gains[0] for gain in gains]}
 
 
 def _unit(folder):
@@ -314,7 +349,7 @@ def _noise(folder):
 def build_parameters(folder, header, netlist, run=True):
     """Block runs at this corner, their fits, and folder/model_parameters.json."""
     folder = Path(folder)
-    decks = ("ac", "noise", "swing")
+    decks = ("ac", "noise", "swing", "frontend")
     if run:
         for name in decks:
             deck = folder / f"model_{name}.sp"
@@ -332,6 +367,7 @@ def build_parameters(folder, header, netlist, run=True):
     noise, noise_errors = _noise(folder)
     parameters = dict(stages)
     parameters.update({
+        "frontend": _frontend(folder, stages),
         "unit": _unit(folder),
         "leakage_a": LEAKAGE,
         "top_swing_v": _top_swing(folder, levels["idle_csaout"]),

@@ -25,6 +25,8 @@ def cr_rc2(level_gain=1.0):
     raised = _stage(-a * (1 - SPLIT), a * level_gain)
     return {
         "csa": csa,
+        "network": csa,
+        "frontend": {"charge_c": [15e-15, 150e-15], "factor": [1.0, 1.0]},
         "stage_a": first,
         "stage_b": second,
         "levels": [{"shout_v": 0.0, "stage_a": first, "stage_b": second},
@@ -60,6 +62,20 @@ def test_level_gain_raises_large_pulses_only():
     assert small_signal == pytest.approx(0.451, rel=3e-3)
     expected = (math.exp(0.2 * small_signal) - 1) / 0.2
     assert rising.peak(charge)[0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_frontend_factor_scales_the_charge():
+    parameters = cr_rc2()
+    parameters["frontend"]["factor"] = [1.0, 1.04]
+    channel = model.Channel(parameters)
+    flat = model.Channel(cr_rc2())
+    assert channel.peak(15e-15)[0] == pytest.approx(flat.peak(15e-15)[0], rel=1e-9)
+    assert channel.peak(150e-15)[0] == pytest.approx(1.04 * flat.peak(150e-15)[0], rel=1e-9)
+    assert channel.peak(82.5e-15)[0] == pytest.approx(1.02 * flat.peak(82.5e-15)[0], rel=1e-9)
+
+    parameters["frontend"]["charge_c"] = [150e-15, 15e-15]
+    with pytest.raises(model.ModelError):
+        model.Channel(parameters)
 
 
 def test_rate_terms_hand_case():

@@ -60,7 +60,7 @@ foreach index 1 2 3 4 5
   let level = v(shout)
   print level > ac_{$index}.val
   ac dec 40 100 1g
-  wrdata ac_{$index}.txt v(csaout) v(sa) v(shout)
+  wrdata ac_{$index}.txt v(csaout) i(vyprobe) v(sa) v(shout)
   setplot const
   destroy all
 end
