@@ -127,12 +127,6 @@ class Channel:
         self.parameters = parameters
         self.stages = {name: Stage.from_json(_get(parameters, name, "parameters"), name) for name in STAGES}
         self.csa = Stage.from_json(_get(parameters, "csa", "parameters"), "csa")
-        frontend = _get(parameters, "frontend", "parameters")
-        self._frontend_charges = np.array([_number(q, "frontend.charge_c") for q in _get(frontend, "charge_c", "frontend")])
-        self._frontend_factors = np.array([_number(k, "frontend.factor") for k in _get(frontend, "factor", "frontend")])
-        if (len(self._frontend_charges) < 2 or len(self._frontend_charges) != len(self._frontend_factors)
-                or np.any(np.diff(self._frontend_charges) <= 0) or np.any(self._frontend_factors <= 0)):
-            raise ModelError("frontend: needs rising charges with a positive factor each")
         unit = _get(parameters, "unit", "parameters")
         self.r0 = _number(_get(unit, "r0_ohm", "unit"), "unit.r0_ohm")
         self.isat = _number(_get(unit, "isat_a", "unit"), "unit.isat_a")
@@ -157,7 +151,11 @@ class Channel:
             raise ModelError("unit.isat_a: not above the leakage, so the CSA latches at any rate")
         self._poles, self._residues = _chain_expansion(self.stages)
         self._unit_peak, self._peaking = self._find_peak()
-        self._levels, self._level_gains = self._shaper_levels(_get(parameters, "levels", "parameters"))
+        charges, gains = _gain_table(_get(parameters, "frontend", "parameters"), "frontend")
+        # the small-signal limit of the block run is the intercept of a quadratic in charge
+        self._frontend = np.polyfit(charges * 1e15, gains / gains[0], min(2, len(charges) - 1))
+        self._frontend = self._frontend / self._frontend[-1]
+        self._frontend_range = charges[-1]
 
     @classmethod
     def from_file(cls, path):
@@ -172,46 +170,17 @@ class Channel:
             value = value * stage(s)
         return value
 
-    def _shaper_levels(self, entries):
-        """Small-signal peak gain with the shaper held at each raised level."""
-        if not isinstance(entries, list) or len(entries) < 2:
-            raise ModelError("levels: needs the idle point and at least one raised level")
-        levels, gains = [], []
-        for index, entry in enumerate(entries):
-            where = f"levels[{index}]"
-            stages = {"network": self.stages["network"]}
-            for name in ("stage_a", "stage_b"):
-                stages[name] = Stage.from_json(_get(entry, name, where), f"{where}.{name}")
-            poles, residues = _chain_expansion(stages)
-            t = np.arange(0.0, 3e-6, 1e-9)
-            shape = _expansion_pulse(poles, residues, t)
-            levels.append(_number(_get(entry, "shout_v", where), f"{where}.shout_v"))
-            gains.append(float(np.max(shape)))
-        order = np.argsort(levels)
-        levels, gains = np.array(levels)[order], np.array(gains)[order]
-        if abs(levels[0]) > 1e-3 or np.any(np.diff(levels) <= 0) or np.any(gains <= 0):
-            raise ModelError("levels: must start at idle and rise, with positive gains")
-        return levels, gains
-
-    def gain_at(self, level):
-        """Small-signal peak gain (V/C) with SHOUT held at a level above idle."""
-        return float(np.interp(level, self._levels, self._level_gains))
-
     def frontend_factor(self, charge):
-        """The front end's large-signal charge gain into the network, relative to small pulses."""
-        return float(np.interp(charge, self._frontend_charges, self._frontend_factors))
+        """The front end's large-signal charge gain into the network, relative to its small-signal limit."""
+        if charge > 1.5 * self._frontend_range:
+            raise ModelError(f"{charge:g} C is far beyond the front end's block runs")
+        return float(np.polyval(self._frontend, charge * 1e15))
 
     def amplitude(self, charge):
-        """Shaped peak for a charge: the shaper's small-signal gain integrated over the rising
-        level, driven by the charge that the front end passes at that amplitude."""
+        """Shaped peak: the small-signal gain times the front end's large-signal factor."""
         if charge < 0:
             raise ModelError("charge must not be negative")
-        steps = 200
-        dq = charge * self.frontend_factor(charge) / steps
-        level = 0.0
-        for _ in range(steps):
-            level = _rk4(level, dq, self.gain_at)
-        return level
+        return charge * self._unit_peak * self.frontend_factor(charge)
 
     def shape(self, t):
         """Small-signal SHOUT response at idle per unit charge arriving at t = 0."""
@@ -404,6 +373,14 @@ class Channel:
         terms["peak_shift_pct"] = 100 * shift
         terms["pile_up_loss_pct"] = 100 * (1.0 - math.exp(-2.0 * rate * RESOLVING_TIME))
         return terms
+
+
+def _gain_table(data, where):
+    charges = np.array([_number(q, f"{where}.charge_c") for q in _get(data, "charge_c", where)])
+    gains = np.array([_number(k, f"{where}.gain_v_per_c") for k in _get(data, "gain_v_per_c", where)])
+    if len(charges) < 2 or len(charges) != len(gains) or np.any(np.diff(charges) <= 0) or np.any(gains <= 0):
+        raise ModelError(f"{where}: needs rising charges with a positive gain each")
+    return charges, gains
 
 
 def _chain_expansion(stages):

@@ -54,14 +54,14 @@ def channel_deck(body_lines, header, netlist, title="cairn-shaper model block ru
     return _deck(title, header, netlist, [".include benches/fixture.spice"] + list(body_lines))
 
 
-def block_deck(name, header, netlist, parameters=None):
+def block_deck(name, header, netlist, parameters=None, extra=()):
     """One of the model's block decks (benches/model/NAME.sp) on the sign-off's netlist."""
     path = BLOCK_DECKS / f"{name}.sp"
     if not path.is_file():
         raise SimulationError(f"no block deck {path}")
     lines = path.read_text().splitlines()
     values = [f".param {key}={value!r}" for key, value in (parameters or {}).items()]
-    return _deck(lines[0], header, netlist, values + lines[1:])
+    return _deck(lines[0], header, netlist, values + list(extra) + lines[1:])
 
 
 def run_ngspice(deck_path):
@@ -208,43 +208,22 @@ SWING_START = 5e-6
 SWING_DROOP = 0.9
 
 
-LEVELS = 5
-
-
-def _ac(folder, index):
-    table = read_table(Path(folder) / f"ac_{index}.txt")
+def _stages(folder):
+    """Stage fits at idle: the CSA alone, and the chain through the network's current into Y."""
+    table = read_table(Path(folder) / "ac.txt")
     frequency = column(table, "frequency").real
     band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
     if band.sum() < 40:
-        raise SimulationError(f"ac_{index}.txt: too few points in the fitting band")
-    return frequency[band], {name: column(table, name)[band] for name in ("v(csaout)", "i(vyprobe)", "v(sa)", "v(shout)")}
-
-
-def _ratios(nodes):
-    return (("csa", nodes["v(csaout)"], False), ("network", nodes["i(vyprobe)"], True),
-            ("stage_a", nodes["v(sa)"] / nodes["i(vyprobe)"], False),
-            ("stage_b", nodes["v(shout)"] / nodes["v(sa)"], False))
-
-
-def _stages(folder):
-    """Stage fits at idle, and the shaper's stages again at each raised level."""
-    frequency, nodes = _ac(folder, 1)
+        raise SimulationError("ac.txt: too few points in the fitting band")
+    nodes = {name: column(table, name)[band] for name in ("v(csaout)", "i(vyprobe)", "v(sa)", "v(shout)")}
+    ratios = (("csa", nodes["v(csaout)"], False), ("network", nodes["i(vyprobe)"], True),
+              ("stage_a", nodes["v(sa)"] / nodes["i(vyprobe)"], False),
+              ("stage_b", nodes["v(shout)"] / nodes["v(sa)"], False))
     out, errors = {}, {}
-    for name, response, direct in _ratios(nodes):
-        stage, error, order = fit_best(frequency, response, direct)
+    for name, response, direct in ratios:
+        stage, error, order = fit_best(frequency[band], response, direct)
         out[name] = stage.to_json()
         errors[name] = (error, order)
-    idle = read_values(Path(folder) / "ac_1.val")["level"]
-    levels = []
-    for index in range(1, LEVELS + 1):
-        frequency, nodes = _ac(folder, index)
-        entry = {"shout_v": read_values(Path(folder) / f"ac_{index}.val")["level"] - idle}
-        for name, response, direct in _ratios(nodes)[2:]:
-            stage, error, order = fit_best(frequency, response, direct)
-            entry[name] = stage.to_json()
-            errors[f"{name}_{index}"] = (error, order)
-        levels.append(entry)
-    out["levels"] = levels
     return out, errors
 
 
@@ -254,8 +233,8 @@ FRONTEND_RUNS = 4
 def _frontend(folder, stages):
     """The network's current into a held Y at each charge, weighted by the idle shaper.
 
-    The factor is the shaped peak per charge that this current would give, relative to
-    the smallest charge, so it holds the front end's own large-signal gain alone.
+    Each gain is the shaped peak per charge that this current would give, so the table
+    holds the front end's own large-signal gain alone.
     """
     shaper = {name: model.Stage.from_json(stages[name], name) for name in ("stage_a", "stage_b")}
     poles, residues = model._chain_expansion(shaper)
@@ -277,9 +256,9 @@ def _frontend(folder, stages):
         shaped = np.convolve(response, shifted)[:len(grid)] * step
         charges.append(charge)
         gains.append(float(np.max(shaped)) / charge)
-    if gains[0] <= 0:
+    if min(gains) <= 0:
         raise SimulationError("frontend: no positive shaped response")
-    return {"charge_c": charges, "factor": [gain / gains[0] for gain in gains]}
+    return {"charge_c": charges, "gain_v_per_c": gains}
 
 
 def _unit(folder):
@@ -392,7 +371,7 @@ def _transistor_peaks(folder):
     values = read_values(Path(folder) / "pulse.val")
     arrival = values["t_charge"] + model.CHARGE_CENTROID
     peaks = {}
-    for name in ("pulse_large", "pulse_small"):
+    for name in ("pulse_large", "pulse_leak", "pulse_small"):
         table = read_table(Path(folder) / f"{name}.txt")
         shaped = measure.pulse(column(table, "time").real, column(table, "v(shout)").real, arrival)
         peaks[name] = (shaped.peak, shaped.peaking_time)
@@ -411,6 +390,7 @@ def figures(channel, peaks):
         "peak_deviation_pct": error,
         "small_peak_error_pct": abs(small_error),
         "small_peak_deviation_pct": small_error,
+        "small_leakage_deviation_pct": 100.0 * (model_small / peaks["pulse_leak"][0] - 1.0),
         "peak_mv": 1e3 * model_large,
         "transistor_peak_mv": 1e3 * large,
         "transistor_small_peak_mv": 1e3 * small,

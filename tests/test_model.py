@@ -16,21 +16,18 @@ def _stage(pole, residue, direct=0.0):
     return {"poles": [[pole, 0.0]], "residues": [[residue, 0.0]], "direct": direct}
 
 
-def cr_rc2(level_gain=1.0):
+def cr_rc2():
     """CR-RC2 of 100 ns after an ideal CSA: three poles near -1/tau, peak 2 e^-2 Q / Cf at 2 tau."""
     a = 1.0 / TAU
     csa = _stage(-a * (1 + SPLIT), 1.0 / FEEDBACK)
     first = _stage(-a, a)
     second = _stage(-a * (1 - SPLIT), a)
-    raised = _stage(-a * (1 - SPLIT), a * level_gain)
     return {
         "csa": csa,
         "network": csa,
-        "frontend": {"charge_c": [15e-15, 150e-15], "factor": [1.0, 1.0]},
+        "frontend": {"charge_c": [15e-15, 150e-15], "gain_v_per_c": [1.0, 1.0]},
         "stage_a": first,
         "stage_b": second,
-        "levels": [{"shout_v": 0.0, "stage_a": first, "stage_b": second},
-                   {"shout_v": 0.5, "stage_a": first, "stage_b": raised}],
         "unit": {"r0_ohm": 6.67e6, "isat_a": 15e-9, "sigma_pct": 0.3, "replica_units": 8},
         "leakage_a": 5e-9,
         "top_swing_v": 0.7,
@@ -52,28 +49,20 @@ def test_pulse_matches_analytic_cr_rc2():
     assert np.all(channel.pulse(np.array([-1e-6, 0.0]), 15e-15) == 0)
 
 
-def test_level_gain_raises_large_pulses_only():
-    flat = model.Channel(cr_rc2())
-    rising = model.Channel(cr_rc2(level_gain=1.1))
-    assert rising.peak(1e-15)[0] == pytest.approx(flat.peak(1e-15)[0], rel=2e-3)
-    # gain g0 (1 + 0.2 P) with P in volts: P = (exp(0.2 g0 Q) - 1) / 0.2, 4.7 % up at g0 Q = 0.451 V
-    charge = 500e-15
-    small_signal = flat.peak(charge)[0]
-    assert small_signal == pytest.approx(0.451, rel=3e-3)
-    expected = (math.exp(0.2 * small_signal) - 1) / 0.2
-    assert rising.peak(charge)[0] == pytest.approx(expected, rel=1e-3)
-
-
 def test_frontend_factor_scales_the_charge():
+    # gains rising 2 % per 50 fC from a small-signal limit of 1: 1.006, 1.02, 1.04, 1.06 at 15 to 150 fC
     parameters = cr_rc2()
-    parameters["frontend"]["factor"] = [1.0, 1.04]
+    charges = [15e-15, 50e-15, 100e-15, 150e-15]
+    parameters["frontend"] = {"charge_c": charges, "gain_v_per_c": [7.0 * (1 + 0.0004 * q * 1e15) for q in charges]}
     channel = model.Channel(parameters)
     flat = model.Channel(cr_rc2())
-    assert channel.peak(15e-15)[0] == pytest.approx(flat.peak(15e-15)[0], rel=1e-9)
-    assert channel.peak(150e-15)[0] == pytest.approx(1.04 * flat.peak(150e-15)[0], rel=1e-9)
-    assert channel.peak(82.5e-15)[0] == pytest.approx(1.02 * flat.peak(82.5e-15)[0], rel=1e-9)
+    assert channel.frontend_factor(0.0) == pytest.approx(1.0, rel=1e-9)
+    assert channel.peak(15e-15)[0] == pytest.approx(1.006 * flat.peak(15e-15)[0], rel=1e-6)
+    assert channel.peak(150e-15)[0] == pytest.approx(1.06 * flat.peak(150e-15)[0], rel=1e-6)
+    with pytest.raises(model.ModelError):
+        channel.peak(300e-15)
 
-    parameters["frontend"]["charge_c"] = [150e-15, 15e-15]
+    parameters["frontend"]["charge_c"] = charges[::-1]
     with pytest.raises(model.ModelError):
         model.Channel(parameters)
 

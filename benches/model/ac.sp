@@ -1,4 +1,4 @@
-cairn-shaper model block run: small-signal transfer of each stage with its real source and load, at shaper levels up to full scale
+cairn-shaper model block run: small-signal transfer of each stage with its real source and load
 .include cells/pznet.spice
 .include cells/rbias.spice
 .include cells/core.spice
@@ -12,12 +12,10 @@ cdetector IN 0 14p
 icharge IN 0 dc 0 ac 1
 ileak IN 0 5n
 
-* the channel from its blocks, with an ammeter and a level shift at the shaper input
-* A DC current into Y moves SA and SHOUT as a pulse would, while the CSA stays at idle.
+* the channel from its blocks, with an ammeter at the shaper input
 xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
 xrbias VG VREF VWELL IB_RB VDD 0 rbias
 vyprobe Y YS dc 0
-ilevel YS 0 dc 0
 xshaper YS SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xblbuf VREF VBL VBL IB_BL VDD 0 ota
 xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
@@ -46,23 +44,7 @@ print gate >> levels.val
 print source >> levels.val
 print well >> levels.val
 
-* the idle point first, then SHOUT raised by about 0.16 V a step
-setplot const
-let shifts = vector(5)
-let shifts[1] = -1.5e-6
-let shifts[2] = -3e-6
-let shifts[3] = -4.5e-6
-let shifts[4] = -6e-6
-foreach index 1 2 3 4 5
-  let shift = shifts[$index - 1]
-  alter ilevel dc = $&shift
-  op
-  let level = v(shout)
-  print level > ac_{$index}.val
-  ac dec 40 100 1g
-  wrdata ac_{$index}.txt v(csaout) i(vyprobe) v(sa) v(shout)
-  setplot const
-  destroy all
-end
+ac dec 40 100 1g
+wrdata ac.txt v(csaout) i(vyprobe) v(sa) v(shout)
 .endc
 .end
