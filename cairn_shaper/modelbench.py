@@ -373,7 +373,8 @@ def _transistor_peaks(folder):
     peaks = {}
     for name in ("pulse_large", "pulse_leak", "pulse_small"):
         table = read_table(Path(folder) / f"{name}.txt")
-        shaped = measure.pulse(column(table, "time").real, column(table, "v(shout)").real, arrival)
+        shaped = measure.pulse(column(table, "time").real, column(table, "v(shout)").real, arrival,
+                               settle_after=0.5e-6)
         peaks[name] = (shaped.peak, shaped.peaking_time)
     return peaks
 

@@ -9,15 +9,15 @@ set wr_singlescale
 set wr_vecnames
 save v(shout) v(xdut.csaout)
 print t_charge > pulse.val
-tran 10n 8u
+tran 10n 10u
 wrdata pulse_large.txt v(shout) v(xdut.csaout)
 alterparam q = 15f
 reset
-tran 10n 8u
+tran 10n 10u
 wrdata pulse_leak.txt v(shout) v(xdut.csaout)
 alterparam leak = 0
 reset
-tran 10n 8u
+tran 10n 10u
 wrdata pulse_small.txt v(shout) v(xdut.csaout)
 .endc
 .end
