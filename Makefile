@@ -8,7 +8,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high,sf_cold,fs_hot
 CROSSINGS_BENCHES := startup hits pulse_small core power csa_loop shaper_loop rbias_loop
 CROSSINGS_JOBS ?= 2
 
-.PHONY: all deps gds picture sim check test signoff crossings gmid clean
+.PHONY: all deps gds picture sim check test signoff crossings records gmid clean
 
 all: check
 
@@ -64,6 +64,13 @@ crossings: gds
 	$(PYTHON) -m cairn_shaper.timing build/signoff/crossings.sim.*; \
 	echo "crossings: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# Records from the model: the model bench at tt, ss and ff (about 3 minutes on 3 cores),
+# then the fine linearity, ENC against detector capacitance and rate tables
+MODEL_RUNS := build/signoff/channel.sim.model/spec/model
+records: gds
+	signoff sim signoff/channel.toml model --corner tt,ss,ff --samples 0 -j 3
+	$(PYTHON) -m cairn_shaper.records $(MODEL_RUNS) doc/model_records.md
 
 gmid:
 	$(PYTHON) -m cairn_shaper.gmid build/gmid

@@ -167,3 +167,18 @@ def test_missing_block_output_fails(tmp_path):
     (tmp_path / "levels.val").write_text("idle_csaout = 0.77\n")
     with pytest.raises(Exception):
         modelbench.build_parameters(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", run=False)
+
+
+def test_records_report(tmp_path):
+    from cairn_shaper import records
+
+    for corner in records.CORNERS:
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "model_parameters.json").write_text(json.dumps(cr_rc2()))
+    text = records.report(tmp_path)
+    assert "| tt | 0.902 |" in text
+    assert "past the latch rate of 100 kHz" in text
+
+    (tmp_path / "ss" / "model_parameters.json").unlink()
+    with pytest.raises(model.ModelError):
+        records.report(tmp_path)
