@@ -8,7 +8,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high,sf_cold,fs_hot
 CROSSINGS_BENCHES := startup hits pulse_small core power csa_loop shaper_loop rbias_loop
 CROSSINGS_JOBS ?= 2
 
-.PHONY: all deps gds picture sim check test signoff crossings gmid clean
+.PHONY: all deps gds picture sim figures check test signoff crossings gmid clean
 
 all: check
 
@@ -27,6 +27,15 @@ picture: gds
 sim: gds
 	signoff sim signoff/channel.toml pulse --corner tt --samples 0
 	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, schematic, tt 27 C 1.8 V"
+
+# datasheet figures: the pulse from a sign-off folder, ENC and rate from the model's parameters
+FIGURES_RUN ?= build/signoff/channel
+MODEL_PARAMETERS ?= build/signoff/channel/spec/model/tt/model_parameters.json
+RUN_NAME ?=
+figures: deps
+	$(PYTHON) -m cairn_shaper.figures pulse $(FIGURES_RUN) doc/pulse.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
+	$(PYTHON) -m cairn_shaper.figures enc $(MODEL_PARAMETERS) doc/enc.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
+	$(PYTHON) -m cairn_shaper.figures rate $(MODEL_PARAMETERS) doc/rate.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
 
 check: deps test gds signoff
 

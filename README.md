@@ -51,6 +51,8 @@ The peaking time is a row at tt only; the ss and ff values are printed by the sa
 
 csa_loop opens the loop between the CSA output and the pole-zero network, which the drawn core joins on metal, so that one row runs on the schematic csa and pznet with the extraction's wiring lumped onto IN, OUT and Y. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). What is not met or not built yet is listed in signoff/pending, which CI prints.
 
+The datasheet, doc/datasheet.md, gives the pins, the operating conditions, these results with the run behind each figure, the crossings in brief and the application notes (threshold, leakage and count rate, power-up, area). `make figures` redraws its pulse figure from a sign-off folder and its ENC and rate figures from the model's parameters.
+
 ## Setting up and running
 
 The project needs the `signoff` command, ngspice, Python 3 and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: only a run whose last line is `SIGNOFF PASS` is signed off. On a fresh machine two commands do all the set-up and work:
