@@ -24,7 +24,7 @@ Every figure in this datasheet names the run that made it and whether it comes f
 | run | what was run | what was simulated |
 |---|---|---|
 | S1 | `signoff run signoff/channel.toml` and `signoff run signoff/core.toml` in one `bash .ci/run` on a clean clone of commit 28c81ab, with an empty HOME | the Magic extraction of the core (C only) with the other blocks as schematic netlists, except the CSA phase margin |
-| X1 | `make crossings`, whose table doc/crossings.md was committed in 351287c | the extracted core with the other blocks as schematic netlists |
+| X1 | `make crossings`, whose table doc/crossings.md was committed in 351287c | the extracted core with the other blocks as schematic netlists, except the csa_loop bench, which runs the schematic core with its extracted wiring lumped as in S1 |
 | P1 | `signoff sim signoff/channel.toml pulse --corner tt --samples 0` at commit 9751672 | the extracted core with the other blocks as schematic netlists |
 | H1 | `signoff sim signoff/channel.toml hits --corner tt --samples 0` at commit 9751672, which also runs the supply and temperature ends at tt | the extracted core with the other blocks as schematic netlists |
 | M1 | the model bench with the parameters of its block runs | the model, not yet run |
@@ -54,7 +54,7 @@ HIT is driven by an inverter inside the discriminator and has been simulated wit
 | temperature | 0 to 70 C | 27 C at tt, 0 C at ss, 70 C at ff, and both ends at tt in the hits bench |
 | reference current IBIAS | 10 uA | 10 uA, 10 MOhm source resistance |
 | detector capacitance | 14 pF | 14 pF |
-| detector leakage | 0 to 5 nA | 5 nA, and none in the small-pulse and leakage benches |
+| detector leakage | 0 to 5 nA | 5 nA, none in the small-pulse and gain benches, and a step from none to 5 nA in the leakage bench |
 | input charge | 150 fC full scale, linear from 15 fC | 3 to 150 fC in 2 ns |
 | SHOUT load | at most 1 pF | 1 pF |
 | VBL load | at least 1 MOhm, at most 5 pF | 2 pF |
@@ -131,7 +131,7 @@ The model (cairn_shaper/model.py) takes its parameters from block runs at each c
 
 ![150 fC pulse at tt, ss and ff](pulse.png)
 
-The left panel is SHOUT above its baseline and the right panel the CSA output above its own, after a 150 fC pulse with 5 nA of leakage. The CSA output comes down at a nearly constant slope for most of its return because Mf is saturated, and the slope is about I_sat less the leakage, over Cf.
+The left panel is SHOUT above its baseline and the right panel the CSA output above its own, after a 150 fC pulse with 5 nA of leakage. The CSA output comes down at a nearly constant slope for most of its return, because Mf is saturated and discharges Cf with about I_sat less the leakage.
 
 ![ENC against detector capacitance](enc.png)
 
@@ -153,13 +153,13 @@ Each block's shortest bench also runs once at six crossings of the specification
 | INL | 0.56 % | fs, 70 C, 1.98 V | at most 1.5 % |
 | hits | 0 errors | every crossing | no error |
 | replica residual at SA | 0.36 % | ff, 70 C, 1.62 V | within 0.45 % |
-| phase margin, CSA, shaper, rbias | 98.5, 65.4, 67.1 deg | ss R low, fs, ss at 1.98 V | at least 60 deg |
+| phase margin, CSA (schematic core), shaper, rbias | 98.5, 65.4, 67.1 deg | ss with R low, fs at 70 C, ss at 0 C and 1.98 V | at least 60 deg |
 | start-up | 234.6 us | ff, R high | at most 500 us |
 | I_sat of one feedback unit | 10.2 nA | ff, R high | |
 | idle SHOUT above VBL | 8.7 mV | ff, 70 C, 1.62 V | |
 | power at 1.98 V | 699.9 and 704.2 uW | ss, 0 C and fs, 70 C | 650 uW at 1.8 V and 27 C only |
 
-Note that the power row holds at 1.8 V and 27 C. At the top of the supply range the channel draws up to 704 uW.
+The power row holds at 1.8 V and 27 C only, and at the top of the supply range the channel draws up to 704 uW.
 
 ## Application notes
 
@@ -167,7 +167,7 @@ Note that the power row holds at 1.8 V and 27 C. At the top of the supply range 
 
 VTH must be set as a fixed step above VBL, never as an absolute voltage. The SHOUT baseline follows VREF, which is VDD less VSG of the CSA input device. It therefore moves volt for volt with the supply and also with temperature, so a supply change of a few tens of millivolts would eat a 25 mV threshold. VBL is a buffered copy of VREF, and a step above it holds at every corner without a trim. The benches apply 25 mV above VBL through 1 kOhm, which is nominally 7.5 fC, and every hits row gets exactly the three expected hits from 3, 15, 75 and 150 fC.
 
-Two things lower the effective threshold. Idle SHOUT sits 6.9 mV above VBL at tt, 6.6 to 8.2 mV at the supply and temperature ends (H1) and 8.7 mV at ff, 70 C, 1.62 V (X1), so the 25 mV step is 16 to 18 mV above the real baseline. On the other hand a 200 ns pulse must peak about 10 mV above VTH before the discriminator fires (schematic, doc/blocks/disc.md). The discriminator's input devices kick charge back into VTH when HIT switches, so VTH should come from a low-impedance or well-decoupled source, above all where several channels share it. The source may load VBL with at least 1 MOhm and at most 5 pF.
+The effective threshold differs from the step in two ways. Idle SHOUT sits 6.9 mV above VBL at tt, 6.6 to 8.2 mV at the supply and temperature ends (H1) and 8.7 mV at ff, 70 C, 1.62 V (X1), so the 25 mV step is only 16 to 18 mV above the real baseline. The discriminator, on the other hand, fires only when a 200 ns pulse peaks about 10 mV above VTH (schematic, doc/blocks/disc.md). The discriminator's input devices kick charge back into VTH when HIT switches, so VTH should come from a low-impedance or well-decoupled source, above all where several channels share it. The source may load VBL with at least 1 MOhm and at most 5 pF.
 
 ### Leakage and count rate
 
