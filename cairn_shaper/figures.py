@@ -72,6 +72,8 @@ def read_pulse_corner(runroot, corner):
 
 
 def pulse_figure(runroot, output, corners=tuple(CORNERS), run=None):
+    if not corners:
+        raise FigureError("no corner to plot")
     runs = {corner: read_pulse_corner(runroot, corner) for corner in corners}
     sources = {corner_run[3] for corner_run in runs.values()}
     if len(sources) != 1:
