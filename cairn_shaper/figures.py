@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from cairn_shaper import measure  # noqa: E402
+from cairn_shaper import measure, model  # noqa: E402
 from cairn_shaper.post import CHARGE_CENTROID  # noqa: E402
 from cairn_shaper.waveform import WaveformError, column, read_table, read_values  # noqa: E402
 
@@ -21,7 +21,6 @@ CORNERS = {
 }
 FIGURE_SIZE = (8, 5)
 DPI = 100
-PHOTOPEAK = 100e-15
 ENC_LIMIT = 1200
 DETECTOR = 14e-12
 
@@ -126,7 +125,7 @@ def enc_figure(channel, output, run, capacitances=None):
     return _save(figure, output)
 
 
-def rate_figure(channel, output, run, charge=PHOTOPEAK, points=60):
+def rate_figure(channel, output, run, charge=model.CHARGE_511, points=60):
     latch = float(channel.latch_rate(charge))
     if not np.isfinite(latch) or latch <= 1e3:
         raise FigureError(f"latch rate of {latch:g} Hz leaves nothing above 1 kHz to plot")
@@ -158,14 +157,6 @@ def rate_figure(channel, output, run, charge=PHOTOPEAK, points=60):
     return _save(figure, output)
 
 
-def _channel(path):
-    try:
-        from cairn_shaper.model import Channel
-    except ImportError as error:
-        raise FigureError(f"the channel model can't be imported ({error})") from None
-    return Channel.from_file(path)
-
-
 # command line
 
 def main(argv=None):
@@ -177,29 +168,22 @@ def main(argv=None):
     pulse.add_argument("--corners", default=",".join(CORNERS))
     pulse.add_argument("--run", help="the run's name for the title, the folder by default")
     for name, text in (("enc", "ENC against detector capacitance"), ("rate", "baseline and resolution against rate")):
-        model = figures.add_parser(name, help=f"{text}, from the model")
-        model.add_argument("parameters")
-        model.add_argument("output")
-        model.add_argument("--run", help="the run that wrote the parameters, the file by default")
+        model_figure = figures.add_parser(name, help=f"{text}, from the model")
+        model_figure.add_argument("parameters")
+        model_figure.add_argument("output")
+        model_figure.add_argument("--run", help="the run that wrote the parameters, the file by default")
     arguments = parser.parse_args(argv)
-
-    model_error = ()
-    try:
-        from cairn_shaper.model import ModelError
-        model_error = (ModelError,)
-    except ImportError:
-        pass
 
     try:
         if arguments.figure == "pulse":
             corners = [corner for corner in arguments.corners.split(",") if corner]
             written = pulse_figure(arguments.runroot, arguments.output, corners, arguments.run)
         else:
-            channel = _channel(arguments.parameters)
+            channel = model.Channel.from_file(arguments.parameters)
             run = arguments.run or arguments.parameters
             make = enc_figure if arguments.figure == "enc" else rate_figure
             written = make(channel, arguments.output, run)
-    except (FigureError, WaveformError, *model_error) as error:
+    except (FigureError, WaveformError, model.ModelError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
     print(f"wrote {written}")

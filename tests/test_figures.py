@@ -167,3 +167,9 @@ def test_rate_figure_fails_when_the_channel_latches_below_1_khz(tmp_path):
 def test_model_figure_fails_on_a_missing_parameter_file(tmp_path):
     assert figures.main(["enc", str(tmp_path / "none.json"), str(tmp_path / "enc.png")]) == 1
     assert not (tmp_path / "enc.png").exists()
+
+
+def test_model_figure_fails_on_a_garbled_parameter_file(tmp_path):
+    (tmp_path / "garbled.json").write_text('{"unit": ')
+    assert figures.main(["rate", str(tmp_path / "garbled.json"), str(tmp_path / "rate.png")]) == 1
+    assert not (tmp_path / "rate.png").exists()
