@@ -112,7 +112,7 @@ Across the 30 mismatch samples of rbias_loop at tt, R0 spans 5.86 to 7.53 MOhm, 
 
 ### Model
 
-The model (cairn_shaper/model.py) takes its parameters from block runs at each corner and gives the figures that a transistor run can't hold within CI. Its run has not been made yet, so every cell below is open.
+The model (cairn_shaper/model.py) takes its parameters from block runs at each corner and gives the figures that a transistor run can't hold within CI. It has not been run in a sign-off yet, so every cell below is open.
 
 | figure | condition | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
@@ -189,7 +189,7 @@ The drawn core covers 203.3 x 139.3 um (28332 um2) and carries 2779 fF of extrac
 
 signoff/pending lists what is not met or not built. In brief:
 
-- The model and its bench are not built, so the model row and the model figures above are open, and the second circuit fault, which must move a figure of the model, comes with it.
+- The model (cairn_shaper/model.py, with its block runs in cairn_shaper/modelbench.py) has no bench in the sign-off configuration yet, so the model row and the model figures above are open. The second circuit fault, which must move a figure of the model, comes with that bench.
 - The two stretch rows are missed (1164 e at ff against 800 e, 0.45 % at ss against 0.3 %).
 - Y moves 46 to 55 mV at full scale against the few mV aimed for, and idle SHOUT sits 6.6 to 8.7 mV above VBL.
 - The fault that drops one of eight Mpz units stays inside both undershoot rows and is caught only by the core bench's residual row.
