@@ -146,6 +146,8 @@ def rate_figure(channel, output, run, charge=model.CHARGE_511, points=60):
     upper.set_ylabel("baseline shift (mV)")
     lower.plot(rates, resolution)
     lower.set_ylabel("FWHM at 511 keV (%)")
+    # from zero, since the photon statistics dominate and an auto-scaled axis blows up a 0.01 % change
+    lower.set_ylim(0, 1.1 * resolution.max())
     lower.set_xlabel("mean rate (Hz)")
     lower.set_xscale("log")
     for axis in (upper, lower):
