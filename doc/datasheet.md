@@ -27,7 +27,7 @@ Every figure in this datasheet names the run that made it and whether it comes f
 | X1 | `make crossings`, whose table doc/crossings.md was committed in 351287c | the extracted core with the other blocks as schematic netlists, except the csa_loop bench, which runs the schematic core with its extracted wiring lumped as in S1 |
 | P1 | `signoff sim signoff/channel.toml pulse --corner tt --samples 0` at commit 9751672 | the extracted core with the other blocks as schematic netlists |
 | H1 | `signoff sim signoff/channel.toml hits --corner tt --samples 0` at commit 9751672, which also runs the supply and temperature ends at tt | the extracted core with the other blocks as schematic netlists |
-| M1 | the model bench with the parameters of its block runs | the model, not yet run |
+| M1 | the model bench of signoff/channel.toml in a sign-off run, which fits the model to its block runs and compares it with the channel's own pulses | the model, not yet run |
 
 The cells, benches and layout script are the same at 351287c, 28c81ab and 9751672, so the transistor runs describe one circuit. P1 printed the same pulse figures as S1 at tt (496 mV peak, 205.3 ns peaking, 0.40 % undershoot, 19.0 us recovery).
 
@@ -89,11 +89,12 @@ All rows are the specification's rows as held by signoff/channel.toml and signof
 | rbias loop phase margin | at least 60 deg | 71 deg | 67 deg | 75 deg | extracted core | S1 |
 | rbias loop phase margin, 30 mismatch samples | at least 60 deg | 66 to 78 deg | | | extracted core | S1 |
 | start-up after a 10 us ramp | at most 500 us | 198 us | 215 us | 179 us | extracted core | S1 |
-| model peak against the transistors | at most 2 % | not yet run | not yet run | not yet run | model | M1 |
+| model peak against the transistors, 150 fC | at most 2 % | not yet run | not yet run | not yet run | model | M1 |
+| model peak against the transistors, 15 fC, no leakage | at most 2 % | not yet run | not yet run | not yet run | model | M1 |
 | ENC, stretch | at most 800 e | 983 e | 868 e | 1164 e | extracted core | S1 |
 | undershoot after 150 fC, stretch | at most 0.3 % | 0.40 % | 0.45 % | 0.21 % | extracted core | S1 |
 
-The two stretch rows are missed and gate nothing. The peaking time is held at tt only. The same bench gives 212 ns at ss and 205 ns at ff. The replica residual row is the project's own, with its limit derived in signoff/channel.toml from the 1 % undershoot row.
+The two stretch rows are missed and gate nothing. The peaking time is held at tt only. The same bench gives 212 ns at ss and 205 ns at ff. The replica residual row is the project's own, with its limit derived in signoff/channel.toml from the 1 % undershoot row, and so is the 15 fC model row.
 
 Further figures of S1, all on the extracted core:
 
@@ -189,7 +190,7 @@ The drawn core covers 203.3 x 139.3 um (28332 um2) and carries 2779 fF of extrac
 
 signoff/pending lists what is not met or not built. In brief:
 
-- The model (cairn_shaper/model.py, with its block runs in cairn_shaper/modelbench.py) has no bench in the sign-off configuration yet, so the model row and the model figures above are open. The second circuit fault, which must move a figure of the model, comes with that bench.
+- The model (cairn_shaper/model.py, with its block runs in cairn_shaper/modelbench.py) and its model bench have not been run in a sign-off yet, so the model rows and the model figures above are open. The second circuit fault, which must move a figure of the model, comes with that bench.
 - The two stretch rows are missed (1164 e at ff against 800 e, 0.45 % at ss against 0.3 %).
 - Y moves 46 to 55 mV at full scale against the few mV aimed for, and idle SHOUT sits 6.6 to 8.7 mV above VBL.
 - The fault that drops one of eight Mpz units stays inside both undershoot rows and is caught only by the core bench's residual row.
