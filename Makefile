@@ -26,7 +26,7 @@ picture: gds
 # main job: the pulse bench at typical, with a plot of SHOUT and the CSA output
 sim: gds
 	signoff sim signoff/channel.toml pulse --corner tt --samples 0
-	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, schematic, tt 27 C 1.8 V"
+	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, extracted core, tt 27 C 1.8 V"
 
 # datasheet figures: the pulse from a sign-off folder, ENC and rate from the model's parameters
 FIGURES_RUN ?= build/signoff/channel
