@@ -176,11 +176,18 @@ class Channel:
             raise ModelError(f"{charge:g} C is far beyond the front end's block runs")
         return float(np.polyval(self._frontend, charge * 1e15))
 
-    def amplitude(self, charge):
-        """Shaped peak: the small-signal gain times the front end's large-signal factor."""
+    def amplitude(self, charge, level=0.0):
+        """Shaped peak: the small-signal gain times the charge that the front end passes.
+
+        The front end's gain depends on how far the CSA is out of idle, so a pulse that
+        arrives with the CSA at a level above idle gets the increment of q F(q) from the
+        charge that level stands for, as the block run saw it on the way up from idle.
+        """
         if charge < 0:
             raise ModelError("charge must not be negative")
-        return charge * self._unit_peak * self.frontend_factor(charge)
+        start = max(level, 0.0) / self.charge_gain
+        passed = (start + charge) * self.frontend_factor(start + charge) - start * self.frontend_factor(start)
+        return self._unit_peak * passed
 
     def shape(self, t):
         """Small-signal SHOUT response at idle per unit charge arriving at t = 0."""
@@ -345,13 +352,15 @@ class Channel:
         return np.array(levels)
 
     def train(self, t, arrivals, charges):
-        """SHOUT less its idle level for a train, by superposition of the linear chain."""
+        """SHOUT less its idle level for a train: the idle chain's pulses, each scaled by
+        the front end's gain at the CSA level where it arrives."""
         arrivals, charges = _train_inputs(arrivals, charges)
+        levels = self.csa_levels(arrivals, charges)
         t = np.asarray(t, dtype=float)
         total = np.zeros(t.shape)
-        for arrival, charge in zip(arrivals, charges):
+        for arrival, charge, level in zip(arrivals, charges, levels):
             later = t > arrival
-            total[later] += self.pulse(t[later] - arrival, charge)
+            total[later] += self.shape(t[later] - arrival) * (self.amplitude(charge, level) / self._unit_peak)
         return total
 
     def baseline_sigma(self, rate, charge):

@@ -227,7 +227,7 @@ def _stages(folder):
     return out, errors
 
 
-FRONTEND_RUNS = 4
+FRONTEND_RUNS = 6
 
 
 def _frontend(folder, stages):

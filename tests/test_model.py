@@ -62,6 +62,10 @@ def test_frontend_factor_scales_the_charge():
     with pytest.raises(model.ModelError):
         channel.peak(300e-15)
 
+    # on a CSA level worth 50 fC, 50 fC more passes 100 x 1.04 - 50 x 1.02 = 53 fC
+    level = 50e-15 * channel.charge_gain
+    assert channel.amplitude(50e-15, level) == pytest.approx(53e-15 * flat.gain, rel=1e-6)
+
     parameters["frontend"]["charge_c"] = charges[::-1]
     with pytest.raises(model.ModelError):
         model.Channel(parameters)

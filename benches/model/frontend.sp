@@ -1,4 +1,4 @@
-cairn-shaper model block run: the front end's current into a held shaper input, at 15 to 150 fC
+cairn-shaper model block run: the front end's current into a held shaper input, at 15 to 250 fC
 .include cells/pznet.spice
 .include cells/rbias.spice
 .include cells/core.spice
@@ -32,12 +32,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vyprobe) v(csaout)
-let charges = vector(4)
+let charges = vector(6)
 let charges[0] = 15e-15
 let charges[1] = 50e-15
 let charges[2] = 100e-15
 let charges[3] = 150e-15
-foreach index 1 2 3 4
+let charges[4] = 200e-15
+let charges[5] = 250e-15
+foreach index 1 2 3 4 5 6
   let charge = charges[$index - 1]
   alterparam q = $&charge
   reset
