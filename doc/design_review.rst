@@ -208,9 +208,14 @@ come from the runs named there: schematic unless the extracted core is named.
      - The chain is not three real poles (area over peak 259 ns against at
        least 369 ns), so a model of three real poles peaks 30% low.
      - serious
-     - The model will take each stage's closed-loop transfer from AC runs
-       with its real source and load.
-     - Not built: pending (model, channel:spec:model_agreement)
+     - The model takes the network's current into Y, stage A and stage B as
+       closed-loop transfers from one AC run with the real source and load of
+       each, fitted with complex poles, and the front end's large-signal gain
+       from a block run into a held Y (doc/blocks/model.md). A model of the
+       small-signal chain alone came out 5.3% low at 150 fC, and the shaper's
+       own large-signal terms overshot (doc/notes/model-large-signal-gain.md).
+     - ``model_agreement`` and ``model_small_agreement`` at tt, ss and ff on
+       the extracted core; fault ``stage_b_output_current``
    * - DR22
      - A core bench that held Y with a source would hide the replica's first
        failure mode, the movement of Y.

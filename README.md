@@ -72,10 +72,10 @@ make check    # the tests: Python tests, then signoff run on every configuration
 
 | port | direction | description |
 |---|---|---|
-| IN | in | detector node, 14 pF, sinks signal and leakage current (APD cathode) |
+| IN | in | detector node, 14 pF; the detector draws its signal and leakage current out of IN (APD cathode) |
 | SHOUT | out | shaped pulse, positive-going from a baseline near VREF, drives 1 pF |
 | HIT | out | CMOS output, high while SHOUT is above VTH |
-| VTH | in | discriminator threshold, set as a fixed step above VBL (25 mV is 7.5 fC) |
+| VTH | in | discriminator threshold, set as a fixed step above VBL (25 mV is about 7.7 fC at 3.23 mV/fC) |
 | VBL | out | baseline reference, a buffered copy of VREF, for a threshold input of at least 1 MOhm and up to 5 pF |
 | IBIAS | in | 10 uA reference current into the channel |
 | VDD, VSS | supply | 1.62 to 1.98 V |
