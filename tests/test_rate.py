@@ -1,0 +1,116 @@
+import numpy as np
+import pytest
+
+from cairn_shaper import rate
+from cairn_shaper.measure import MeasurementError
+
+TAU = 100e-9
+BASELINE = 0.74
+
+
+def cr_rc2(t, arrival, peak, tau=TAU):
+    """CR-RC2 pulse x^2 exp(-x), scaled to its peak 2 tau after the arrival."""
+    x = np.clip((t - arrival) / tau, 0, None)
+    return peak * x * x * np.exp(2 - x) / 4
+
+
+def train(t, arrivals, peaks):
+    return BASELINE + sum(cr_rc2(t, arrival, peak) for arrival, peak in zip(arrivals, peaks))
+
+
+def grid(end=20e-6, step=10e-9):
+    return np.arange(0, end, step)
+
+
+def test_isolated_pulses_give_their_peaks():
+    t = grid()
+    arrivals = [5e-6, 8e-6, 12.003e-6]
+    heights = [0.32, 0.30, 0.35]
+    peaks = rate.pulse_peaks(t, train(t, arrivals, heights), arrivals, BASELINE)
+    assert peaks == pytest.approx(heights, rel=1e-3)
+    levels = rate.levels_before(t, train(t, arrivals, heights), arrivals, BASELINE)
+    assert levels == pytest.approx([0, 0, 0], abs=1e-6)
+
+
+def test_piled_pulses():
+    t = grid()
+    # the second pulse rides on the first one's tail; the third cuts the second's window at its arrival
+    arrivals = np.array([5e-6, 5.5e-6, 5.6e-6])
+    heights = [0.3, 0.3, 0.3]
+    v = train(t, arrivals, heights)
+    fine = np.arange(0, 20e-6, 0.1e-9)
+    exact = train(fine, arrivals, heights) - BASELINE
+    expected = [exact[(fine >= start) & (fine <= end)].max() for start, end in zip(arrivals, rate.window_ends(arrivals))]
+    assert rate.window_ends(arrivals) == pytest.approx([5.5e-6, 5.6e-6, 6.2e-6])
+    peaks = rate.pulse_peaks(t, v, arrivals, BASELINE)
+    assert peaks == pytest.approx(expected, rel=2e-3)
+    assert peaks[2] > 0.3
+    levels = rate.levels_before(t, v, arrivals, BASELINE)
+    assert levels[0] == pytest.approx(0, abs=1e-9)
+    assert levels[1] == pytest.approx(cr_rc2(np.array([5.5e-6]), 5e-6, 0.3)[0], rel=1e-6)
+
+
+def test_largest_difference_either_sign():
+    assert rate.largest_difference([1.0, 2.0, 3.0], [1.1, 2.5, 3.0]) == (1, pytest.approx(-0.5))
+    assert rate.largest_difference([1.1, 2.5, 3.0], [1.0, 2.0, 3.0]) == (1, pytest.approx(0.5))
+    assert rate.largest_difference([3.0, 1.0], [1.0, 1.5]) == (0, pytest.approx(2.0))
+    assert rate.largest_difference([1.0, 1.5], [3.0, 1.0]) == (0, pytest.approx(-2.0))
+
+
+def test_peaked_pulses_leave_out_the_crowded_ones():
+    # the second is cut short by the third, which rides on its falling edge
+    arrivals = [1e-6, 5e-6, 5.2e-6, 9e-6]
+    peaks = [0.30, 0.05, 0.40, 0.10]
+    levels = [0.0, 0.0, 0.28, 0.0]
+    expected, found = rate.peaked_pulses(arrivals, peaks, levels, single_peak=0.3)
+    assert (expected, found) == (2, 1)
+    expected, found = rate.peaked_pulses(arrivals, [0.30, 0.05, 0.40, 0.30], levels, single_peak=0.3)
+    assert (expected, found) == (2, 2)
+
+
+def test_idle_level():
+    t = grid()
+    v = train(t, [12e-6], [0.3])
+    assert rate.idle_level(t, v, start=10e-6) == pytest.approx(BASELINE)
+
+
+@pytest.mark.parametrize("arrivals", [[], [5e-6, 4e-6], [float("nan")], [0.0], [19.9e-6]])
+def test_bad_arrivals_fail(arrivals):
+    t = grid()
+    with pytest.raises(MeasurementError):
+        rate.pulse_peaks(t, train(t, [5e-6], [0.3]), arrivals, BASELINE)
+
+
+def test_garbled_waveform_fails():
+    t = grid()
+    v = train(t, [5e-6], [0.3])
+    broken = v.copy()
+    broken[600] = np.nan
+    with pytest.raises(MeasurementError):
+        rate.pulse_peaks(t, broken, [5e-6], BASELINE)
+    with pytest.raises(MeasurementError):
+        rate.pulse_peaks(t[::-1], v, [5e-6], BASELINE)
+    with pytest.raises(MeasurementError):
+        rate.levels_before(t[:-1], v, [5e-6], BASELINE)
+    with pytest.raises(MeasurementError):
+        rate.largest_difference([1.0, 2.0], [1.0])
+    with pytest.raises(MeasurementError):
+        rate.largest_difference([1.0, np.inf], [1.0, 1.0])
+    with pytest.raises(MeasurementError):
+        rate.peaked_pulses([1e-6], [0.3], [0.0], single_peak=0)
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert rate.main() == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    assert rate.main() == 1
+    assert "absent.spice" in capsys.readouterr().err
