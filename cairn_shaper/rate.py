@@ -206,6 +206,7 @@ def run(folder, header, netlist):
 def compare(folder, channel, times):
     """Figures of the run in `folder` against the model fed the same arrival times."""
     folder = Path(folder)
+    times = np.asarray(times, dtype=float)
     charges = np.full(times.size, CHARGE)
     table = read_table(folder / "rate.txt")
     t = column(table, "time")
@@ -244,6 +245,11 @@ def compare(folder, channel, times):
         raise RateError(f"{found} of {expected} pulses with room to peak reach half of the {single_peak * 1e3:.0f} mV single peak")
 
     peak_index, peak_difference = largest_difference(peaks, model_peaks)
+
+    # The first pulse comes out of the settled idle state, so its difference is the model's
+    # own error on one pulse; the rest of each difference is what the train adds.
+    isolated = peaks[0] - model_peaks[0]
+    train_index, train_difference = largest_difference(peaks - isolated, model_peaks)
     level_index, level_difference = largest_difference(levels, model_levels)
     csa_index, csa_difference = largest_difference(csa_levels, model_csa_levels)
 
@@ -252,6 +258,9 @@ def compare(folder, channel, times):
         "peak_difference_pct": 100.0 * abs(peak_difference) / single_peak,
         "peak_difference_signed_pct": 100.0 * peak_difference / single_peak,
         "peak_difference_pulse": peak_index,
+        "isolated_peak_difference_pct": 100.0 * isolated / single_peak,
+        "train_peak_difference_pct": 100.0 * abs(train_difference) / single_peak,
+        "train_peak_difference_pulse": train_index,
         "baseline_difference_mv": 1e3 * abs(level_difference),
         "baseline_difference_pulse": level_index,
         "pulses": times.size,

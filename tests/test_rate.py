@@ -3,6 +3,7 @@ import pytest
 
 from cairn_shaper import rate
 from cairn_shaper.measure import MeasurementError
+from cairn_shaper.waveform import WaveformError
 
 TAU = 100e-9
 BASELINE = 0.74
@@ -114,3 +115,68 @@ def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     assert rate.main() == 1
     assert "absent.spice" in capsys.readouterr().err
+
+
+class StandIn:
+    """A channel of analytic CR-RC2 pulses, in place of the model."""
+
+    gain = 3.2e12
+    charge_gain = 3.0e12
+    top_swing = 0.6
+
+    def peak(self, charge):
+        return charge * self.gain, 2 * TAU
+
+    def train(self, t, arrivals, charges):
+        return sum(cr_rc2(t, arrival, charge * self.gain) for arrival, charge in zip(arrivals, charges))
+
+    def csa_levels(self, arrivals, charges):
+        return np.zeros(len(arrivals))
+
+
+def write_run(folder, t, shout, csa):
+    rows = "\n".join(f" {a:.12e} {b:.9e} {c:.9e}" for a, b, c in zip(t, shout, csa))
+    (folder / "rate.txt").write_text(" time v(shout) v(xdut.csaout)\n" + rows + "\n")
+
+
+def stand_in_run(scale):
+    t = np.arange(0, rate.STOP + 5e-9, 10e-9)
+    times = np.array([20e-6, 60e-6, 60.4e-6, 500e-6])
+    channel = StandIn()
+    shout = BASELINE + scale * channel.train(t, times, np.full(times.size, rate.CHARGE))
+    csa = 0.77 + np.zeros_like(t)
+    return t, times, channel, shout, csa
+
+
+def test_compare_finds_a_gain_error(tmp_path):
+    t, times, channel, shout, csa = stand_in_run(1.01)
+    write_run(tmp_path, t, shout, csa)
+    figures = rate.compare(tmp_path, channel, times)
+    assert figures["pulses"] == 4
+    assert figures["peaked_pulses"] == 3
+    assert figures["isolated_peak_difference_pct"] == pytest.approx(1.0, rel=0.02)
+    assert figures["peak_difference_pct"] >= figures["isolated_peak_difference_pct"]
+    assert figures["train_peak_difference_pct"] < 0.5
+    # the level under the piled pulse carries the same 1 %
+    level = channel.train(np.array([60.4e-6]), times, np.full(times.size, rate.CHARGE))[0]
+    assert figures["baseline_difference_mv"] == pytest.approx(1e3 * 0.01 * level, rel=0.02)
+    assert figures["baseline_difference_pulse"] == 2
+    assert figures["csa_top_margin_mv"] == pytest.approx(600, abs=1e-3)
+    assert (tmp_path / "rate_pulses.txt").is_file()
+
+
+def test_compare_fails_on_a_dead_channel(tmp_path):
+    t, times, channel, shout, csa = stand_in_run(0.0)
+    write_run(tmp_path, t, shout, csa)
+    with pytest.raises(rate.RateError, match="pulses"):
+        rate.compare(tmp_path, channel, times)
+
+
+def test_compare_fails_on_a_short_or_missing_run(tmp_path):
+    t, times, channel, shout, csa = stand_in_run(1.0)
+    with pytest.raises(WaveformError):
+        rate.compare(tmp_path, channel, times)
+    inside = t < 0.9e-3
+    write_run(tmp_path, t[inside], shout[inside], csa[inside])
+    with pytest.raises(rate.RateError, match="ends"):
+        rate.compare(tmp_path, channel, times)
