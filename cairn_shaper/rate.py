@@ -32,7 +32,7 @@ IDLE_WINDOW = 4e-6
 # a pulse's peak is looked for up to the next arrival or this long after its own
 PEAK_SPAN = 600e-9
 
-# a pulse with this much time to itself must rise by half a single pulse's peak
+# a pulse with this long to the next arrival and this long from the last must rise by half a single peak
 PEAKED_SPAN = 300e-9
 CLEAR_SPAN = 1e-6
 LEAST_RISE = 0.5
