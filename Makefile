@@ -8,7 +8,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ss_rc_low,ff_rc_high,sf_cold,fs_hot
 CROSSINGS_BENCHES := startup hits pulse_small core power csa_loop shaper_loop rbias_loop
 CROSSINGS_JOBS ?= 2
 
-.PHONY: all deps gds picture sim check test signoff crossings gmid clean
+.PHONY: all deps gds picture sim figures check test signoff crossings records gmid clean
 
 all: check
 
@@ -26,7 +26,16 @@ picture: gds
 # main job: the pulse bench at typical, with a plot of SHOUT and the CSA output
 sim: gds
 	signoff sim signoff/channel.toml pulse --corner tt --samples 0
-	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, schematic, tt 27 C 1.8 V"
+	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, extracted core, tt 27 C 1.8 V"
+
+# datasheet figures: the pulse from a sign-off folder, ENC and rate from the model's parameters
+FIGURES_RUN ?= build/signoff/channel
+MODEL_PARAMETERS ?= build/signoff/channel/spec/model/tt/model_parameters.json
+RUN_NAME ?=
+figures: deps
+	$(PYTHON) -m cairn_shaper.figures pulse $(FIGURES_RUN) doc/pulse.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
+	$(PYTHON) -m cairn_shaper.figures enc $(MODEL_PARAMETERS) doc/enc.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
+	$(PYTHON) -m cairn_shaper.figures rate $(MODEL_PARAMETERS) doc/rate.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
 
 check: deps test gds signoff
 
@@ -64,6 +73,13 @@ crossings: gds
 	$(PYTHON) -m cairn_shaper.timing build/signoff/crossings.sim.*; \
 	echo "crossings: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# Records from the model: the model bench at tt, ss and ff (about 3 minutes on 3 cores),
+# then the fine linearity, ENC against detector capacitance and rate tables
+MODEL_RUNS := build/signoff/channel.sim.model/spec/model
+records: gds
+	signoff sim signoff/channel.toml model --corner tt,ss,ff --samples 0 -j 3
+	$(PYTHON) -m cairn_shaper.records $(MODEL_RUNS) doc/model_records.md
 
 gmid:
 	$(PYTHON) -m cairn_shaper.gmid build/gmid
