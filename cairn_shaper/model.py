@@ -151,7 +151,13 @@ class Channel:
             raise ModelError("unit.isat_a: not above the leakage, so the CSA latches at any rate")
         self._poles, self._residues = _chain_expansion(self.stages)
         self._unit_peak, self._peaking = self._find_peak()
-        charges, gains = _gain_table(_get(parameters, "frontend", "parameters"), "frontend")
+        frontend = _get(parameters, "frontend", "parameters")
+        charges, gains = _gain_table(frontend, "frontend")
+        steps = [_number(k, "frontend.csa_step_v_per_c") for k in _get(frontend, "csa_step_v_per_c", "frontend")]
+        if len(steps) != len(charges) or min(steps) <= 0:
+            raise ModelError("frontend.csa_step_v_per_c: needs a positive step for each charge")
+        # the largest run's step has the least decay in its rise, since its units are saturated
+        self.csa_step_gain = max(steps)
         # the small-signal limit of the block run is the intercept of a quadratic in charge
         self._frontend = np.polyfit(charges * 1e15, gains / gains[0], min(2, len(charges) - 1))
         self._frontend = self._frontend / self._frontend[-1]
@@ -185,7 +191,7 @@ class Channel:
         """
         if charge < 0:
             raise ModelError("charge must not be negative")
-        start = max(level, 0.0) / self.charge_gain
+        start = max(level, 0.0) / self.csa_step_gain
         passed = (start + charge) * self.frontend_factor(start + charge) - start * self.frontend_factor(start)
         return self._unit_peak * passed
 
@@ -336,7 +342,7 @@ class Channel:
     def csa_levels(self, arrivals, charges):
         """CSA output above idle just before each arrival, with the unit's current law."""
         arrivals, charges = _train_inputs(arrivals, charges)
-        capacitance = 1.0 / self.charge_gain
+        capacitance = 1.0 / self.csa_step_gain
         idle = self.r0 * self.isat * math.atanh(self.leakage / self.isat)
         step = self.feedback_time_constant / 200.0
         level = idle

@@ -244,7 +244,7 @@ def _frontend(folder, stages):
     for pole, residue in zip(poles, residues):
         response = response + residue * np.exp(pole * grid)
     response = response.real
-    charges, gains = [], []
+    charges, gains, steps = [], [], []
     for index in range(1, FRONTEND_RUNS + 1):
         charge = read_values(Path(folder) / f"frontend_{index}.val")["charge"]
         table = read_table(Path(folder) / f"frontend_{index}.txt")
@@ -256,9 +256,11 @@ def _frontend(folder, stages):
         shaped = np.convolve(response, shifted)[:len(grid)] * step
         charges.append(charge)
         gains.append(float(np.max(shaped)) / charge)
-    if min(gains) <= 0:
-        raise SimulationError("frontend: no positive shaped response")
-    return {"charge_c": charges, "gain_v_per_c": gains}
+        output = column(table, "v(csaout)").real
+        steps.append(float(np.max(output[t >= arrival]) - np.interp(arrival - 5e-9, t, output)) / charge)
+    if min(gains) <= 0 or min(steps) <= 0:
+        raise SimulationError("frontend: no positive shaped response or CSA step")
+    return {"charge_c": charges, "gain_v_per_c": gains, "csa_step_v_per_c": steps}
 
 
 def _unit(folder):

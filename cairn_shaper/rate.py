@@ -230,7 +230,7 @@ def compare(folder, channel, times):
     model_peaks = pulse_peaks(t, shaped, times, 0.0)
     model_levels = levels_before(t, shaped, times, 0.0)
     model_csa_levels = np.asarray(channel.csa_levels(times, charges), dtype=float)
-    model_csa_top = float(np.max(model_csa_levels + charges * channel.charge_gain))
+    model_csa_top = float(np.max(model_csa_levels + charges * channel.csa_step_gain))
     top_swing = channel.top_swing
 
     # one row a pulse, for reading the worst cases against the waveform

@@ -25,7 +25,7 @@ def cr_rc2():
     return {
         "csa": csa,
         "network": csa,
-        "frontend": {"charge_c": [15e-15, 150e-15], "gain_v_per_c": [1.0, 1.0]},
+        "frontend": {"charge_c": [15e-15, 150e-15], "gain_v_per_c": [1.0, 1.0], "csa_step_v_per_c": [3.2e12, 3.3e12]},
         "stage_a": first,
         "stage_b": second,
         "unit": {"r0_ohm": 6.67e6, "isat_a": 15e-9, "sigma_pct": 0.3, "replica_units": 8},
@@ -53,7 +53,8 @@ def test_frontend_factor_scales_the_charge():
     # gains rising 2 % per 50 fC from a small-signal limit of 1: 1.006, 1.02, 1.04, 1.06 at 15 to 150 fC
     parameters = cr_rc2()
     charges = [15e-15, 50e-15, 100e-15, 150e-15]
-    parameters["frontend"] = {"charge_c": charges, "gain_v_per_c": [7.0 * (1 + 0.0004 * q * 1e15) for q in charges]}
+    parameters["frontend"] = {"charge_c": charges, "gain_v_per_c": [7.0 * (1 + 0.0004 * q * 1e15) for q in charges],
+                              "csa_step_v_per_c": [3.3e12] * 4}
     channel = model.Channel(parameters)
     flat = model.Channel(cr_rc2())
     assert channel.frontend_factor(0.0) == pytest.approx(1.0, rel=1e-9)
@@ -63,7 +64,7 @@ def test_frontend_factor_scales_the_charge():
         channel.peak(300e-15)
 
     # on a CSA level worth 50 fC, 50 fC more passes 100 x 1.04 - 50 x 1.02 = 53 fC
-    level = 50e-15 * channel.charge_gain
+    level = 50e-15 * channel.csa_step_gain
     assert channel.amplitude(50e-15, level) == pytest.approx(53e-15 * flat.gain, rel=1e-6)
 
     parameters["frontend"]["charge_c"] = charges[::-1]
@@ -82,7 +83,7 @@ def test_rate_terms_hand_case():
 
     # a saturated unit ramps the CSA down at (I_sat - I_leak) / C: 10 nA over 1 us on 0.3 pF
     levels = channel.csa_levels([1e-6, 2e-6], [150e-15, 15e-15])
-    capacitance = 1.0 / channel.charge_gain
+    capacitance = 1.0 / 3.3e12
     assert levels[0] == pytest.approx(0.0, abs=1e-9)
     assert levels[1] == pytest.approx(150e-15 / capacitance - 10e-9 * 1e-6 / capacitance, rel=0.02)
 

@@ -121,7 +121,7 @@ class StandIn:
     """A channel of analytic CR-RC2 pulses, in place of the model."""
 
     gain = 3.2e12
-    charge_gain = 3.0e12
+    csa_step_gain = 3.0e12
     top_swing = 0.6
 
     def peak(self, charge):
