@@ -229,6 +229,11 @@ come from the runs named there: schematic unless the extracted core is named.
    * - DR23
      - A Poisson rate run cannot measure the mean baseline shift within CI.
      - serious
-     - The rate bench will compare the model with the transistors pulse by
-       pulse on seeded arrivals.
-     - Not built: pending (model)
+     - The rate bench runs the channel at tt with a seeded Poisson train of
+       100 fC at 40 kHz for 1 ms and compares each pulse's peak with the
+       model fed the same arrivals. Its limit of 3.5% of the model's single
+       peak is derived in signoff/channel.toml. The mean shift and the
+       energy resolution against rate come from the model (``make records``,
+       doc/model_records.md).
+     - ``rate_peak_difference`` row at tt (3.06%); the level before each
+       pulse is listed (rate-baseline)

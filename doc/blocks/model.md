@@ -15,7 +15,7 @@ The small-signal chain comes from one AC run of the channel (benches/model/ac.sp
 
 Each transfer is a vector fit in pole-residue form over 300 Hz to 20 MHz, with the lowest order whose largest relative error stays within 0.5% (four to ten poles, complex pairs included). Neither shaper stage is an RC pole. Stage A and stage B are bandwidth-limited loops, and a chain of real poles with the right DC gain peaks 30% low (DR21). The product of the three chain stages is expanded into its own poles and residues, so the shaped pulse is a sum of exponentials, convolved with the fixture's 2 ns charge pulse.
 
-The channel's gain grows with amplitude. At tt the 150 fC peak is 5.0% above 10 times the 15 fC peak, both with 5 nA. The CSA's loop takes the charge off the detector faster at large pulses, so the network passes more of it into Y within the peaking time. benches/model/frontend.sp measures this in the front end alone. Y is held at its operating point by 1 uF, 15, 50, 100 and 150 fC are injected, and the current into Y is weighted by the idle shaper's response. A quadratic in charge through these four gains gives the front end's factor against its small-signal limit, 1.043 at 150 fC at tt. The shaper stays at its idle transfers. See ../notes/model-large-signal-gain.md for the shaper terms that were tried and left out.
+The channel's gain grows with amplitude. At tt the 150 fC peak is 5.0% above 10 times the 15 fC peak, both with 5 nA. The CSA's loop takes the charge off the detector faster at large pulses, so the network passes more of it into Y within the peaking time. benches/model/frontend.sp measures this in the front end alone. Y is held at its operating point by 1 uF, 15, 50, 100, 150, 200 and 250 fC are injected, and the current into Y is weighted by the idle shaper's response. A quadratic in charge through these six gains gives the front end's factor F(q) against its small-signal limit, about 1.04 at 150 fC at tt. The gain follows the units' state rather than the pulse alone, so a pulse that arrives with the CSA still up from an earlier one is given the increment of q F(q) from the charge that the CSA level stands for (doc/notes/rate-unit-state-gain.md). The shaper stays at its idle transfers. See ../notes/model-large-signal-gain.md for the shaper terms that were tried and left out.
 
 ## Other parameters
 
@@ -40,7 +40,7 @@ The noise densities are the input-referred current noise at IN, fitted as a/f + 
 | dc_transimpedance | SHOUT shift per ampere of mean input current (0.84 mV/nA at tt) |
 | baseline shift | DC transimpedance x rate x charge, valid below the latch rate |
 | latch rate | (I_sat - leakage) / charge, the mean rate that uses up the units' saturated current |
-| CSA level | the CSA output integrated through the units' current law, sampled before each arrival |
+| CSA level | the CSA output integrated through the units' current law, sampled before each arrival; each charge steps it by the largest front-end run's own CSA step per charge |
 | energy resolution | APD statistics, ENC and the baseline spread at 511 keV added in quadrature |
 
 The baseline spread is the rms of the tails that earlier pulses leave under a pulse (Campbell's theorem on the modelled pulse from 1 us after its arrival). Pulses that arrive within 1 us of another are counted as rejected pile-up and are not in the spread.
