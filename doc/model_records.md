@@ -10,9 +10,9 @@ against the least-squares line, in percent of the 150 fC peak.
 
 | corner | gain at 15 fC (mV/fC) | peak at 150 fC (mV) | INL (%) |
 |---|---|---|---|
-| tt | 3.149 | 492.6 | 0.64 |
-| ss | 3.306 | 516.0 | 0.56 |
-| ff | 2.872 | 449.8 | 0.73 |
+| tt | 3.153 | 493.2 | 0.58 |
+| ss | 3.308 | 516.3 | 0.53 |
+| ff | 2.876 | 450.6 | 0.62 |
 
 ## ENC against detector capacitance
 
@@ -71,10 +71,10 @@ the ENC and that spread in quadrature.
 |---|---|---|---|---|
 | 1 | 0.07 | 0.04 | 9.72 | 0.2 % rejected as pile-up |
 | 2 | 0.15 | 0.06 | 9.72 | 0.4 % rejected as pile-up |
-| 5 | 0.37 | 0.10 | 9.72 | 1.0 % rejected as pile-up |
+| 5 | 0.37 | 0.09 | 9.72 | 1.0 % rejected as pile-up |
 | 10 | 0.74 | 0.13 | 9.72 | 2.0 % rejected as pile-up |
 | 20 | 1.49 | 0.19 | 9.72 | 3.9 % rejected as pile-up |
 | 40 | 2.98 | 0.27 | 9.72 | 7.7 % rejected as pile-up |
 | 60 | 4.46 | 0.33 | 9.72 | 11.3 % rejected as pile-up |
 | 80 | 5.95 | 0.38 | 9.73 | 14.8 % rejected as pile-up |
-| 100 | 7.44 | 0.43 | 9.73 | 18.1 % rejected as pile-up |
+| 100 | 7.44 | 0.42 | 9.73 | 18.1 % rejected as pile-up |
