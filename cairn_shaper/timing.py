@@ -3,7 +3,8 @@
 Run as `python3 -m cairn_shaper.timing build/signoff/NAME [...]`; the runs of
 several folders are added up by bench. A run's time is
 taken from its deck being written to its log being last written, so it holds
-the ngspice run and the post script.
+the ngspice run and the post script. A command bench's run is taken from its
+command line being written to its log being last written.
 """
 
 import sys
@@ -19,6 +20,12 @@ def bench_times(folder):
             continue
         end = max(path.stat().st_mtime for path in logs)
         times.setdefault(run.parent.name, []).append(max(0.0, end - run_deck.stat().st_mtime))
+
+    # a command bench writes its command line first and its log last
+    for command in sorted(Path(folder).glob("spec/*/*/command.log.cmd")):
+        log = command.with_name("command.log")
+        if log.is_file():
+            times.setdefault(command.parent.parent.name, []).append(max(0.0, log.stat().st_mtime - command.stat().st_mtime))
     return times
 
 
