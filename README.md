@@ -43,13 +43,15 @@ Every figure below comes from the `signoff run signoff/channel.toml` and `signof
 | rbias loop phase margin | at least 60 deg | 71 deg | 67 deg | 75 deg | extracted core |
 | rbias loop phase margin, 30 mismatch samples | at least 60 deg | 66 to 78 deg | | | extracted core |
 | start-up after a 10 us ramp | at most 500 us | 198 us | 215 us | 179 us | extracted core |
-| model peak against transistors | at most 2 % | not built | | | |
+| model peak against transistors, 150 fC | at most 2 % | 0.64 % | 0.48 % | 1.27 % | model against extracted core, run of 35a6180 |
+| model peak against transistors, 15 fC, no leakage | at most 2 % | 0.67 % | 1.09 % | 0.41 % | model against extracted core, run of 35a6180 |
+| pulse peaks of a 40 kHz train of 100 fC, model against transistors | at most 3.5 % | 3.06 % | | | model against extracted core, run of 35a6180 |
 | ENC stretch | at most 800 e | 983 e | 868 e | 1164 e | extracted core |
 | undershoot stretch | at most 0.3 % | 0.40 % | 0.45 % | 0.21 % | extracted core |
 
 The peaking time is a row at tt only; the ss and ff values are printed by the same bench. The replica residual row is a project row, and its limit is derived in signoff/channel.toml from the 1 % undershoot row. Other figures of the same run: 496 mV peak at 150 fC at tt (3.23 mV/fC from the gain bench), R0 of 6.67 MOhm and tau_f of 2.00 us at tt (rbias_loop), the feedback unit's saturated current of 15.7, 12.8 and 21.3 nA at tt, ss and ff with VG 0.39, 0.42 and 0.31 V below VDD, and Y moving 53 mV at full scale at tt. Across the 30 mismatch samples of rbias_loop at tt, R0 spans 5.86 to 7.53 MOhm (sigma 0.37), tau_f 1.76 to 2.26 us (sigma 0.11) and the unit's saturated current 12.8 to 19.6 nA (sigma 1.5), read from the samples' post.log files of the same run; `signoff sim signoff/channel.toml rbias_loop --corner tt` prints the same ranges. The drawn core has no DRC error in Magic or KLayout, matches its schematic in netgen, covers 28332 um2 and carries 2779 fF of extracted wiring.
 
-csa_loop opens the loop between the CSA output and the pole-zero network, which the drawn core joins on metal, so that one row runs on the schematic csa and pznet with the extraction's wiring lumped onto IN, OUT and Y. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). What is not met or not built yet is listed in signoff/pending, which CI prints.
+csa_loop opens the loop between the CSA output and the pole-zero network, which the drawn core joins on metal, so that one row runs on the schematic csa and pznet with the extraction's wiring lumped onto IN, OUT and Y. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). The model and rate rows come from the same sign-off of a clean clone of commit 35a6180, which repeated every other row with the values above. The channel model (cairn_shaper/model.py, doc/blocks/model.md) is built by the model bench from block runs at each corner, and `make records` writes its longer tables to doc/model_records.md. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 The datasheet, doc/datasheet.md, gives the pins, the operating conditions, these results with the run behind each figure, the crossings in brief and the application notes (threshold, leakage and count rate, power-up, area). `make figures` redraws its pulse figure from a sign-off folder and its ENC and rate figures from the model's parameters.
 

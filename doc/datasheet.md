@@ -27,9 +27,9 @@ Every figure in this datasheet names the run that made it and whether it comes f
 | X1 | `make crossings`, whose table doc/crossings.md was committed in 351287c | the extracted core with the other blocks as schematic netlists, except the csa_loop bench, which runs the schematic core with its extracted wiring lumped as in S1 |
 | P1 | `signoff sim signoff/channel.toml pulse --corner tt --samples 0` at commit 9751672 | the extracted core with the other blocks as schematic netlists |
 | H1 | `signoff sim signoff/channel.toml hits --corner tt --samples 0` at commit 9751672, which also runs the supply and temperature ends at tt | the extracted core with the other blocks as schematic netlists |
-| M1 | the model bench of signoff/channel.toml in a sign-off run, which fits the model to its block runs and compares it with the channel's own pulses | the model, not yet run |
+| M1 | the model bench and the rate bench of signoff/channel.toml in the `signoff run signoff/channel.toml` of one `bash .ci/run` on a clean clone of commit 35a6180, with an empty HOME | the model built from block runs on the extracted core with the other blocks as schematic netlists, against the channel's own pulses on the same netlist |
 
-The cells, benches and layout script are the same at 351287c, 28c81ab and 9751672, so the transistor runs describe one circuit. P1 printed the same pulse figures as S1 at tt (496 mV peak, 205.3 ns peaking, 0.40 % undershoot, 19.0 us recovery).
+The cells, benches and layout script are the same at 351287c, 28c81ab, 9751672 and 35a6180, so the transistor runs describe one circuit. The sign-off of M1 also repeated every row of the results table below, with the same values. P1 printed the same pulse figures as S1 at tt (496 mV peak, 205.3 ns peaking, 0.40 % undershoot, 19.0 us recovery).
 
 ## Pins
 
@@ -89,8 +89,9 @@ All rows are the specification's rows as held by signoff/channel.toml and signof
 | rbias loop phase margin | at least 60 deg | 71 deg | 67 deg | 75 deg | extracted core | S1 |
 | rbias loop phase margin, 30 mismatch samples | at least 60 deg | 66 to 78 deg | | | extracted core | S1 |
 | start-up after a 10 us ramp | at most 500 us | 198 us | 215 us | 179 us | extracted core | S1 |
-| model peak against the transistors, 150 fC | at most 2 % | not yet run | not yet run | not yet run | model | M1 |
-| model peak against the transistors, 15 fC, no leakage | at most 2 % | not yet run | not yet run | not yet run | model | M1 |
+| model peak against the transistors, 150 fC | at most 2 % | 0.64 % | 0.48 % | 1.27 % | model against extracted core | M1 |
+| model peak against the transistors, 15 fC, no leakage | at most 2 % | 0.67 % | 1.09 % | 0.41 % | model against extracted core | M1 |
+| largest pulse peak difference in a 1 ms train of 100 fC at 40 kHz | at most 3.5 % of a single peak | 3.06 % | | | model against extracted core | M1 |
 | ENC, stretch | at most 800 e | 983 e | 868 e | 1164 e | extracted core | S1 |
 | undershoot after 150 fC, stretch | at most 0.3 % | 0.40 % | 0.45 % | 0.21 % | extracted core | S1 |
 
@@ -113,22 +114,24 @@ Across the 30 mismatch samples of rbias_loop at tt, R0 spans 5.86 to 7.53 MOhm, 
 
 ### Model
 
-The model (cairn_shaper/model.py) takes its parameters from block runs at each corner and gives the figures that a transistor run can't hold within CI. It has not been run in a sign-off yet, so every cell below is open.
+The model (cairn_shaper/model.py, doc/blocks/model.md) takes its parameters from block runs at each corner and gives the figures that a transistor run can't hold within CI. The values below are printed by the model bench of M1, or computed by the model from M1's parameter files.
 
 | figure | condition | tt | ss | ff | source | run |
 |---|---|---|---|---|---|---|
-| shaped peak | 150 fC | not yet run | not yet run | not yet run | model | M1 |
-| DC transimpedance, mean input current to SHOUT | | not yet run | not yet run | not yet run | model | M1 |
-| latch rate | 100 fC pulses, 5 nA leakage | not yet run | not yet run | not yet run | model | M1 |
-| baseline shift | 40 kHz of 100 fC pulses | not yet run | not yet run | not yet run | model | M1 |
-| energy resolution at 511 keV, FWHM | 1 kHz of 100 fC pulses | not yet run | not yet run | not yet run | model | M1 |
-| energy resolution at 511 keV, FWHM | 40 kHz of 100 fC pulses | not yet run | not yet run | not yet run | model | M1 |
-| ENC | 14 pF | not yet run | not yet run | not yet run | model | M1 |
-| CSA top swing above idle | | not yet run | not yet run | not yet run | model | M1 |
+| shaped peak | 150 fC | 493 mV | 516 mV | 451 mV | model | M1 |
+| DC transimpedance, mean input current to SHOUT | | 0.84 mV/nA | 0.94 mV/nA | 0.74 mV/nA | model | M1 |
+| latch rate | 100 fC pulses, 5 nA leakage | 107 kHz | 78 kHz | 163 kHz | model | M1 |
+| baseline shift | 40 kHz of 100 fC pulses | 3.4 mV | 3.8 mV | 3.0 mV | model | M1 |
+| energy resolution at 511 keV, FWHM | 1 kHz of 100 fC pulses | 9.72 % | 9.71 % | 9.72 % | model | M1 |
+| energy resolution at 511 keV, FWHM | 40 kHz of 100 fC pulses | 9.72 % | 9.72 % | 9.72 % | model | M1 |
+| ENC | 14 pF | 973 e | 860 e | 1150 e | model | M1 |
+| CSA top swing above idle | | 658 mV | 778 mV | 394 mV | model | M1 |
+
+The energy resolution is almost all APD statistics (9.71 % FWHM from 2000 primary pairs and an excess noise factor of 3.4, see doc/blocks/model.md for the sources). Noise adds 0.25 % and the spread of earlier pulses' tails 0.2 % at 40 kHz, in quadrature. The top swing is where a 30 fC step has fallen to 90 % of its idle size. It is a conservative bound, since the rate bench's train takes the CSA 762 mV above idle at tt with the full SHOUT rise (doc/notes/rate-unit-state-gain.md). `make records` writes the fine linearity, ENC against detector capacitance and rate tables of the model to doc/model_records.md.
 
 ## Figures
 
-`make figures` draws the pulse figure from the pulse runs of a sign-off folder (build/signoff/channel by default) and the two model figures from a model parameter file (MODEL_PARAMETERS, by default the tt file of the same folder). Each title names what was simulated and the run. The pulse figure needs all three corners and fails if one is missing.
+`make figures` draws the pulse figure from the pulse runs of a sign-off folder (build/signoff/channel by default) and the two model figures from a model parameter file (MODEL_PARAMETERS, by default the tt file of the same folder). Each title names what was simulated and the run. The pulse figure needs all three corners and fails if one is missing. The figures below were drawn from M1 (`make figures FIGURES_RUN=... RUN_NAME="CI sign-off of 35a6180"`), the ENC and rate figures from its tt parameter file.
 
 ![150 fC pulse at tt, ss and ff](pulse.png)
 
@@ -176,7 +179,7 @@ The feedback unit Mf carries the detector leakage and the mean signal current, I
 
 The claimed top rate is 40 kHz of 100 fC pulses with 5 nA of leakage. That is 4 nA of signal on top of the leakage, 9 nA in all, against 10.2 nA at the weakest crossing. For example, at tt the same leakage leaves room for (15.7 - 5) nA / 100 fC, about 107 kHz, and at ff with R high about 52 kHz. Note that the mismatch of I_sat (sigma 1.5 nA at tt, S1) is larger than the 1.2 nA left at the weakest crossing, and mismatch has not been run at the crossings, so 40 kHz is not covered there for every device.
 
-The mean current also moves the SHOUT baseline. The leakage bench gives 4.2 mV for 5 nA at tt (S1), so 4 nA of mean signal current moves it by roughly another 3.4 mV. The model's baseline shift and energy resolution against rate are in the Model table and the rate figure, which are not yet run. A full-scale pulse also takes 12 to 27 us to clear from the CSA output (S1, recovery row), so at high rates pulses arrive while the CSA is still high, and the model's CSA top swing bounds how far that can go.
+The mean current also moves the SHOUT baseline. The leakage bench gives 4.2 mV for 5 nA at tt (S1), so 4 nA of mean signal current moves it by roughly another 3.4 mV. The model gives 3.4 mV at 40 kHz at tt (M1), and its energy resolution against rate is in the Model table and the rate figure. A full-scale pulse also takes 12 to 27 us to clear from the CSA output (S1, recovery row), so at high rates pulses arrive while the CSA is still high, and the model's CSA top swing bounds how far that can go.
 
 ### Power-up
 
@@ -190,7 +193,8 @@ The drawn core covers 203.3 x 139.3 um (28332 um2) and carries 2779 fF of extrac
 
 signoff/pending lists what is not met or not built. In brief:
 
-- The model (cairn_shaper/model.py, with its block runs in cairn_shaper/modelbench.py) and its model bench have not been run in a sign-off yet, so the model rows and the model figures above are open. The second circuit fault, which must move a figure of the model, comes with that bench.
+- The level before each pulse of the rate train has no row yet. The model and the transistors differ by up to 14.9 mV on a pulse that arrives 384 ns after another (M1).
+- The CSA passes the model's top swing in bursts of the 40 kHz train (762 mV above idle at tt) and still passes its full charge, so the top swing is a conservative bound.
 - The two stretch rows are missed (1164 e at ff against 800 e, 0.45 % at ss against 0.3 %).
 - Y moves 46 to 55 mV at full scale against the few mV aimed for, and idle SHOUT sits 6.6 to 8.7 mV above VBL.
 - The fault that drops one of eight Mpz units stays inside both undershoot rows and is caught only by the core bench's residual row.
