@@ -53,7 +53,7 @@ signoff: gds
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# Each bench runs once at every crossing, the full-scale pulse at sf_cold and fs_hot and
+# Each bench runs once at every crossing, the full-scale pulse at sf_cold, fs_hot and ff_rc_high and
 # linearity at fs_hot only. signoff judges every row at each corner given to --corner, while
 # the table holds a row to its own corners and records the other runs. A run that crashes
 # leaves its folder without figures, and the table calls it failed to run.
@@ -65,7 +65,7 @@ crossings: gds
 		signoff sim $(CROSSINGS_CONFIG) $$bench --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_JOBS); \
 	done; \
 	echo "== crossings: pulse"; \
-	signoff sim $(CROSSINGS_CONFIG) pulse --corner sf_cold,fs_hot --samples 0 -j $(CROSSINGS_JOBS); \
+	signoff sim $(CROSSINGS_CONFIG) pulse --corner sf_cold,fs_hot,ff_rc_high --samples 0 -j $(CROSSINGS_JOBS); \
 	echo "== crossings: linearity"; \
 	signoff sim $(CROSSINGS_CONFIG) linearity --corner fs_hot --samples 0 -j 1; \
 	$(PYTHON) -m cairn_shaper.crossings $(CROSSINGS_CONFIG) build/signoff doc/crossings.md; status=$$?; \
