@@ -20,8 +20,8 @@ ileak IN 0 {leak}
 * core with its bias lines and its next stage
 * Stage B stays in as stage A's own load (R_in into its virtual ground), so SA sees
 * what it sees in the channel.
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
-xrbias VG VREF VWELL IB_RB VDD 0 rbias
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD 0 frontend
+xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
 cshout SHOUT 0 1p

@@ -17,7 +17,7 @@ xcsa IN OUT_AMP VBN VBP VCN VCP VDD 0 csa
 xcsa_bias IBN_CSA IBP_CSA VBN VBP VCN VCP VDD 0 csa_bias
 vprobe OUT OUT_AMP dc 0 ac 1
 iprobe 0 OUT_AMP dc 0 ac 0
-xnet IN OUT Y VG VWELL VDD pznet
+xnet IN OUT Y VG VWELL VDD RBT SA1 SA1 MA MA SA3 SA3 RBX RBT SB1 SB1 MB MB SB3 SB3 RBX pznet
 xwell VWELL VDD well_junction
 
 * wiring of the drawn core, lumped from its extraction (signoff extract signoff/core.toml core)
@@ -28,7 +28,7 @@ cwire_out_in OUT IN 16f
 cwire_out OUT 0 132f
 cwire_in IN 0 113f
 cwire_y Y 0 80f
-xrbias VG VREF VWELL IB_RB VDD 0 rbias
+xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xblbuf VREF VBL VBL IB_BL VDD 0 ota
 xdisc SHOUT VTH HIT IB_DISC VDD 0 disc

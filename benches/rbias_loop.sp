@@ -12,9 +12,13 @@ cdetector IN 0 14p
 ileak IN 0 5n
 
 * the channel, with rbias opened between its amplifier and VG
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
-xsense X XR VG VWELL IB_RB VDD 0 rbias_sense
-xamp X XR VG_AMP IB_RB VDD 0 rbias_amp
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD 0 frontend
+xsense RBT RBX XR N1 VG VREF IB_RB VDD 0 rbias_sense
+xamp RBX XR VG_AMP IB_RB VDD 0 rbias_amp
+* the sinks through ammeters, for the parts of R0's error
+xsinks SINK_X SINK_Y N1 0 rbias_sinks
+vsink_x RBX SINK_X dc 0
+vsink_y XR SINK_Y dc 0
 vprobe VG VG_AMP dc 0 ac 1
 iprobe 0 VG_AMP dc 0 ac 0
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
@@ -65,5 +69,20 @@ let isat = -i(vsat)
 print vg >> rbias_unit.val
 print vdd >> rbias_unit.val
 print isat >> rbias_unit.val
+
+* parts of R0's error: the pair's offset, the sinks' ratio, the strings' centre against
+* VREF and the strings' own unit resistance
+let top = v(rbt)
+let bottom = v(rbx)
+let reference = v(xr)
+let vref = v(vref)
+let sink_units = i(vsink_x)
+let sink_resistor = i(vsink_y)
+print top > rbias_parts.val
+print bottom >> rbias_parts.val
+print reference >> rbias_parts.val
+print vref >> rbias_parts.val
+print sink_units >> rbias_parts.val
+print sink_resistor >> rbias_parts.val
 .endc
 .end

@@ -12,8 +12,8 @@ cdetector IN 0 14p
 ileak IN 0 5n
 
 * the channel, with every OTA output opened by a probe
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
-xrbias VG VREF VWELL IB_RB VDD 0 rbias
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD 0 frontend
+xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 xamps VREF Y INB SA_AMP SHOUT_AMP IB_SA IB_SB VDD 0 shaper_amps
 xnet Y SA INB SHOUT 0 shaper_net
 vprobe_a SA SA_AMP dc 0 ac 0

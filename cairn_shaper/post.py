@@ -268,7 +268,35 @@ def rbias_figures(folder):
     if values["isat"] <= 0:
         raise measure.MeasurementError(f"the unit with 0.5 V across it carries {values['isat']:.3g} A, not a positive current")
     figures["isat_na"] = values["isat"] * 1e9
+    figures.update(rbias_parts(folder, values["r0"]))
     return figures
+
+
+def rbias_parts(folder, r0):
+    """R0's error split into its parts, each in % of R0 and positive where it raises R0.
+
+    The loop sets the strings' drop equal to the resistor's, so the pair's offset and the
+    sinks' ratio move R0 directly; the strings' centre is given against VREF, and the
+    strings' own unit resistance against the unit that the bench measures at VREF."""
+    names = ("top", "bottom", "reference", "vref", "sink_units", "sink_resistor")
+    parts = read_values(Path(folder) / "rbias_parts.val")
+    for name in names:
+        if not math.isfinite(parts[name]):
+            raise measure.MeasurementError(f"rbias_parts.val: {name} is {parts[name]}")
+    drop = parts["top"] - parts["bottom"]
+    if drop <= 0 or parts["top"] <= parts["reference"]:
+        raise measure.MeasurementError(f"rbias strings: top {parts['top']:.4g} V is not above X and Y")
+    if parts["sink_units"] <= 0 or parts["sink_resistor"] <= 0:
+        raise measure.MeasurementError("rbias sinks: a sink current is not positive")
+    # two strings of four units in parallel
+    string_r0 = drop / parts["sink_units"] / 2
+    return {
+        "drop_mv": 1e3 * drop,
+        "offset_pct": 100 * (parts["reference"] - parts["bottom"]) / (parts["top"] - parts["reference"]),
+        "sink_pct": 100 * (parts["sink_resistor"] / parts["sink_units"] - 1),
+        "centre_mv": 1e3 * ((parts["top"] + parts["bottom"]) / 2 - parts["vref"]),
+        "string_pct": 100 * (string_r0 / r0 - 1),
+    }
 
 
 def startup_figures(folder):

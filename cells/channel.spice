@@ -2,8 +2,8 @@
 .subckt channel IN SHOUT HIT VTH VBL IBIAS VDD VSS
 
 * charge amplifier and pole-zero replica
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD VSS frontend
-xrbias VG VREF VWELL IB_RB VDD VSS rbias
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD VSS frontend
+xrbias VG RBT RBX VREF IB_RB VDD VSS rbias
 
 * shaper and baseline reference
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD VSS shaper

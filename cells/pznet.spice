@@ -14,7 +14,8 @@ XC A B sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF, 2 fF/um2 plus fringe
 XC A B sky130_fd_pr__cap_mim_m3_1 w=12.34 l=12.34 $ 4% more area than cf_unit, same array
 .ends cpz_unit
 
-.subckt pznet IN OUT Y VG VWELL VDD
+.subckt pznet IN OUT Y VG VWELL VDD R1A R1B R2A R2B R3A R3B R4A R4B
++ R5A R5B R6A R6B R7A R7B R8A R8B
 * feedback, centre of the 3 x 3 array
 XCF OUT IN cf_unit $ 0.3 pF
 XMF OUT IN VG VWELL rf_unit $ R0 = 6.67 MOhm, 2 us with Cf
@@ -42,4 +43,27 @@ XMPZ5 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ6 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ7 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ8 OUT Y VG VWELL rf_unit $ Mf unit
+
+* rbias's units, the ring around the replica
+* rbias strings them in two fours, so each unit's ends are ports.
+XMR1 R1A R1B VG VWELL rf_unit $ top of the first string
+XMR2 R2A R2B VG VWELL rf_unit $ second in the first string
+XMR3 R3A R3B VG VWELL rf_unit $ third in the first string
+XMR4 R4A R4B VG VWELL rf_unit $ bottom of the first string
+XMR5 R5A R5B VG VWELL rf_unit $ top of the second string
+XMR6 R6A R6B VG VWELL rf_unit $ second in the second string
+XMR7 R7A R7B VG VWELL rf_unit $ third in the second string
+XMR8 R8A R8B VG VWELL rf_unit $ bottom of the second string
+
+* dummies, filling the ring
+* Every terminal is on VWELL, so the gates sit at the source level and the units are off
+* and carry no current.
+XMD1 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD2 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD3 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD4 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD5 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD6 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD7 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD8 VWELL VWELL VWELL VWELL rf_unit $ dummy
 .ends pznet

@@ -46,7 +46,7 @@ def snap(value):
 # netlist
 
 def subckt(path, name):
-    text = Path(path).read_text()
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
     match = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
     if not match:
         sys.exit(f"core.py: no subcircuit {name} in {path}")
@@ -291,24 +291,42 @@ def res_high_po(draw, cx, y0, width, length):
 
 RING = [(0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (1, 2), (0, 2), (0, 1)]
 
+# rbias's units in the outer ring, each level of its two strings point-symmetric about Mf,
+# and the dummies on the ring's corners and middles
+RBIAS = {1: (0, -1), 5: (2, 3), 2: (3, 0), 6: (-1, 2), 3: (2, -1), 7: (0, 3), 4: (3, 2), 8: (-1, 0)}
+DUMMIES = [(-1, -1), (1, -1), (3, -1), (3, 1), (3, 3), (1, 3), (-1, 3), (-1, 1)]
+
 
 def placement(pznet):
-    """Which MIM unit and which rf_unit of pznet sits in each cell of the 3 x 3 array.
+    """Which MIM unit and which rf_unit of pznet sits in each cell of the 3 x 3 array, and
+    which rbias unit or dummy in each cell of the ring around it.
 
     Cf and Mf take the centre, XCPZk and XMPZk the k-th cell of the ring. A cell whose
-    device is not in the netlist is drawn without it."""
+    device is not in the netlist is drawn without it. Every rbias unit and dummy must be
+    in the netlist, since their places are fixed by the ring's symmetry."""
     expected = {"XCF": ["OUT", "IN"], "XMF": ["OUT", "IN", "VG", "VWELL"]}
     cells = {(1, 1): ("XCF", "XMF")}
     for index, cell in enumerate(RING, start=1):
         expected[f"XCPZ{index}"] = ["OUT", "Y"]
         expected[f"XMPZ{index}"] = ["OUT", "Y", "VG", "VWELL"]
         cells[cell] = (f"XCPZ{index}", f"XMPZ{index}")
+    outer = {}
+    for index, cell in RBIAS.items():
+        expected[f"XMR{index}"] = [f"R{index}A", f"R{index}B", "VG", "VWELL"]
+        outer[cell] = index
+    for index, cell in enumerate(DUMMIES, start=1):
+        expected[f"XMD{index}"] = ["VWELL"] * 4
+        outer[cell] = None
     for name, device in pznet.items():
         if name in expected and device["nodes"] != expected[name]:
             sys.exit(f"core.py: {name} on {device['nodes']}, the array is drawn for {expected[name]}")
         if name not in expected and name != "XMH":
             sys.exit(f"core.py: pznet device {name} has no place in the drawing")
-    return {cell: (cap in pznet, resistor in pznet) for cell, (cap, resistor) in cells.items()}
+    for name in expected:
+        if name.startswith(("XMR", "XMD")) and name not in pznet:
+            sys.exit(f"core.py: pznet lacks {name}, whose place in the ring is fixed")
+    inner = {cell: (cap in pznet, resistor in pznet) for cell, (cap, resistor) in cells.items()}
+    return inner, outer
 
 
 def feedback_array(draw, unit, side, centre_side, pznet):
@@ -317,7 +335,7 @@ def feedback_array(draw, unit, side, centre_side, pznet):
     Every cell holds a MIM unit and, under it, an rf_unit whose B end lands on the
     MIM's bottom plate and whose A end climbs to the top plate beside it, so every
     unit is wired alike. A ring of dummy MIMs, both plates on VSS, surrounds the array."""
-    drawn = placement(pznet)
+    drawn, outer = placement(pznet)
     offset = 1.0
     box = rf_unit_box(unit)
     width, height = box[2] - box[0], box[3] - box[1]
@@ -330,6 +348,12 @@ def feedback_array(draw, unit, side, centre_side, pznet):
     unit_y = snap(offset + side / 2 - span / 2 + 1.0)
     unit_x = offset + 0.6
     ports = {}
+
+    # the deep n-well, centred on the 5 x 5 rf_unit array with 5 um on every side
+    well_x0, well_x1 = -pitch + unit_x + box[0] - 5.0, 3 * pitch + unit_x + box[2] + 5.0
+    well_y0, well_y1 = -pitch + unit_y - 5.0, 3 * pitch + unit_y + height + 5.0
+    left, right = snap(well_x0 - 0.4), snap(well_x1 + 0.4)
+    bottom, top = snap(well_y0 - 0.4), snap(well_y1 + 0.4)
 
     # inner cells
     lines = {}
@@ -383,7 +407,7 @@ def feedback_array(draw, unit, side, centre_side, pznet):
         draw.rect("m4", offset + 1.5, y0 - 0.5, offset + 3.5, y0 + pitch - side + 0.9)
     out_y = 2 * pitch + offset + side + 1.2
     draw.rect("m4", offset + 1.5, out_y - 2.0, offset + 3.5, out_y + 1.4)
-    ports["OUT"] = ("m4", (-pitch - 1.0, out_y, offset + 3.5, out_y + 1.4))
+    ports["OUT"] = ("m4", (left - 4.0, out_y, offset + 3.5, out_y + 1.4))
     draw.rect("m4", *ports["OUT"][1])
 
     # IN: the centre plate, stepped above its own B line and out to the left
@@ -391,38 +415,80 @@ def feedback_array(draw, unit, side, centre_side, pznet):
     b = centre["b"]
     in_y = centre["b_y"] + 1.0
     draw.rect("m2", b[0], centre["b_y"] - 0.2, b[2], in_y + 0.2)
-    ports["IN"] = ("m2", (-pitch - 1.0, in_y - 0.2, b[2], in_y + 0.2))
+    ports["IN"] = ("m2", (left - 4.0, in_y - 0.2, b[2], in_y + 0.2))
     draw.rect("m2", *ports["IN"][1])
 
     # Y out to the right from the plate of the middle cell in the last column
     edge = lines[(2, 1)]
     draw.via(edge["tab"], "m2", "m3")
-    ports["Y"] = ("m2", (edge["tab"][0], edge["b_y"] - 0.2, 4 * pitch + 2.0, edge["b_y"] + 0.2))
+    ports["Y"] = ("m2", (edge["tab"][0], edge["b_y"] - 0.2, right + 4.0, edge["b_y"] + 0.2))
     draw.rect("m2", *ports["Y"][1])
+
+    # the ring of rbias units and dummies
+    for (column, row), index in outer.items():
+        cx, cy = column * pitch, row * pitch
+        pins = rf_unit(draw, cx + unit_x, cy + unit_y, unit)
+        vwell_y = cy + unit_y - 1.0
+        for tie in pins["ties"]:
+            draw.rect("m1", tie[0], vwell_y, tie[2], tie[3])
+        a, b, gate = pins["a"], pins["b"], pins["gate"]
+        if index is None:
+            # dummy: both ends and the gate on the left well tie, so it is off
+            tie = pins["ties"][0]
+            for pad in (a, b):
+                draw.rect("m1", tie[0], pad[1], pad[2], pad[3])
+            draw.rect("m1", tie[0], tie[3] - 0.1, tie[2], gate[3])
+            draw.rect("m1", tie[0], gate[1], gate[2], gate[3])
+            continue
+        draw.rect("m1", gate[0], gate[1], gate[0] + 0.4, gate[3] + 0.9)
+        draw.via(a, "m1", "m2")
+        draw.via(b, "m1", "m2")
+        a_y, b_y = (a[1] + a[3]) / 2, (b[1] + b[3]) / 2
+        side_x = a[0] + 1.36
+        if row == -1:
+            # both ends down out of the well, B beside A's line
+            draw.rect("m2", a[0], bottom - 4.0, a[2], a_y + 0.2)
+            draw.rect("m2", b[0], b_y - 0.2, side_x + 0.4, b_y + 0.2)
+            draw.rect("m2", side_x, bottom - 4.0, side_x + 0.4, b_y + 0.2)
+            stubs = {"A": (a[0], bottom - 4.0, a[2], bottom - 3.0), "B": (side_x, bottom - 4.0, side_x + 0.4, bottom - 3.0)}
+        elif row == 3:
+            # both ends up out of the well, A beside B's line
+            draw.rect("m2", b[0], b_y - 0.2, b[2], top + 4.0)
+            draw.rect("m2", a[0], a_y - 0.2, side_x + 0.4, a_y + 0.2)
+            draw.rect("m2", side_x, a_y - 0.2, side_x + 0.4, top + 4.0)
+            stubs = {"A": (side_x, top + 3.0, side_x + 0.4, top + 4.0), "B": (b[0], top + 3.0, b[2], top + 4.0)}
+        else:
+            end = left - 4.0 if column == -1 else right + 4.0
+            stubs = {}
+            for name, pad, y in (("A", a, a_y), ("B", b, b_y)):
+                draw.rect("m2", min(end, pad[0]), y - 0.2, max(end, pad[2]), y + 0.2)
+                stubs[name] = (end, y - 0.2, end + 1.0, y + 0.2) if column == -1 else (end - 1.0, y - 0.2, end, y + 0.2)
+        for name, stub in stubs.items():
+            ports[f"R{index}{name}"] = ("m2", stub)
 
     # VG to the right, VWELL to the left, each row on metal 1
     vg = []
     vwell = []
-    for row in range(3):
-        vg_y = lines[(0, row)]["vg_y"]
-        draw.rect("m1", offset, vg_y, 4 * pitch + 2.0, vg_y + 0.4)
+    for row in range(-1, 4):
+        vg_y = lines[(0, 0)]["vg_y"] + row * pitch
+        draw.rect("m1", -pitch + offset, vg_y, right + 2.0, vg_y + 0.4)
         vg.append(vg_y)
-        vwell_y = lines[(0, row)]["vwell_y"]
-        draw.rect("m1", -pitch - 2.0, vwell_y, 2 * pitch + unit_x + width, vwell_y + 0.4)
+        vwell_y = lines[(0, 0)]["vwell_y"] + row * pitch
+        draw.rect("m1", left - 2.0, vwell_y, 3 * pitch + unit_x + width, vwell_y + 0.4)
         vwell.append(vwell_y)
-    ports["VG"] = ("m1", (4 * pitch + 1.0, vg[0], 4 * pitch + 2.0, vg[-1] + 0.4))
-    ports["VWELL"] = ("m1", (-pitch - 2.0, vwell[0], -pitch - 1.0, vwell[-1] + 0.4))
+    ports["VG"] = ("m1", (right + 1.0, vg[0], right + 2.0, vg[-1] + 0.4))
+    ports["VWELL"] = ("m1", (left - 2.0, vwell[0], left - 1.0, vwell[-1] + 0.4))
     draw.rect("m1", *ports["VG"][1])
     draw.rect("m1", *ports["VWELL"][1])
 
-    # deep n-well under the inner cells, its n-well ring and ties on VDD
-    inner = 3 * pitch
-    draw.rect("dnwell", -3.0, -3.0, inner + 3.0, inner + 3.0)
-    for x0, y0, x1, y1 in ((-3.4, -3.4, inner + 3.4, -1.5), (-3.4, inner + 1.5, inner + 3.4, inner + 3.4),
-                           (-3.4, -1.5, -1.5, inner + 1.5), (inner + 1.5, -1.5, inner + 3.4, inner + 1.5)):
+    # deep n-well under the whole rf_unit array, its n-well ring and ties on VDD
+    draw.rect("dnwell", well_x0, well_y0, well_x1, well_y1)
+    for x0, y0, x1, y1 in ((left, bottom, right, well_y0 + 1.5), (left, well_y1 - 1.5, right, top),
+                           (left, well_y0 + 1.5, well_x0 + 1.5, well_y1 - 1.5),
+                           (well_x1 - 1.5, well_y0 + 1.5, right, well_y1 - 1.5)):
         draw.rect("nwell", x0, y0, x1, y1)
-    ring_ties(draw, -2.8, -2.8, inner + 2.8, inner + 2.8)
-    corner = draw.rect("m1", -2.8, -2.8, -2.1, -2.1)
+    ring_ties(draw, well_x0 + 0.2, well_y0 + 0.2, well_x1 - 0.2, well_y1 - 0.2)
+    corner = draw.rect("m1", well_x0 + 0.2, well_y0 + 0.2, well_x0 + 0.9, well_y0 + 0.9)
     draw.cuts("mcon", corner, 0.17, 0.19, 0.06)
     ports["VDD_RING"] = ("m1", corner)
 
@@ -443,7 +509,8 @@ def feedback_array(draw, unit, side, centre_side, pznet):
     draw.via(dummy_tab, "m2", "m3")
     ports["VSS_DUMMY"] = ("m2", dummy_tab)
 
-    well = {"side": inner + 6.0, "perimeter": 4 * (inner + 6.0)}
+    well = {"width": well_x1 - well_x0, "height": well_y1 - well_y0,
+            "perimeter": 2 * (well_x1 - well_x0 + well_y1 - well_y0), "left": left}
     return ports, pitch, well
 
 
@@ -484,7 +551,7 @@ def fingers(device):
     return int(size(device, "m", 1))
 
 
-def amplifier(draw, csa, pznet, ports, pitch):
+def amplifier(draw, csa, pznet, ports, pitch, well):
     """The csa devices left of the array: NMOS column (fold sink, NMOS cascode, output
     MIM, sink degeneration) and PMOS column (M1, PMOS cascode, load, start-up diode)."""
     input_device, sink, load = csa["XM1"], csa["XMSK"], csa["XMPL"]
@@ -499,7 +566,7 @@ def amplifier(draw, csa, pznet, ports, pitch):
         sys.exit("core.py: M1 is drawn in four equal rows")
     m1_length = size(input_device, "l")
     m1_width = count // 4 * (m1_length + SD) + SD
-    x1b = -pitch - 9.0
+    x1b = well["left"] - 14.0
     x0b = x1b - m1_width
     # the IN line enters level with the gate bus of the third row, clear of the source buses
     first_row = snap(in_y + 0.55 - 2 * row_pitch)
@@ -715,8 +782,9 @@ def main(argv):
 
     draw = Drawing("core")
     ports, pitch, well = feedback_array(draw, unit, side, centre_side, pznet)
-    amplifier(draw, csa, pznet, ports, pitch)
-    for name in ("IN", "OUT_LABEL", "Y", "VG", "VWELL", "VBN", "VBP", "VCN", "VCP", "VDD", "VSS"):
+    amplifier(draw, csa, pznet, ports, pitch, well)
+    rbias_ends = [f"R{index}{end}" for index in sorted(RBIAS) for end in "AB"]
+    for name in ["IN", "OUT_LABEL", "Y", "VG", "VWELL", "VBN", "VBP", "VCN", "VCP", "VDD", "VSS"] + rbias_ends:
         metal, box = ports[name]
         draw.label(metal, name.split("_")[0], box)
 
@@ -725,7 +793,7 @@ def main(argv):
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     (x0, y0), (x1, y1) = draw.cell.bounding_box()
-    print(f"core.py: deep n-well {well['side']:.1f} um square, {well['perimeter']:.0f} um around")
+    print(f"core.py: deep n-well {well['width']:.1f} x {well['height']:.1f} um, {well['perimeter']:.0f} um around")
     print(f"core.py: {out} {x1 - x0:.1f} x {y1 - y0:.1f} um, rf_unit {unit['count']} x {unit['l']} um "
           f"in {unit['rows']} rows{' (lvt)' if unit['lvt'] else ''}")
 

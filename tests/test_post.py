@@ -194,7 +194,13 @@ def write_rbias_run(folder, **values):
     write_loop(folder, "rbias", freq, two_pole(freq, 1e5, 1e6))
     unit = {"r0": 6.67e6, "cf": 0.3e-12, "vg": 1.41, "vdd": 1.8, "isat": 15.7e-9}
     unit.update(values)
-    write_values(folder / "rbias_unit.val", unit)
+    write_values(folder / "rbias_unit.val", {name: value for name, value in unit.items() if name in
+                                              ("r0", "cf", "vg", "vdd", "isat")})
+    # strings 80 mV from T = 0.8 V, 8 nA through each sink, Y 0.4 mV above X
+    parts = {"top": 0.8, "bottom": 0.72, "reference": 0.7204, "vref": 0.755,
+             "sink_units": 8e-9, "sink_resistor": 8.08e-9}
+    parts.update({name: value for name, value in values.items() if name in parts})
+    write_values(folder / "rbias_parts.val", parts)
 
 
 def test_rbias_figures_from_a_folder(tmp_path):
@@ -205,6 +211,39 @@ def test_rbias_figures_from_a_folder(tmp_path):
     assert figures["vg_headroom_v"] == pytest.approx(0.39)
     assert figures["isat_na"] == pytest.approx(15.7)
     assert figures["pm_deg"] == pytest.approx(84.3, abs=0.3)
+
+
+def test_rbias_parts_from_a_folder(tmp_path):
+    write_rbias_run(tmp_path)
+    figures = post.rbias_figures(tmp_path)
+    assert figures["drop_mv"] == pytest.approx(80)
+    # Y above X makes the strings' drop larger than the resistor's, so R0 is high
+    assert figures["offset_pct"] == pytest.approx(100 * 0.4 / 79.6)
+    assert figures["sink_pct"] == pytest.approx(1.0)
+    assert figures["centre_mv"] == pytest.approx(5.0)
+    # 80 mV over 8 nA in two strings of four is 5 MOhm a unit
+    assert figures["string_pct"] == pytest.approx(100 * (5e6 / 6.67e6 - 1))
+
+
+def test_rbias_parts_change_sign_with_their_cause(tmp_path):
+    write_rbias_run(tmp_path, reference=0.7196, sink_units=8.08e-9, sink_resistor=8e-9, vref=0.765)
+    figures = post.rbias_figures(tmp_path)
+    assert figures["offset_pct"] < 0
+    assert figures["sink_pct"] == pytest.approx(100 * (8 / 8.08 - 1))
+    assert figures["centre_mv"] == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("values", [{"top": 0.7}, {"sink_units": 0.0}, {"sink_resistor": float("nan")}])
+def test_rbias_parts_refuse_bad_values(tmp_path, values):
+    write_rbias_run(tmp_path, **values)
+    with pytest.raises(measure.MeasurementError):
+        post.rbias_figures(tmp_path)
+
+
+def test_rbias_parts_fail_without_their_file(tmp_path):
+    write_rbias_run(tmp_path)
+    (tmp_path / "rbias_parts.val").unlink()
+    assert post.main(["rbias_loop", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("values", [{"isat": -2e-9}, {"isat": 0.0}, {"vg": float("nan")}])

@@ -13,8 +13,8 @@ icharge IN 0 dc 0 ac 1
 ileak IN 0 5n
 
 * the channel from its blocks, with an ammeter at the shaper input
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
-xrbias VG VREF VWELL IB_RB VDD 0 rbias
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD 0 frontend
+xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 vyprobe Y YS dc 0
 xshaper YS SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xblbuf VREF VBL VBL IB_BL VDD 0 ota

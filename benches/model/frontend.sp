@@ -15,8 +15,8 @@ ileak IN 0 5n
 
 * Y is held at its own operating point by 1 uF, so the network's current is measured
 * into a virtual ground that does not move; the shaper only sets the DC level of Y
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
-xrbias VG VREF VWELL IB_RB VDD 0 rbias
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD 0 frontend
+xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 vyprobe Y YS dc 0
 chold YS 0 1u
 xshaper YS SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
