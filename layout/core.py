@@ -1,4 +1,4 @@
-"""Draws the core (csa devices, Cf, Mf, Cpz, Mpz) on sky130A into build/gds/core.gds.
+"""Draws the core (csa devices, Cf, Mf, Cpz, Mpz, rbias's units) on sky130A into build/gds/core.gds.
 
 Every size is read from cells/csa.spice, cells/pznet.spice and cells/rf_unit.spice, so the
 drawing cannot drift from the schematic."""
@@ -560,7 +560,7 @@ def amplifier(draw, csa, pznet, ports, pitch, well):
     out_box = ports["OUT"][1]
     row_pitch = size(input_device, "w") + 3.65
 
-    # M1 in four rows of a quarter each; rows 0 and 3 are one half, rows 1 and 2 the other
+    # M1 in four rows of a quarter each
     count = fingers(input_device)
     if count % 4:
         sys.exit("core.py: M1 is drawn in four equal rows")
@@ -573,10 +573,10 @@ def amplifier(draw, csa, pznet, ports, pitch, well):
     m1_rows = [mos_row(draw, x0b, first_row + index * row_pitch, input_device, count // 4)
                for index in range(4)]
 
-    # fold sink in four rows, 19 + 19 fingers about the centre
+    # fold sink in four rows of alternating length
     count = fingers(sink)
     if count % 2:
-        sys.exit("core.py: the fold sink is drawn in two equal halves")
+        sys.exit("core.py: the fold sink is drawn in rows of two alternating lengths, so its finger count must be even")
     major = math.ceil(count / 4)
     minor = count // 2 - major
     split = [major, minor, major, minor]

@@ -1,6 +1,6 @@
 # core (drawn)
 
-The core is the part of the channel that is drawn: the csa devices on the signal path (M1, the fold sink and its degeneration resistor, the PMOS load, both cascodes and the 1.4 pF output MIM), and the whole pole-zero network of pznet (Cf, Mf, the eight Cpz and eight Mpz units and the start-up diode XMH). `layout/core.py` draws it with gdstk on the sky130A layers and writes build/gds/core.gds (`make gds`). The script takes every size from cells/csa.spice, cells/pznet.spice and cells/rf_unit.spice, so the drawing follows the netlists. A device dropped from pznet is dropped from its cell of the array. The picture below is made by `make picture` (layout/plot.py).
+The core is the part of the channel that is drawn: the csa devices on the signal path (M1, the fold sink and its degeneration resistor, the PMOS load, both cascodes and the 1.4 pF output MIM), the whole pole-zero network of pznet (Cf, Mf, the eight Cpz and eight Mpz units and the start-up diode XMH), and rbias's eight units with eight dummies, so that every rf_unit of the channel is in one array. `layout/core.py` draws it with gdstk on the sky130A layers and writes build/gds/core.gds (`make gds`). The script takes every size from cells/csa.spice, cells/pznet.spice and cells/rf_unit.spice, so the drawing follows the netlists. A Cpz or Mpz dropped from pznet is dropped from its cell of the array. The picture below is made by `make picture` (layout/plot.py).
 
 ![core layout](../layout_core.png)
 
@@ -9,7 +9,9 @@ The core is the part of the channel that is drawn: the csa devices on the signal
 The csa sits on the left in two columns and the feedback array on the right.
 
 - The NMOS column holds the fold sink in four rows of 10, 9, 10 and 9 fingers (W 8, L 2), the NMOS cascode above it and the 26 x 26 um output MIM on top. The sink's degeneration resistor (res_high_po_5p73, L 12) stands to its left.
-- The PMOS column, in one n-well on VDD, holds M1 in four rows of 16 fingers (W 8, L 0.95). Rows 0 and 3 are one half and rows 1 and 2 the other, so both halves have their centroid at the middle of the block. The PMOS cascode, the load and the start-up diode sit above M1.
+- The PMOS column, in one n-well on VDD, holds M1 in four rows of 16 fingers (W 8, L 0.95). The PMOS cascode, the load and the start-up diode sit above M1.
+
+M1 and the fold sink are single devices that match nothing else on the chip, so their rows are not arranged about a common centroid.
 - The fold node F runs on metal 3 between the columns, VDD on metal 3 at the right of the PMOS column.
 
 Every gate line enters on metal 1 at a labelled pad (VBN, VBP, VCN, VCP). The bias references, the large RC filters of these lines and the cascode gate bias stay schematic in cells/csa_bias.spice, because they are bias distribution and take about 12800 um2 of MOS capacitance. They can be drawn with the rest of the channel.
@@ -22,9 +24,13 @@ Cf is a 12.1 x 12.1 um cap_mim_m3_1 unit and the eight Cpz are 12.34 x 12.34 um 
 - the A end runs on metal 2 to a metal 3 island beside the MIM and up to a metal 4 strap that joins the top plates,
 - the gate reaches VG and the two well ties reach VWELL on metal 1 buses that cross the array.
 
-The eight Cpz bottom plates are joined into Y by metal 3 bridges around the ring. IN leaves the centre plate on metal 2 to the left, to the gates of M1, and OUT leaves the top plates on metal 4 above the first row, so the two never cross. All nine units share one deep n-well (82.5 x 82.5 um) whose p-well is tied to VWELL by the units' own ties, inside an n-well ring on VDD.
+The eight Cpz bottom plates are joined into Y by metal 3 bridges around the ring. IN leaves the centre plate on metal 2 to the left, to the gates of M1, and OUT leaves the top plates on metal 4 above the first row, so the two never cross.
 
-Magic extracts no p-well to deep n-well junction, only its area capacitance, which appears as about 0.77 pF from VWELL to VDD in the extraction. The junction is therefore entered one level up, in cells/frontend.spice (cell well_junction), with the drawn perimeter of 330 um for its sidewall charge and leakage.
+Under the ring of 16 dummy MIMs sits a second ring of rf_units, so the units form a 5 x 5 array with Mf in the centre and the eight Mpz around it. rbias's eight units (XMR1 to XMR8) take the cells next to the ring's corners, and each level of rbias's two strings is a pair placed point-symmetric about Mf (XMR1 and XMR5 at the strings' top, and so on). Each rbias unit has its gate on VG and its two ends on metal 2 straight out of the well to its own port, and rbias strings them (cells/frontend.spice). The eight dummies (XMD1 to XMD8) fill the ring's corners and middles. Their ends and gate are tied on metal 1 to their own well tie, so every terminal is on VWELL and they are off. They are in the schematic too, so LVS compares them like any unit. The ring has no further dummies outside it, so rbias's units are edge units of the array. An edge effect would move R0 for every unit alike, while Mf and the eight Mpz, which must match each other, all sit inside.
+
+All 25 units share one deep n-well (129.5 x 121.5 um), centred on the array with 5 um from the outermost units to its edge on every side, whose p-well is tied to VWELL by the units' own ties, inside an n-well ring on VDD.
+
+Magic extracts no p-well to deep n-well junction, only its area capacitance, which appears as 1.82 pF from VWELL to VDD in the extraction (`signoff extract signoff/core.toml core`). The junction is therefore entered one level up, in cells/frontend.spice (cell well_junction), with the drawn perimeter of 502 um for its sidewall charge and leakage.
 
 ## Ports
 
@@ -33,31 +39,32 @@ Magic extracts no p-well to deep n-well junction, only its area capacitance, whi
 | IN | gate of M1, bottom plate of Cf, B end of Mf, XMH |
 | OUT | csa output, top plates of Cf and Cpz, A ends of all units, output MIM |
 | Y | bottom plates of the Cpz, B ends of the Mpz, to shaper stage A |
-| VG, VWELL | gate and p-well of the nine units |
+| VG, VWELL | gate and p-well of every unit; the dummies' ends and gates are on VWELL |
+| R1A, R1B to R8A, R8B | the two ends of rbias's units XMR1 to XMR8 |
 | VBN, VBP, VCN, VCP | filtered gate lines of the sink, load and cascodes, from csa_bias |
 | VDD, VSS | supply |
 
-The old core ports (IN OUT Y VG VWELL IBN IBP VDD VSS) belong to cells/frontend.spice, which holds the core, csa_bias and the well junction and is what the channel and the benches instantiate. benches/csa_loop.sp opens the loop between the csa and its network, which the drawing joins on metal, so it runs on the schematic subcircuits with the extracted wiring lumped onto IN, OUT and Y.
+cells/frontend.spice holds the core, csa_bias and the well junction and is what the channel and the benches instantiate. It strings rbias's units in two strings of four from its port T to its port X (XMR1 to XMR4 and XMR5 to XMR8), which go to rbias. benches/csa_loop.sp opens the loop between the csa and its network, which the drawing joins on metal, so it runs on the schematic subcircuits with the extracted wiring lumped onto IN, OUT and Y.
 
 ## Sign-off
 
-`signoff run signoff/core.toml` finds no DRC error in Magic's full rules or in the KLayout deck, and netgen matches the layout with the schematic (cells/core.spice with cells/pznet.spice). The cell is 203.3 x 139.3 um (core.area_um2 28332) and carries 2779 fF of wiring capacitance (core.wiring_fF), most of it between the supplies and from VDD to VWELL (the well area). These figures come from the sign-off run of one `bash .ci/run` on a clean clone of commit 28c81ab.
+`signoff run signoff/core.toml --only drc,lvs,pex` finds no DRC error, and netgen matches the layout with the schematic (cells/core.spice with cells/pznet.spice), 287 devices on both sides, 250 of them the 25 rf_units' devices. The cell is 213.1 x 147.0 um (core.area_um2 31334, against 28332 with the former 3 x 3 array) and carries 5229 fF of capacitance in its extraction (`signoff extract signoff/core.toml core`), most of it from VWELL to VDD (the well area) and between the supplies. The net pairs below come from the same extraction.
 
 | net pair | extracted |
 |---|---|
 | OUT to Y | 127.5 fF |
 | OUT to IN | 15.7 fF |
-| IN to everything else | 113 fF |
-| OUT to everything else | 132 fF |
-| Y to everything else | 80 fF |
+| IN to everything else | 117 fF |
+| OUT to everything else | 134 fF |
+| Y to everything else | 82 fF |
 
 OUT to Y and OUT to IN are mostly the fringe of each MIM's top plate to its own bottom plate, about 15.5 fF a unit, which Cf and the Cpz share alike (signoff extract signoff/core.toml core). It raises Cf and Cpz by about 5% together and leaves about 0.3 fF of IN to OUT that the replica does not copy, 0.1% of Cf.
 
-The same run simulates the core bench on the extracted core with the other blocks schematic. The replica residual is -0.20% of the SA peak at tt, -0.25% at ss and +0.33% at ff against the 0.45% of the core_residual row. The row stays on the pending list only because its load (stage A, the bias cells and rbias) is not drawn yet. The planted layout fault tests/faults/core_bridge_on_island.patch moves the bottom-plate bridges onto the OUT islands and is caught by LVS (OUT and Y shorted). The fault that drops one Mpz unit from pznet, and so from the drawing, is caught by the core_residual row.
+The core bench on the extracted core with the other blocks schematic gives a replica residual of +0.21% of the SA peak at tt (`signoff sim signoff/core.toml core --corner tt --samples 0`) against the 0.45% of the core_residual row. The former drawing gave -0.20%, -0.25% and +0.33% at tt, ss and ff in the sign-off run of commit 28c81ab. The row stays on the pending list only because its load (stage A, the bias cells and rbias's amplifier and resistor) is not drawn yet. The planted layout fault tests/faults/core_bridge_on_island.patch moves the bottom-plate bridges onto the OUT islands and is caught by LVS (OUT and Y shorted). The fault that drops one Mpz unit from pznet, and so from the drawing, is caught by the core_residual row.
 
 ## Results in the channel
 
-Every row of signoff/channel.toml but the CSA phase margin simulates the extracted core. From the same CI run:
+Every row of signoff/channel.toml but the CSA phase margin simulates the extracted core. From the sign-off run of the former drawing (3 x 3 array, commit 28c81ab):
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # rf_unit
 
-The rf_unit is the resistor of the CSA feedback and of the pole-zero network. It is ten nfet_01v8_lvt devices of W=0.42, L=15 in series (150 um of channel), with one gate G and the body on the isolated p-well W. The rbias loop sets VG so that one unit measures R0 = 6.67 MOhm at zero drain voltage, which gives R0 Cf = 2 us with the 0.3 pF feedback capacitor. Every unit in the channel (Mf, the eight Mpz, the four Mr in rbias) is a separate instance of this cell on the same VG and VWELL. The core draws its nine units as a 3 x 3 array in one deep-n-well p-well, so the cell is a plain stack of identical devices.
+The rf_unit is the resistor of the CSA feedback and of the pole-zero network. It is ten nfet_01v8_lvt devices of W=0.42, L=15 in series (150 um of channel), with one gate G and the body on the isolated p-well W. The rbias loop sets VG so that one unit measures R0 = 6.67 MOhm at zero drain voltage, which gives R0 Cf = 2 us with the 0.3 pF feedback capacitor. Every unit in the channel (Mf, the eight Mpz and rbias's eight) is a separate instance of this cell on the same VG and VWELL, and the core draws all of them with eight dummies as one 5 x 5 array in one deep-n-well p-well (doc/blocks/core.md), so the cell is a plain stack of identical devices.
 
 ## Ports
 
@@ -42,7 +42,19 @@ Schematic, rbias_loop and pulse benches (`signoff sim` on a scratch configuratio
 | sf, 0 C, 1.62 V, R high | 1.075 | 0.545 | 7.70 | 2.62 | 10.9 | 33.3 |
 | fs, 70 C, 1.98 V, R low | 1.809 | 0.171 | 5.66 | 1.49 | 25.7 | 9.8 |
 
-R0 follows the poly resistor of rbias, so it spreads from 5.4 to 8.1 MOhm over the res corners, and the saturated current goes as 1/R0 squared: the weakest cases are R high with the fast NMOS. Across 30 mismatch samples at tt (rbias_loop, `signoff sim signoff/channel.toml rbias_loop --corner tt`) R0 spreads from 5.85 to 7.14 MOhm (sigma 0.39), tau_f from 1.75 to 2.14 us and I_sat from 13.9 to 19.9 nA (sigma 1.8).
+The table above is of the former rbias (four parallel units hung from a VREF copy). R0 follows the poly resistor of rbias, so it spreads from 5.4 to 8.1 MOhm over the res corners, and the saturated current goes as 1/R0 squared: the weakest cases are R high with the fast NMOS.
+
+With rbias's present strings (doc/blocks/rbias.md), on the extracted core, the figures at the two ends are:
+
+| Corner | VDD - VG (V) | R0 (MOhm) | I_sat at 0.5 V (nA) | Recovery (us) |
+|--------|--------------|-----------|---------------------|---------------|
+| tt, 27 C, 1.8 V | 0.388 | 6.69 | 15.7 | 18.9 |
+| ff, 27 C, 1.8 V, R high | 0.457 | 7.97 | 10.6 | 35.6 |
+| fs, 70 C, 1.98 V, R low | 0.180 | 5.82 | 24.3 | |
+
+(`signoff sim signoff/channel.toml rbias_loop --corner tt` and `signoff sim crossings/crossings.toml rbias_loop --corner NAME --samples 0`, recovery from the pulse bench.) Across 30 mismatch samples at tt R0 spreads from 6.53 to 6.82 MOhm (sigma 1.2%) and I_sat from 15.3 to 16.4 nA (sigma 0.31), against 5.86 to 7.53 MOhm and 12.8 to 19.6 nA with the former rbias.
+
+At ff, 27 C, 1.8 V with R and C high, 30 mismatch samples of the full-scale pulse recover in 30.3 to 42.5 us (sigma 2.8), 2 of them beyond 40 us (`signoff sim signoff/weakest_crossing.toml pulse --corner ff_rc_high --samples 30 -j 3`), against 28.3 to 56.6 us and 12 of 30 with the former rbias. The worst sample's recovery corresponds to a net discharge of 4.6 nA, so at that crossing the CSA holds a mean signal current up to about 4.6 nA over mismatch: 30 kHz of 150 fC pulses or 46 kHz of 100 fC pulses. The attempts to raise I_sat there to 11.3 nA are in ../notes/rf_unit-weakest-crossing-recovery.md.
 
 In 30 mismatch samples of the pulse bench at tt (`signoff sim signoff/channel.toml pulse --corner tt`) the recovery spreads from 13.9 to 22.2 us and the undershoot from 0.22 to 0.30%.
 
