@@ -17,8 +17,8 @@ Every current in the block is a copy of the external 5 uA, and with VG at 0 V th
 | Port | Direction | Current | Voltage |
 |------|-----------|---------|---------|
 | VG | out | gates only | 1.08 to 1.80 V over the corners and crossings |
-| T | out | 40 nA into the strings, XRP and XRL | VREF + 38 mV at tt |
-| X | in | the 6.7 nA string current, sunk | VREF - 38 mV at tt |
+| T | out | 40 nA into the strings, XRP and XRL | about VREF + 35 mV at tt |
+| X | in | the 6.7 nA string current, sunk | about VREF - 41 mV at tt |
 | VREF | in | 27 nA from XRL | |
 | IB | out | 5 uA sunk by the bias block | |
 | VDD, VSS | supply | the 5 uA reference, the pull-up, the tail and the reference cells | |
@@ -30,10 +30,12 @@ Extracted core with the other blocks schematic, rbias_loop bench in the full cha
 | Corner | R0 (MOhm) | VDD - VG (V) | I_sat (nA) | drop (mV) | Phase margin (deg) |
 |--------|-----------|--------------|------------|-----------|--------------------|
 | tt, 27 C, 1.8 V | 6.69 | 0.388 | 15.7 | 76 | 70.4 |
+| ss, 0 C, 1.62 V, R high | 7.19 | 0.418 | 13.5 | 81 | 66.3 |
+| ff, 70 C, 1.98 V, R low | 6.06 | 0.317 | 20.1 | 70 | 75.8 |
 | ff, 27 C, 1.8 V, R high | 7.97 | 0.457 | 10.6 | 86 | 63.4 |
 | sf, 0 C, 1.62 V, R high | 7.46 | 0.539 | 11.5 | 90 | 62.2 |
 | fs, 70 C, 1.98 V, R low | 5.82 | 0.180 | 24.3 | 65 | 79.8 |
 
-Over 30 mismatch samples at tt R0 spreads from 6.53 to 6.82 MOhm (sigma 0.080, 1.2%), against 5.86 to 7.53 MOhm (sigma 0.37, 5.6%) with the former four parallel units hung from a VREF copy. The parts have sigma 0.77% (offset), 0.66% (sinks), 0.44 mV (centre) and 0.39% (string), and the phase margin stays between 68.1 and 72.5 degrees. The tt, ss and ff phase margins on the schematic core are 71.1, 67.0 and 76.4 degrees (`signoff sim` of a scratch configuration without the core's layout).
+Over 30 mismatch samples at tt R0 spreads from 6.53 to 6.82 MOhm (sigma 0.080, 1.2%), against 5.86 to 7.53 MOhm (sigma 0.37, 5.6%) with the former four parallel units hung from a VREF copy. The parts have sigma 0.77% (offset), 0.66% (sinks), 0.44 mV (centre) and 0.39% (string), and the phase margin stays between 68.1 and 72.5 degrees.
 
-From a 10 us supply ramp in the full channel (startup bench, schematic core) VG and the SHOUT baseline settle within 1 mV in 387 us at tt, 247 us at ss and 397 us at ff, and at the crossings in 230 us (ff, 27 C, R high), 271 us (sf, 0 C) and 520 us (fs, 70 C, 1.98 V, R low, extracted core, `signoff sim crossings/crossings.toml startup --corner fs_hot --samples 0`), against 198 us at tt for the former rbias. The slow part is the gate-charge tail above.
+From a 10 us supply ramp in the full channel (startup bench, extracted core, `signoff sim signoff/channel.toml startup --corner tt,ss,ff --samples 0`) VG and the SHOUT baseline settle within 1 mV in 390 us at tt, 246 us at ss and 401 us at ff, and at the crossings in 230 us (ff, 27 C, R high), 271 us (sf, 0 C) and 520 us (fs, 70 C, 1.98 V, R low, `signoff sim crossings/crossings.toml startup --corner NAME --samples 0`), against 198 us at tt for the former rbias. The slow part is the gate-charge tail above.
