@@ -334,7 +334,7 @@ def feedback_array(draw, unit, side, centre_side, pznet):
 
     Every cell holds a MIM unit and, under it, an rf_unit whose B end lands on the
     MIM's bottom plate and whose A end climbs to the top plate beside it, so every
-    unit is wired alike. A ring of dummy MIMs, both plates on VSS, surrounds the array."""
+    unit is wired alike. A ring of dummy MIMs, both plates on VSS, with rbias's units and dummy rf_units under them, surrounds the array."""
     drawn, outer = placement(pznet)
     offset = 1.0
     box = rf_unit_box(unit)
