@@ -30,6 +30,10 @@ CHARGE_511 = 100e-15
 # pile-up inspection: pulses closer than this are rejected, not measured
 RESOLVING_TIME = 1e-6
 
+# the model's own Poisson train for the spread of the gain over the CSA levels
+SPREAD_PULSES = 4000
+SPREAD_SEED = 511
+
 STAGES = ("network", "stage_a", "stage_b")
 
 
@@ -134,6 +138,9 @@ class Channel:
         self.replica_units = _number(_get(unit, "replica_units", "unit"), "unit.replica_units")
         self.leakage = _number(_get(parameters, "leakage_a", "parameters"), "leakage_a")
         self.top_swing = _number(_get(parameters, "top_swing_v", "parameters"), "top_swing_v")
+        self.rail = _number(_get(parameters, "csa_rail_v", "parameters"), "csa_rail_v")
+        if self.rail < self.top_swing:
+            raise ModelError("csa_rail_v: below the top swing")
         noise = _get(parameters, "noise", "parameters")
         self.noise_capacitance = np.array([_number(c, "noise.capacitance_f") for c in _get(noise, "capacitance_f", "noise")])
         self.noise_terms = {}
@@ -162,6 +169,35 @@ class Channel:
         self._frontend = np.polyfit(charges * 1e15, gains / gains[0], min(2, len(charges) - 1))
         self._frontend = self._frontend / self._frontend[-1]
         self._frontend_range = charges[-1]
+        self._read_pileup(_get(parameters, "pileup", "parameters"))
+        self._decay = None
+
+    def _read_pileup(self, data):
+        step = _number(_get(data, "time_step_s", "pileup"), "pileup.time_step_s")
+        charges = np.array([_number(q, "pileup.charge_c") for q in _get(data, "charge_c", "pileup")])
+        shapes = _get(data, "shape", "pileup")
+        if step <= 0 or len(charges) < 1 or np.any(charges <= 0) or np.any(np.diff(charges) <= 0):
+            raise ModelError("pileup: needs a positive time step and rising positive charges")
+        if not isinstance(shapes, list) or len(shapes) != len(charges):
+            raise ModelError("pileup.shape: needs one pulse for each charge")
+        table = []
+        for index, shape in enumerate(shapes):
+            if not isinstance(shape, list) or len(shape) < 100:
+                raise ModelError(f"pileup.shape[{index}]: not a sampled pulse")
+            table.append([_number(v, f"pileup.shape[{index}]") for v in shape])
+        table = np.array(table)
+        if table.shape[1] != len(table[0]) or abs(float(np.max(table[0])) - 1.0) > 1e-6:
+            raise ModelError("pileup.shape: pulses must have one length and a peak of 1")
+        self._form_grid = np.arange(table.shape[1]) * step
+        idle = self.shape(self._form_grid) / self._unit_peak
+        self._form_charges = np.concatenate([[0.0], charges])
+        self._forms = np.vstack([idle, table])
+        levels = np.array([_number(v, "pileup.level_v") for v in _get(data, "level_v", "pileup")])
+        ratios = np.array([_number(r, "pileup.gain_ratio") for r in _get(data, "gain_ratio", "pileup")])
+        if len(levels) < 2 or len(levels) != len(ratios) or levels[0] <= 0 or np.any(np.diff(levels) <= 0) or np.any(ratios <= 0):
+            raise ModelError("pileup: needs rising positive CSA levels with a positive gain ratio each")
+        self._levels = np.concatenate([[0.0], levels])
+        self._ratios = np.concatenate([[1.0], ratios])
 
     @classmethod
     def from_file(cls, path):
@@ -182,28 +218,49 @@ class Channel:
             raise ModelError(f"{charge:g} C is far beyond the front end's block runs")
         return float(np.polyval(self._frontend, charge * 1e15))
 
-    def amplitude(self, charge, level=0.0):
-        """Shaped peak: the small-signal gain times the charge that the front end passes.
+    def level_gain(self, level):
+        """Gain of a pulse on a CSA level above idle, against the same pulse from idle.
 
-        The front end's gain depends on how far the CSA is out of idle, so a pulse that
-        arrives with the CSA at a level above idle gets the increment of q F(q) from the
-        charge that level stands for, as the block run saw it on the way up from idle.
+        Straight lines between the two-pulse block runs; below idle it is 1, and above the
+        highest run the last ratio holds.
         """
+        return np.interp(level, self._levels, self._ratios)
+
+    def amplitude(self, charge, level=0.0):
+        """Shaped peak: the small-signal gain times the charge that the front end passes,
+        times the gain at the CSA level where the pulse arrives."""
         if charge < 0:
             raise ModelError("charge must not be negative")
-        start = max(level, 0.0) / self.csa_step_gain
-        passed = (start + charge) * self.frontend_factor(start + charge) - start * self.frontend_factor(start)
-        return self._unit_peak * passed
+        return self._unit_peak * charge * self.frontend_factor(charge) * float(self.level_gain(level))
 
     def shape(self, t):
         """Small-signal SHOUT response at idle per unit charge arriving at t = 0."""
         return _expansion_pulse(self._poles, self._residues, t)
 
+    def form(self, t, charge):
+        """Pulse of unit peak at a charge: the Y-free block runs' pulses, and the idle
+        small-signal chain at no charge, with straight lines between them in charge.
+        Past the runs' span the small-signal tail takes over."""
+        t = np.asarray(t, dtype=float)
+        charges = self._form_charges
+        index = min(int(np.searchsorted(charges, charge, side="right")), len(charges) - 1)
+        weight = 1.0
+        if charge < charges[-1]:
+            weight = (charge - charges[index - 1]) / (charges[index] - charges[index - 1])
+        table = (1.0 - weight) * self._forms[index - 1] + weight * self._forms[index]
+        out = np.zeros(t.shape)
+        end = self._form_grid[-1]
+        inside = (t >= 0) & (t <= end)
+        out[inside] = np.interp(t[inside], self._form_grid, table)
+        after = t > end
+        out[after] = self.shape(t[after]) / self._unit_peak
+        return out
+
     def pulse(self, t, charge):
-        """SHOUT less its idle level for a charge arriving at t = 0, scaled to its amplitude."""
+        """SHOUT less its idle level for a charge arriving at t = 0 from idle."""
         if charge == 0:
             return np.zeros(np.shape(t))
-        return self.shape(t) * (self.amplitude(charge) / self._unit_peak)
+        return self.amplitude(charge) * self.form(t, charge)
 
     def _find_peak(self):
         t = np.arange(0.0, 5e-6, 1e-9)
@@ -339,35 +396,68 @@ class Channel:
         """Feedback unit current at a drain-source voltage: linear at R0, saturating at I_sat."""
         return self.isat * np.tanh(np.asarray(voltage, dtype=float) / (self.r0 * self.isat))
 
+    def _decay_table(self):
+        """The CSA level above idle against time, falling from its rail with the unit's current law."""
+        if self._decay is None:
+            capacitance = 1.0 / self.csa_step_gain
+            idle = self.r0 * self.isat * math.atanh(self.leakage / self.isat)
+            step = self.feedback_time_constant / 200.0
+            levels = [self.rail]
+            while levels[-1] > 1e-7 and len(levels) < 400000:
+                levels.append(_rk4(levels[-1], step, lambda v: (self.leakage - self.unit_current(idle + v)) / capacitance))
+            times = np.arange(len(levels)) * step
+            self._decay = (times[::-1], np.array(levels)[::-1])
+        return self._decay
+
+    def decay(self, level, elapsed):
+        """CSA level above idle after `elapsed` seconds with no charge, from `level`."""
+        times, levels = self._decay_table()
+        if level > self.rail * (1 + 1e-9):
+            raise ModelError(f"a CSA level of {level:g} V is above its rail")
+        if level <= levels[0]:
+            return 0.0
+        later = float(np.interp(level, levels, times)) + elapsed
+        return 0.0 if later >= times[0] else float(np.interp(later, times[::-1], levels[::-1]))
+
     def csa_levels(self, arrivals, charges):
-        """CSA output above idle just before each arrival, with the unit's current law."""
+        """CSA output above idle just before each arrival, with the unit's current law.
+        A step that would take the CSA past its rail stops there."""
         arrivals, charges = _train_inputs(arrivals, charges)
-        capacitance = 1.0 / self.csa_step_gain
-        idle = self.r0 * self.isat * math.atanh(self.leakage / self.isat)
-        step = self.feedback_time_constant / 200.0
-        level = idle
-        now = 0.0 if len(arrivals) == 0 else min(0.0, arrivals[0])
         levels = []
+        level, last = 0.0, None
         for arrival, charge in zip(arrivals, charges):
-            while now < arrival:
-                dt = min(step, arrival - now)
-                level = _rk4(level, dt, lambda v: (self.leakage - self.unit_current(v)) / capacitance)
-                now += dt
-            levels.append(level - idle)
-            level += charge / capacitance
+            if last is not None:
+                level = self.decay(level, arrival - last)
+            levels.append(level)
+            level = min(level + charge * self.csa_step_gain, self.rail)
+            last = arrival
         return np.array(levels)
 
     def train(self, t, arrivals, charges):
-        """SHOUT less its idle level for a train: the idle chain's pulses, each scaled by
-        the front end's gain at the CSA level where it arrives."""
+        """SHOUT less its idle level for a train: each pulse at its charge's form, with the
+        amplitude at the CSA level where it arrives."""
         arrivals, charges = _train_inputs(arrivals, charges)
         levels = self.csa_levels(arrivals, charges)
         t = np.asarray(t, dtype=float)
         total = np.zeros(t.shape)
         for arrival, charge, level in zip(arrivals, charges, levels):
             later = t > arrival
-            total[later] += self.shape(t[later] - arrival) * (self.amplitude(charge, level) / self._unit_peak)
+            total[later] += self.amplitude(charge, level) * self.form(t[later] - arrival, charge)
         return total
+
+    def gain_spread(self, rate, charge=CHARGE_511):
+        """Relative rms of the pulses' gain over the CSA levels of a Poisson train at `rate`,
+        over the pulses that pile-up inspection keeps."""
+        if not rate > 0:
+            raise ModelError("rate must be positive")
+        gaps = np.random.default_rng(SPREAD_SEED).exponential(1.0 / rate, SPREAD_PULSES)
+        arrivals = np.cumsum(gaps)
+        levels = self.csa_levels(arrivals, charge)
+        kept = np.ones(len(arrivals), dtype=bool)
+        kept[1:] &= gaps[1:] >= RESOLVING_TIME
+        kept[:-1] &= gaps[1:] >= RESOLVING_TIME
+        gains = self.level_gain(levels[kept])
+        return float(np.std(gains) / np.mean(gains))
 
     def baseline_sigma(self, rate, charge):
         """Spread of the level under a pulse from earlier pulses' tails (Campbell), V rms."""
@@ -383,7 +473,9 @@ class Channel:
         noise = FWHM_PER_SIGMA * self.enc(detector_capacitance) / electrons
         baseline = FWHM_PER_SIGMA * self.baseline_sigma(rate, charge) / peak
         shift = self.baseline_shift(rate, charge) / peak
-        terms = {"statistics_pct": 100 * statistics, "noise_pct": 100 * noise, "baseline_pct": 100 * baseline}
+        spread = FWHM_PER_SIGMA * self.gain_spread(rate, charge)
+        terms = {"statistics_pct": 100 * statistics, "noise_pct": 100 * noise, "baseline_pct": 100 * baseline,
+                 "gain_spread_pct": 100 * spread}
         terms["fwhm_pct"] = math.sqrt(sum(value * value for value in terms.values()))
         terms["peak_shift_pct"] = 100 * shift
         terms["pile_up_loss_pct"] = 100 * (1.0 - math.exp(-2.0 * rate * RESOLVING_TIME))

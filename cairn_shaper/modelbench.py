@@ -263,6 +263,110 @@ def _frontend(folder, stages):
     return {"charge_c": charges, "gain_v_per_c": gains, "csa_step_v_per_c": steps}
 
 
+PILEUP_RUNS = 12
+PILEUP_CHARGE = 100e-15
+SHAPE_SPAN = 10e-6
+SHAPE_STEP = 2e-9
+# pairs closer than this ride on the first pulse's falling edge and are the piled check
+LEVEL_GAP = 1e-6
+SECOND_WINDOW = 1e-6
+
+
+def run_pileup(folder, header, netlist):
+    """The Y-free pile-up runs, then stage B driven by each run's recorded SA."""
+    folder = Path(folder)
+    deck = folder / "model_pileup.sp"
+    deck.write_text(block_deck("pileup", header, netlist))
+    run_ngspice(deck)
+    start = read_values(folder / "pileup.val")["t_charge"]
+    for index in range(1, PILEUP_RUNS + 1):
+        values = read_values(folder / f"pileup_{index}.val")
+        table = read_table(folder / f"pileup_{index}.txt")
+        t = column(table, "time").real
+        sa = column(table, "v(sa)").real
+        source = ["vsa SA 0 pwl("] + [f"+ {a:.12e} {b:.9e}" for a, b in zip(t, sa)] + ["+ )"]
+        deck = folder / f"model_stage_b_{index}.sp"
+        charges = {"first": values["charge"], "second": values["added"], "delay": values["gap"],
+                   "t_charge": start, "stop": float(t[-1])}
+        deck.write_text(block_deck("stage_b", header, netlist, charges, source))
+        run_ngspice(deck)
+        (folder / "stage_b.txt").replace(folder / f"stage_b_{index}.txt")
+
+
+def _pileup_run(folder, index, start):
+    values = read_values(Path(folder) / f"pileup_{index}.val")
+    block = read_table(Path(folder) / f"pileup_{index}.txt")
+    t = column(block, "time").real
+    driven = read_table(Path(folder) / f"stage_b_{index}.txt")
+    shout = np.interp(t, column(driven, "time").real, column(driven, "v(shout)").real)
+    csa = column(block, "v(csaout)").real
+    if t[-1] < start + SHAPE_SPAN:
+        raise SimulationError(f"pileup_{index}.txt ends before the pulse's {SHAPE_SPAN * 1e6:g} us")
+    idle = float(np.interp(start - 5e-9, t, shout))
+    return {"first": values["charge"], "second": values["added"], "delay": values["gap"], "t": t,
+            "shout": shout - idle, "csa": csa - float(np.interp(start - 5e-9, t, csa)),
+            "block_shout": column(block, "v(shout)").real - idle}
+
+
+def _pileup(folder):
+    """Shapes of single pulses from idle, and the gain of a 100 fC pulse against the CSA level.
+
+    SHOUT is stage B's output driven by the recorded SA. A second pulse is the pair's run less
+    the run of its first pulse alone, and its peak is taken against the 100 fC pulse from idle.
+    """
+    folder = Path(folder)
+    start = read_values(folder / "pileup.val")["t_charge"]
+    runs = [_pileup_run(folder, index, start) for index in range(1, PILEUP_RUNS + 1)]
+    singles = {round(run["first"] * 1e18): run for run in runs if run["second"] == 0}
+    if round(PILEUP_CHARGE * 1e18) not in singles:
+        raise SimulationError("pileup: no 100 fC pulse from idle")
+
+    # composition: stage B from the recorded SA against the same run's own stage B
+    composition = max(float(np.max(np.abs(run["shout"] - run["block_shout"]))) for run in runs)
+    reference = singles[round(PILEUP_CHARGE * 1e18)]
+    single_peak = float(np.max(reference["shout"]))
+
+    grid = np.arange(0.0, SHAPE_SPAN, SHAPE_STEP)
+    charges, shapes, steps = [], [], []
+    for key in sorted(singles):
+        run = singles[key]
+        response = np.interp(start + grid, run["t"], run["shout"])
+        if np.max(response) <= 0:
+            raise SimulationError(f"pileup: no positive pulse at {run['first'] * 1e15:g} fC")
+        charges.append(run["first"])
+        shapes.append([float(v) for v in response / np.max(response)])
+        steps.append(float(np.max(run["csa"])) / run["first"])
+
+    levels, ratios, piled = [], [], []
+    for run in runs:
+        if run["second"] == 0:
+            continue
+        if abs(run["second"] - PILEUP_CHARGE) > 1e-18:
+            raise SimulationError("pileup: a second pulse is not 100 fC")
+        alone = singles.get(round(run["first"] * 1e18))
+        if alone is None:
+            raise SimulationError(f"pileup: no run of {run['first'] * 1e15:g} fC alone")
+        arrival = start + run["delay"]
+        second = run["shout"] - np.interp(run["t"], alone["t"], alone["shout"])
+        window = (run["t"] > arrival) & (run["t"] < arrival + SECOND_WINDOW)
+        level = float(np.interp(arrival, run["t"], run["csa"]))
+        if run["delay"] < LEVEL_GAP:
+            piled.append({"first_c": run["first"], "delay_s": run["delay"],
+                          "peak_v": float(np.max(run["shout"][window])),
+                          "level_v": float(np.interp(arrival, run["t"], run["shout"]))})
+            continue
+        levels.append(level)
+        ratios.append(float(np.max(second[window])) / single_peak)
+    order = np.argsort(levels)
+    levels = [levels[i] for i in order]
+    ratios = [ratios[i] for i in order]
+    if len(levels) < 3 or np.any(np.diff(levels) <= 0) or levels[0] <= 0:
+        raise SimulationError("pileup: the second pulses do not give three distinct raised CSA levels")
+    return {"charge_c": charges, "time_step_s": SHAPE_STEP, "shape": shapes, "csa_step_v_per_c": steps,
+            "level_charge_c": PILEUP_CHARGE, "level_v": levels, "gain_ratio": ratios, "piled": piled,
+            "single_peak_v": single_peak, "composition_error_pct": 100.0 * composition / single_peak}
+
+
 def _unit(folder):
     table = read_table(Path(folder) / "unit.txt")
     voltage = column(table, "v-sweep").real if "v-sweep" in table else column(table, next(iter(table))).real
@@ -304,6 +408,12 @@ def _top_swing(folder, idle):
     return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
 
 
+def _rail(folder, idle):
+    """Highest CSA level above idle that the staircase reaches, where its steps have run out."""
+    table = read_table(Path(folder) / "swing.txt")
+    return float(np.max(column(table, "v(xdut.csaout)").real) - idle)
+
+
 def _noise(folder):
     capacitances, terms = [], {name: [] for name in ("parallel_flicker", "parallel_white", "series_flicker", "series_white")}
     fits = []
@@ -336,6 +446,7 @@ def build_parameters(folder, header, netlist, run=True):
             deck = folder / f"model_{name}.sp"
             deck.write_text(block_deck(name, header, netlist))
             run_ngspice(deck)
+        run_pileup(folder, header, netlist)
     levels = read_values(folder / "levels.val")
     bias = {"gate": levels["gate"], "source": levels["source"], "well": levels["well"]}
     if run:
@@ -349,9 +460,11 @@ def build_parameters(folder, header, netlist, run=True):
     parameters = dict(stages)
     parameters.update({
         "frontend": _frontend(folder, stages),
+        "pileup": _pileup(folder),
         "unit": _unit(folder),
         "leakage_a": LEAKAGE,
         "top_swing_v": _top_swing(folder, levels["idle_csaout"]),
+        "csa_rail_v": _rail(folder, levels["idle_csaout"]),
         "noise": noise,
         "idle": {"csaout_v": levels["idle_csaout"], "in_v": levels["idle_in"], "shout_v": levels["idle_shout"]},
         "fit": {"stage_error": {name: error for name, (error, _) in errors.items()},
@@ -381,6 +494,25 @@ def _transistor_peaks(folder):
     return peaks
 
 
+def piled_deviations(channel):
+    """Model against the Y-free block run for each pair whose second pulse rides on the first's
+    falling edge: the peak after the second arrival and the level at it, in % of the single peak."""
+    pileup = channel.parameters["pileup"]
+    single = model._number(pileup["single_peak_v"], "pileup.single_peak_v")
+    if not pileup["piled"]:
+        raise SimulationError("pileup: no pair on a falling edge")
+    peak_worst, level_worst = 0.0, 0.0
+    for pair in pileup["piled"]:
+        delay = pair["delay_s"]
+        t = np.arange(0.0, delay + SECOND_WINDOW, 1e-9)
+        shaped = channel.train(t, [0.0, delay], [pair["first_c"], pileup["level_charge_c"]])
+        peak = 100.0 * (float(np.max(shaped[t > delay])) - pair["peak_v"]) / single
+        level = 100.0 * (float(np.interp(delay, t, shaped)) - pair["level_v"]) / single
+        peak_worst = peak if abs(peak) > abs(peak_worst) else peak_worst
+        level_worst = level if abs(level) > abs(level_worst) else level_worst
+    return peak_worst, level_worst
+
+
 def figures(channel, peaks):
     large, large_time = peaks["pulse_large"]
     small, small_time = peaks["pulse_small"]
@@ -388,7 +520,7 @@ def figures(channel, peaks):
     model_small, _ = channel.peak(15e-15)
     error = 100.0 * (model_large / large - 1.0)
     small_error = 100.0 * (model_small / small - 1.0)
-    return {
+    out = {
         "peak_error_pct": abs(error),
         "peak_deviation_pct": error,
         "small_peak_error_pct": abs(small_error),
@@ -413,6 +545,24 @@ def figures(channel, peaks):
         "latch_rate_khz": channel.latch_rate(model.CHARGE_511) * 1e-3,
         "energy_resolution_pct": channel.energy_resolution(40e3)["fwhm_pct"],
     }
+    slow, fast = channel.energy_resolution(1e3), channel.energy_resolution(40e3)
+    piled_peak, piled_level = piled_deviations(channel)
+    out.update({
+        "energy_resolution_1khz_pct": slow["fwhm_pct"],
+        "energy_resolution_1khz_without_spread_pct": _without_spread(slow),
+        "energy_resolution_40khz_without_spread_pct": _without_spread(fast),
+        "gain_spread_1khz_pct": slow["gain_spread_pct"],
+        "gain_spread_40khz_pct": fast["gain_spread_pct"],
+        "piled_peak_deviation_pct": piled_peak,
+        "piled_level_deviation_pct": piled_level,
+        "composition_error_pct": channel.parameters["pileup"]["composition_error_pct"],
+        "level_gain_max": float(np.max(channel.parameters["pileup"]["gain_ratio"])),
+    })
+    return out
+
+
+def _without_spread(terms):
+    return math.sqrt(sum(terms[name] ** 2 for name in ("statistics_pct", "noise_pct", "baseline_pct")))
 
 
 def main():

@@ -37,6 +37,9 @@ PEAKED_SPAN = 300e-9
 CLEAR_SPAN = 1e-6
 LEAST_RISE = 0.5
 
+# the spread of the peaks is taken over pulses with this long clear before them and a whole window after
+SPREAD_CLEAR = 2e-6
+
 
 def _checked(t, v):
     t = np.asarray(t, dtype=float)
@@ -161,6 +164,27 @@ def peaked_pulses(arrivals, peaks, levels, single_peak, after=PEAKED_SPAN, befor
     return expected, found
 
 
+def clean_pulses(arrivals, before=SPREAD_CLEAR, after=PEAK_SPAN):
+    """Pulses with `before` clear ahead of them and `after` to the next arrival."""
+    arrivals = np.asarray(arrivals, dtype=float)
+    if arrivals.ndim != 1 or arrivals.size == 0 or not np.all(np.isfinite(arrivals)):
+        raise measure.MeasurementError("no arrivals")
+    if np.any(np.diff(arrivals) < 0):
+        raise measure.MeasurementError("arrivals are not in order")
+    gaps = np.diff(arrivals)
+    return (np.insert(gaps, 0, np.inf) >= before) & (np.append(gaps, np.inf) >= after)
+
+
+def spread_pct(peaks):
+    """Standard deviation of the peaks over their mean, in percent."""
+    peaks = np.asarray(peaks, dtype=float)
+    if peaks.ndim != 1 or peaks.size < 3:
+        raise measure.MeasurementError(f"{peaks.size} peaks are too few for a spread")
+    if not np.all(np.isfinite(peaks)) or np.mean(peaks) <= 0:
+        raise measure.MeasurementError("peaks are not finite and positive")
+    return float(100.0 * np.std(peaks, ddof=1) / np.mean(peaks))
+
+
 class RateError(RuntimeError):
     """The rate bench cannot give its figures."""
 
@@ -253,6 +277,11 @@ def compare(folder, channel, times):
     level_index, level_difference = largest_difference(levels, model_levels)
     csa_index, csa_difference = largest_difference(csa_levels, model_csa_levels)
 
+    # the peaks' spread over clean pulses, where the gain follows the CSA level alone
+    clean = clean_pulses(times)
+    spread = spread_pct(peaks[clean])
+    model_spread = spread_pct(model_peaks[clean])
+
     gaps = np.diff(times)
     figures = {
         "peak_difference_pct": 100.0 * abs(peak_difference) / single_peak,
@@ -263,6 +292,13 @@ def compare(folder, channel, times):
         "train_peak_difference_pulse": train_index,
         "baseline_difference_mv": 1e3 * abs(level_difference),
         "baseline_difference_pulse": level_index,
+        "level_difference_pct": 100.0 * abs(level_difference) / single_peak,
+        "level_difference_signed_pct": 100.0 * level_difference / single_peak,
+        "clean_pulses": int(np.count_nonzero(clean)),
+        "spread_pct": spread,
+        "model_spread_pct": model_spread,
+        "spread_difference_pct": abs(spread - model_spread),
+        "model_gain_spread_pct": 100.0 * channel.gain_spread(RATE, CHARGE),
         "pulses": times.size,
         "peaked_pulses": found,
         "piled_pulses": int(np.count_nonzero(gaps < PEAK_SPAN)),

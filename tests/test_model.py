@@ -16,9 +16,18 @@ def _stage(pole, residue, direct=0.0):
     return {"poles": [[pole, 0.0]], "residues": [[residue, 0.0]], "direct": direct}
 
 
+def cr_rc2_form(t):
+    """The CR-RC2 pulse of unit peak, from a charge's start (the 2 ns rectangle taken as its centroid)."""
+    x = np.clip(np.asarray(t) - model.CHARGE_CENTROID, 0.0, None) / TAU
+    return x * x * np.exp(2.0 - x) / 4.0
+
+
 def cr_rc2():
     """CR-RC2 of 100 ns after an ideal CSA: three poles near -1/tau, peak 2 e^-2 Q / Cf at 2 tau."""
     a = 1.0 / TAU
+    grid = np.arange(0.0, 10e-6, 2e-9)
+    form = cr_rc2_form(grid)
+    form = form / form.max()
     csa = _stage(-a * (1 + SPLIT), 1.0 / FEEDBACK)
     first = _stage(-a, a)
     second = _stage(-a * (1 - SPLIT), a)
@@ -31,6 +40,9 @@ def cr_rc2():
         "unit": {"r0_ohm": 6.67e6, "isat_a": 15e-9, "sigma_pct": 0.3, "replica_units": 8},
         "leakage_a": 5e-9,
         "top_swing_v": 0.7,
+        "csa_rail_v": 0.95,
+        "pileup": {"charge_c": [100e-15], "time_step_s": 2e-9, "shape": [list(form)],
+                   "level_v": [0.1, 0.3], "gain_ratio": [1.02, 1.04]},
         "noise": {"capacitance_f": [7e-12, 14e-12, 21e-12],
                   "parallel_flicker": [0.0, 0.0, 0.0], "parallel_white": [1e-26, 1e-26, 1e-26],
                   "series_flicker": [0.0, 0.0, 0.0], "series_white": [0.0, 0.0, 0.0]},
@@ -63,9 +75,8 @@ def test_frontend_factor_scales_the_charge():
     with pytest.raises(model.ModelError):
         channel.peak(300e-15)
 
-    # on a CSA level worth 50 fC, 50 fC more passes 100 x 1.04 - 50 x 1.02 = 53 fC
-    level = 50e-15 * channel.csa_step_gain
-    assert channel.amplitude(50e-15, level) == pytest.approx(53e-15 * flat.gain, rel=1e-6)
+    # on a CSA level of 0.2 V the gain is half-way between the runs at 0.1 and 0.3 V
+    assert channel.amplitude(50e-15, 0.2) == pytest.approx(1.03 * channel.amplitude(50e-15), rel=1e-9)
 
     parameters["frontend"]["charge_c"] = charges[::-1]
     with pytest.raises(model.ModelError):
@@ -87,9 +98,13 @@ def test_rate_terms_hand_case():
     assert levels[0] == pytest.approx(0.0, abs=1e-9)
     assert levels[1] == pytest.approx(150e-15 / capacitance - 10e-9 * 1e-6 / capacitance, rel=0.02)
 
+    # the second pulse arrives 0.33 - 0.033 V up, where the runs give it 1.0397 of its gain from idle
+    level = channel.csa_levels([0.0, 1e-6], [100e-15, 100e-15])[1]
+    assert level == pytest.approx(0.297, rel=0.01)
     single = channel.pulse(np.array([2 * TAU + model.CHARGE_CENTROID]), 100e-15)[0]
     train = channel.train(np.array([1e-6 + 2 * TAU + model.CHARGE_CENTROID]), [0.0, 1e-6], [100e-15, 100e-15])[0]
-    assert train == pytest.approx(single + channel.pulse(np.array([1e-6 + 2 * TAU + model.CHARGE_CENTROID]), 100e-15)[0])
+    tail = channel.pulse(np.array([1e-6 + 2 * TAU + model.CHARGE_CENTROID]), 100e-15)[0]
+    assert train == pytest.approx(tail + 1.0397 * single, rel=1e-3)
 
 
 def test_energy_resolution_terms():

@@ -133,6 +133,9 @@ class StandIn:
     def csa_levels(self, arrivals, charges):
         return np.zeros(len(arrivals))
 
+    def gain_spread(self, rate, charge):
+        return 0.0
+
 
 def write_run(folder, t, shout, csa):
     rows = "\n".join(f" {a:.12e} {b:.9e} {c:.9e}" for a, b, c in zip(t, shout, csa))
@@ -141,7 +144,7 @@ def write_run(folder, t, shout, csa):
 
 def stand_in_run(scale):
     t = np.arange(0, rate.STOP + 5e-9, 10e-9)
-    times = np.array([20e-6, 60e-6, 60.4e-6, 500e-6])
+    times = np.array([20e-6, 60e-6, 60.4e-6, 100e-6, 150e-6, 200e-6, 500e-6])
     channel = StandIn()
     shout = BASELINE + scale * channel.train(t, times, np.full(times.size, rate.CHARGE))
     csa = 0.77 + np.zeros_like(t)
@@ -152,8 +155,10 @@ def test_compare_finds_a_gain_error(tmp_path):
     t, times, channel, shout, csa = stand_in_run(1.01)
     write_run(tmp_path, t, shout, csa)
     figures = rate.compare(tmp_path, channel, times)
-    assert figures["pulses"] == 4
-    assert figures["peaked_pulses"] == 3
+    assert figures["pulses"] == 7
+    assert figures["peaked_pulses"] == 6
+    assert figures["clean_pulses"] == 5
+    assert figures["spread_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["isolated_peak_difference_pct"] == pytest.approx(1.0, rel=0.02)
     assert figures["peak_difference_pct"] >= figures["isolated_peak_difference_pct"]
     assert figures["train_peak_difference_pct"] < 0.5
