@@ -171,6 +171,7 @@ class Channel:
         self._frontend_range = charges[-1]
         self._read_pileup(_get(parameters, "pileup", "parameters"))
         self._decay = None
+        self._rise = None
 
     def _read_pileup(self, data):
         step = _number(_get(data, "time_step_s", "pileup"), "pileup.time_step_s")
@@ -419,18 +420,40 @@ class Channel:
         later = float(np.interp(level, levels, times)) + elapsed
         return 0.0 if later >= times[0] else float(np.interp(later, times[::-1], levels[::-1]))
 
+    def csa_rise(self, elapsed):
+        """Share of a charge's CSA step that has come in after `elapsed`, from the CSA stage's
+        own response up to its peak."""
+        if self._rise is None:
+            top = self.charge_gain
+            t = np.arange(0.0, 20e-6, 1e-9)
+            v = self.csa_response(t)
+            end = int(np.argmax(v))
+            self._rise = (t[:end + 1], np.maximum.accumulate(v[:end + 1]) / top)
+        times, shares = self._rise
+        return np.interp(elapsed, times, shares, left=0.0, right=1.0)
+
     def csa_levels(self, arrivals, charges):
-        """CSA output above idle just before each arrival, with the unit's current law.
-        A step that would take the CSA past its rail stops there."""
+        """CSA output above idle just before each arrival.
+
+        A charge's step comes in over the CSA's rise, and once it is in, the level falls with
+        the units' current law. A step that would take the CSA past its rail stops there.
+        """
         arrivals, charges = _train_inputs(arrivals, charges)
-        levels = []
-        level, last = 0.0, None
+        self.csa_rise(0.0)
+        rise_time = self._rise[0][-1]
+        levels, rising = [], []
+        level = 0.0
+        now = arrivals[0] if len(arrivals) else 0.0
         for arrival, charge in zip(arrivals, charges):
-            if last is not None:
-                level = self.decay(level, arrival - last)
-            levels.append(level)
-            level = min(level + charge * self.csa_step_gain, self.rail)
-            last = arrival
+            while rising and rising[0][0] + rise_time <= arrival:
+                start, step = rising.pop(0)
+                level = min(self.decay(level, start + rise_time - now) + step, self.rail)
+                now = start + rise_time
+            level = self.decay(level, arrival - now)
+            now = arrival
+            coming = sum(step * float(self.csa_rise(arrival - start)) for start, step in rising)
+            levels.append(min(level + coming, self.rail))
+            rising.append((arrival, charge * self.csa_step_gain))
         return np.array(levels)
 
     def train(self, t, arrivals, charges):

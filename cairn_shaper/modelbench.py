@@ -263,7 +263,7 @@ def _frontend(folder, stages):
     return {"charge_c": charges, "gain_v_per_c": gains, "csa_step_v_per_c": steps}
 
 
-PILEUP_RUNS = 12
+PILEUP_RUNS = 13
 PILEUP_CHARGE = 100e-15
 SHAPE_SPAN = 10e-6
 SHAPE_STEP = 2e-9
@@ -337,7 +337,7 @@ def _pileup(folder):
         shapes.append([float(v) for v in response / np.max(response)])
         steps.append(float(np.max(run["csa"])) / run["first"])
 
-    levels, ratios, piled = [], [], []
+    levels, ratios, piled, pairs = [], [], [], []
     for run in runs:
         if run["second"] == 0:
             continue
@@ -357,13 +357,15 @@ def _pileup(folder):
             continue
         levels.append(level)
         ratios.append(float(np.max(second[window])) / single_peak)
+        pairs.append([run["first"], run["delay"]])
     order = np.argsort(levels)
     levels = [levels[i] for i in order]
     ratios = [ratios[i] for i in order]
+    pairs = [pairs[i] for i in order]
     if len(levels) < 3 or np.any(np.diff(levels) <= 0) or levels[0] <= 0:
         raise SimulationError("pileup: the second pulses do not give three distinct raised CSA levels")
     return {"charge_c": charges, "time_step_s": SHAPE_STEP, "shape": shapes, "csa_step_v_per_c": steps,
-            "level_charge_c": PILEUP_CHARGE, "level_v": levels, "gain_ratio": ratios, "piled": piled,
+            "level_charge_c": PILEUP_CHARGE, "level_v": levels, "gain_ratio": ratios, "level_pairs": pairs, "piled": piled,
             "single_peak_v": single_peak, "composition_error_pct": 100.0 * composition / single_peak}
 
 
@@ -513,6 +515,22 @@ def piled_deviations(channel):
     return peak_worst, level_worst
 
 
+def level_deviations(channel):
+    """The model's CSA level before each second pulse of the block runs against the run's own,
+    in volts, and what it does to the pulse's gain, in %: the worst of each, signed, up to the
+    top swing, above which the gain falls off steeply and the model makes no claim."""
+    pileup = channel.parameters["pileup"]
+    level_worst, gain_worst = 0.0, 0.0
+    for (first, delay), level in zip(pileup["level_pairs"], pileup["level_v"]):
+        if level > channel.top_swing:
+            continue
+        modelled = float(channel.csa_levels([0.0, delay], [first, pileup["level_charge_c"]])[1])
+        gain = 100.0 * float(channel.level_gain(modelled) - channel.level_gain(level))
+        level_worst = modelled - level if abs(modelled - level) > abs(level_worst) else level_worst
+        gain_worst = gain if abs(gain) > abs(gain_worst) else gain_worst
+    return level_worst, gain_worst
+
+
 def figures(channel, peaks):
     large, large_time = peaks["pulse_large"]
     small, small_time = peaks["pulse_small"]
@@ -547,6 +565,7 @@ def figures(channel, peaks):
     }
     slow, fast = channel.energy_resolution(1e3), channel.energy_resolution(40e3)
     piled_peak, piled_level = piled_deviations(channel)
+    level_error, level_gain_error = level_deviations(channel)
     out.update({
         "energy_resolution_1khz_pct": slow["fwhm_pct"],
         "energy_resolution_1khz_without_spread_pct": _without_spread(slow),
@@ -555,6 +574,9 @@ def figures(channel, peaks):
         "gain_spread_40khz_pct": fast["gain_spread_pct"],
         "piled_peak_deviation_pct": piled_peak,
         "piled_level_deviation_pct": piled_level,
+        "block_peak_deviation_pct": 100.0 * (channel.peak(PILEUP_CHARGE)[0] / channel.parameters["pileup"]["single_peak_v"] - 1.0),
+        "csa_level_deviation_mv": 1e3 * level_error,
+        "level_gain_deviation_pct": level_gain_error,
         "composition_error_pct": channel.parameters["pileup"]["composition_error_pct"],
         "level_gain_max": float(np.max(channel.parameters["pileup"]["gain_ratio"])),
     })

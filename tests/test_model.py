@@ -202,3 +202,140 @@ def test_records_report(tmp_path):
     (tmp_path / "ss" / "model_parameters.json").unlink()
     with pytest.raises(model.ModelError):
         records.report(tmp_path)
+
+
+def test_level_gain_and_form():
+    channel = model.Channel(cr_rc2())
+    # straight lines through (0, 1), (0.1, 1.02) and (0.3, 1.04), held past either end
+    assert channel.level_gain(0.05) == pytest.approx(1.01)
+    assert channel.level_gain(0.2) == pytest.approx(1.03)
+    assert channel.level_gain(-0.1) == pytest.approx(1.0)
+    assert channel.level_gain(0.8) == pytest.approx(1.04)
+
+    # a block run whose pulse peaks at 3 tau instead of 2: half-way in charge, half of each form
+    parameters = cr_rc2()
+    grid = np.arange(0.0, 10e-6, 2e-9)
+    x = np.clip(grid - model.CHARGE_CENTROID, 0.0, None) / (1.5 * TAU)
+    slow = x * x * np.exp(-x)
+    parameters["pileup"]["shape"] = [list(slow / slow.max())]
+    channel = model.Channel(parameters)
+    t = np.array([1.5 * TAU, 3 * TAU, 6 * TAU]) + model.CHARGE_CENTROID
+    idle = cr_rc2_form(t)
+    block = np.interp(t, grid, slow / slow.max())
+    assert channel.form(t, 0.0) == pytest.approx(idle, rel=5e-3)
+    assert channel.form(t, 100e-15) == pytest.approx(block, rel=1e-6)
+    assert channel.form(t, 50e-15) == pytest.approx(0.5 * (idle + block), rel=5e-3)
+    assert channel.form(t, 150e-15) == pytest.approx(block, rel=1e-6)
+
+
+def test_csa_level_stops_at_the_rail():
+    channel = model.Channel(cr_rc2())
+    # 0.495 V a step: the third would take the CSA to 0.957 V, past its 0.95 V rail
+    levels = channel.csa_levels([0.0, 1e-6, 2e-6, 3e-6], [150e-15] * 4)
+    assert levels[1] == pytest.approx(0.462, rel=0.01)
+    assert levels[3] == pytest.approx(0.95 - 0.033, rel=0.01)
+    assert channel.decay(0.5, 100e-6) == 0.0
+    with pytest.raises(model.ModelError):
+        channel.decay(1.2, 1e-6)
+
+
+def test_gain_spread_over_a_train():
+    channel = model.Channel(cr_rc2())
+    # at 1 Hz every pulse arrives on an idle CSA, so all gains are 1
+    assert channel.gain_spread(1.0) == pytest.approx(0.0, abs=1e-12)
+    low, high = channel.gain_spread(5e3), channel.gain_spread(50e3)
+    assert 0 < low < high < 0.02
+
+    flat = cr_rc2()
+    flat["pileup"]["gain_ratio"] = [1.0, 1.0]
+    assert model.Channel(flat).gain_spread(50e3) == pytest.approx(0.0, abs=1e-12)
+
+    terms = channel.energy_resolution(50e3)
+    assert terms["gain_spread_pct"] == pytest.approx(100 * model.FWHM_PER_SIGMA * high, rel=1e-9)
+    parts = ("statistics_pct", "noise_pct", "baseline_pct", "gain_spread_pct")
+    assert terms["fwhm_pct"] == pytest.approx(math.sqrt(sum(terms[name] ** 2 for name in parts)), rel=1e-9)
+    with pytest.raises(model.ModelError):
+        channel.gain_spread(0.0)
+
+
+@pytest.mark.parametrize("change", ["no_pileup", "peak", "levels", "ratio", "rail"])
+def test_garbled_pileup_fails(change):
+    parameters = copy.deepcopy(cr_rc2())
+    if change == "no_pileup":
+        del parameters["pileup"]
+    elif change == "peak":
+        parameters["pileup"]["shape"][0] = [2 * v for v in parameters["pileup"]["shape"][0]]
+    elif change == "levels":
+        parameters["pileup"]["level_v"] = [0.3, 0.1]
+    elif change == "ratio":
+        parameters["pileup"]["gain_ratio"] = [1.02]
+    else:
+        parameters["csa_rail_v"] = 0.5
+    with pytest.raises(model.ModelError):
+        model.Channel(parameters)
+
+
+# the pile-up block runs, written as the decks would leave them
+
+PILEUP_START = 2e-6
+PILEUP_RUNS = [(100, 0, 1.0), (100, 100, 0.4), (100, 100, 1.0), (100, 100, 2.0), (100, 100, 4.0),
+               (100, 100, 8.0), (250, 0, 1.0), (250, 100, 1.0), (250, 100, 4.0), (250, 100, 8.0),
+               (15, 0, 1.0), (150, 0, 1.0), (100, 100, 0.2)]
+
+
+def _pileup_files(folder, runs=PILEUP_RUNS):
+    """CSA steps of 3e12 V/C falling with 2 us, and CR-RC2 pulses of 3.2e12 V/C whose gain
+    is 1 + 0.1 per volt of CSA level at their arrival."""
+    t = np.arange(0.0, 13e-6, 5e-9)
+    (folder / "pileup.val").write_text(f"t_charge = {PILEUP_START:e}\n")
+    for index, (first, second, delay) in enumerate(runs, start=1):
+        arrivals = [(PILEUP_START, first * 1e-15)]
+        if second:
+            arrivals.append((PILEUP_START + delay * 1e-6, second * 1e-15))
+        csa = np.zeros_like(t)
+        shout = np.zeros_like(t)
+        for arrival, charge in arrivals:
+            level = float(np.interp(arrival, t, csa))
+            x = np.clip((t - arrival) / TAU, 0.0, None)
+            shout += 3.2e12 * charge * (1 + 0.1 * level) * x * x * np.exp(2 - x) / 4
+            csa += np.where(t > arrival + 10e-9, 3e12 * charge * np.exp(-(t - arrival) / 2e-6), 0.0)
+        rows = "\n".join(f" {a:.9e} {0.7:.6e} {0.77 + b:.9e} {0.74 + c:.9e} {0.73:.6e}" for a, b, c in zip(t, csa, shout))
+        (folder / f"pileup_{index}.txt").write_text(" time v(sa) v(csaout) v(shout) v(y)\n" + rows + "\n")
+        rows = "\n".join(f" {a:.9e} {0.74 + c:.9e}" for a, c in zip(t, shout))
+        (folder / f"stage_b_{index}.txt").write_text(" time v(shout)\n" + rows + "\n")
+        (folder / f"pileup_{index}.val").write_text(
+            f"charge = {first * 1e-15:e}\nadded = {second * 1e-15:e}\ngap = {delay * 1e-6:e}\n")
+
+
+def test_pileup_runs_give_known_gains(tmp_path):
+    _pileup_files(tmp_path)
+    pileup = modelbench._pileup(tmp_path)
+    assert pileup["charge_c"] == pytest.approx([15e-15, 100e-15, 150e-15, 250e-15])
+    assert pileup["single_peak_v"] == pytest.approx(0.32, rel=1e-3)
+    assert pileup["composition_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert max(pileup["shape"][1]) == pytest.approx(1.0)
+    # 100 fC then 1, 2, 4 and 8 us: 0.3 V e^(-t / 2 us); 250 fC: 0.75 V e^(-t / 2 us)
+    expected = sorted([0.3 * math.exp(-d / 2) for d in (1, 2, 4, 8)] + [0.75 * math.exp(-d / 2) for d in (1, 4, 8)])
+    assert pileup["level_v"] == pytest.approx(expected, rel=1e-3)
+    assert pileup["gain_ratio"] == pytest.approx([1 + 0.1 * level for level in expected], rel=1e-4)
+    assert sorted(pair["delay_s"] for pair in pileup["piled"]) == pytest.approx([0.2e-6, 0.4e-6])
+    assert pileup["csa_step_v_per_c"] == pytest.approx([3e12] * 4, rel=0.01)
+
+
+def test_pileup_runs_missing_or_garbled_fail(tmp_path):
+    _pileup_files(tmp_path)
+    (tmp_path / "stage_b_5.txt").unlink()
+    with pytest.raises(Exception):
+        modelbench._pileup(tmp_path)
+
+    runs = list(PILEUP_RUNS)
+    runs[2] = (100, 50, 1.0)
+    _pileup_files(tmp_path, runs)
+    with pytest.raises(modelbench.SimulationError):
+        modelbench._pileup(tmp_path)
+
+    runs = list(PILEUP_RUNS)
+    runs[6] = (200, 0, 1.0)
+    _pileup_files(tmp_path, runs)
+    with pytest.raises(modelbench.SimulationError, match="alone"):
+        modelbench._pileup(tmp_path)

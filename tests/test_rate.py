@@ -69,6 +69,29 @@ def test_peaked_pulses_leave_out_the_crowded_ones():
     assert (expected, found) == (2, 2)
 
 
+def test_clean_pulses_need_room_on_both_sides():
+    # 2 us before and a whole 600 ns window after; gaps of 3, 1.5, 0.5 and 5 us
+    arrivals = np.array([10e-6, 13e-6, 14.5e-6, 15e-6, 20e-6])
+    assert list(rate.clean_pulses(arrivals)) == [True, True, False, False, True]
+    # the same gaps in the opposite order
+    reverse = np.cumsum(np.insert(np.diff(arrivals)[::-1], 0, 10e-6))
+    assert list(rate.clean_pulses(reverse)) == [True, False, False, False, True]
+    with pytest.raises(MeasurementError):
+        rate.clean_pulses([2e-6, 1e-6])
+    with pytest.raises(MeasurementError):
+        rate.clean_pulses([])
+
+
+def test_spread_of_peaks():
+    # 0.30, 0.33 and 0.36 V: sigma 30 mV over a 330 mV mean
+    assert rate.spread_pct([0.30, 0.33, 0.36]) == pytest.approx(100 * 0.03 / 0.33, rel=1e-9)
+    assert rate.spread_pct([0.36, 0.30, 0.33]) == pytest.approx(100 * 0.03 / 0.33, rel=1e-9)
+    assert rate.spread_pct([0.33] * 4) == 0.0
+    for bad in ([0.3, 0.3], [0.3, float("nan"), 0.3], [-0.3, -0.3, -0.3]):
+        with pytest.raises(MeasurementError):
+            rate.spread_pct(bad)
+
+
 def test_idle_level():
     t = grid()
     v = train(t, [12e-6], [0.3])
@@ -159,6 +182,7 @@ def test_compare_finds_a_gain_error(tmp_path):
     assert figures["peaked_pulses"] == 6
     assert figures["clean_pulses"] == 5
     assert figures["spread_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["spread_difference_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["isolated_peak_difference_pct"] == pytest.approx(1.0, rel=0.02)
     assert figures["peak_difference_pct"] >= figures["isolated_peak_difference_pct"]
     assert figures["train_peak_difference_pct"] < 0.5
@@ -166,6 +190,7 @@ def test_compare_finds_a_gain_error(tmp_path):
     level = channel.train(np.array([60.4e-6]), times, np.full(times.size, rate.CHARGE))[0]
     assert figures["baseline_difference_mv"] == pytest.approx(1e3 * 0.01 * level, rel=0.02)
     assert figures["baseline_difference_pulse"] == 2
+    assert figures["level_difference_pct"] == pytest.approx(100 * 0.01 * level / (rate.CHARGE * channel.gain), rel=0.02)
     assert figures["csa_top_margin_mv"] == pytest.approx(600, abs=1e-3)
     assert (tmp_path / "rate_pulses.txt").is_file()
 

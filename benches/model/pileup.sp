@@ -42,9 +42,9 @@ save v(sa) v(csaout) v(shout) v(y)
 print t_charge > pileup.val
 
 * single pulses from idle where the second charge is 0, else 100 fC after the first
-let firsts = vector(12)
-let seconds = vector(12)
-let delays = vector(12)
+let firsts = vector(13)
+let seconds = vector(13)
+let delays = vector(13)
 let firsts[0] = 100e-15
 let seconds[0] = 0e-15
 let delays[0] = 1e-6
@@ -81,7 +81,10 @@ let delays[10] = 1e-6
 let firsts[11] = 150e-15
 let seconds[11] = 0e-15
 let delays[11] = 1e-6
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12
+let firsts[12] = 100e-15
+let seconds[12] = 100e-15
+let delays[12] = 0.2e-6
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13
   let charge = firsts[$index - 1]
   let added = seconds[$index - 1]
   let gap = delays[$index - 1]
