@@ -1,6 +1,7 @@
 """Datasheet figures: the shaped pulse from a sign-off run, and ENC and rate from the model."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -133,18 +134,22 @@ def rate_figure(channel, output, run, charge=model.CHARGE_511, points=60):
     # Stop just short of the latch rate, where the mean current reaches I_sat and the figures diverge.
     rates = np.geomspace(1e3, 0.98 * latch, points)
     shift = _finite([channel.baseline_shift(rate, charge) for rate in rates], "the baseline shift")
-    resolution = []
+    resolution, without = [], []
     for rate in rates:
         terms = channel.energy_resolution(rate, charge)
-        if "fwhm_pct" not in terms:
-            raise FigureError("the model's energy resolution has no fwhm_pct")
+        if "fwhm_pct" not in terms or "gain_spread_pct" not in terms:
+            raise FigureError("the model's energy resolution has no fwhm_pct or gain_spread_pct")
         resolution.append(terms["fwhm_pct"])
+        without.append(math.sqrt(max(0.0, terms["fwhm_pct"] ** 2 - terms["gain_spread_pct"] ** 2)))
     resolution = _finite(resolution, "the energy resolution")
+    without = _finite(without, "the energy resolution without the gain spread")
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, constrained_layout=True)
     upper.plot(rates, shift * 1e3)
     upper.set_ylabel("baseline shift (mV)")
-    lower.plot(rates, resolution)
+    lower.plot(rates, resolution, label="total")
+    lower.plot(rates, without, linestyle=":", label="without the gain spread over CSA levels")
+    lower.legend(fontsize=8, loc="lower left")
     lower.set_ylabel("FWHM at 511 keV (%)")
     # from zero, since the photon statistics dominate and an auto-scaled axis blows up a 0.01 % change
     lower.set_ylim(0, 1.1 * resolution.max())

@@ -200,6 +200,21 @@ class Channel:
         self._levels = np.concatenate([[0.0], levels])
         self._ratios = np.concatenate([[1.0], ratios])
 
+        # a pulse on an earlier one's falling edge gains more than its CSA level gives
+        gap = _number(_get(data, "level_gap_s", "pileup"), "pileup.level_gap_s")
+        piled = _get(data, "piled", "pileup")
+        if not isinstance(piled, list) or not piled:
+            raise ModelError("pileup.piled: needs at least one pair on a falling edge")
+        delays, extras = [], []
+        for index, pair in enumerate(sorted(piled, key=lambda pair: _get(pair, "delay_s", "pileup.piled"))):
+            where = f"pileup.piled[{index}]"
+            delays.append(_number(_get(pair, "delay_s", where), f"{where}.delay_s"))
+            level = _number(_get(pair, "csa_level_v", where), f"{where}.csa_level_v")
+            extras.append(_number(_get(pair, "gain_ratio", where), f"{where}.gain_ratio") / float(self.level_gain(level)))
+        if delays[0] <= 0 or delays[-1] >= gap or np.any(np.diff(delays) <= 0) or min(extras) <= 0:
+            raise ModelError("pileup.piled: needs rising delays inside the level gap, with positive gains")
+        self._recent = (np.array(delays + [gap]), np.array(extras + [1.0]))
+
     @classmethod
     def from_file(cls, path):
         return cls(load_parameters(path))
@@ -227,12 +242,20 @@ class Channel:
         """
         return np.interp(level, self._levels, self._ratios)
 
-    def amplitude(self, charge, level=0.0):
+    def recent_gain(self, gap):
+        """Further gain of a pulse that arrives `gap` after the one before, beyond what its CSA
+        level gives: straight lines between the piled pairs of the block runs, 1 from the level
+        runs' shortest gap on, and the shortest pair's value below it."""
+        delays, extras = self._recent
+        return np.interp(gap, delays, extras)
+
+    def amplitude(self, charge, level=0.0, gap=math.inf):
         """Shaped peak: the small-signal gain times the charge that the front end passes,
-        times the gain at the CSA level where the pulse arrives."""
+        times the gain at the CSA level where the pulse arrives and after a recent pulse."""
         if charge < 0:
             raise ModelError("charge must not be negative")
-        return self._unit_peak * charge * self.frontend_factor(charge) * float(self.level_gain(level))
+        return (self._unit_peak * charge * self.frontend_factor(charge) * float(self.level_gain(level))
+                * float(self.recent_gain(gap)))
 
     def shape(self, t):
         """Small-signal SHOUT response at idle per unit charge arriving at t = 0."""
@@ -458,14 +481,15 @@ class Channel:
 
     def train(self, t, arrivals, charges):
         """SHOUT less its idle level for a train: each pulse at its charge's form, with the
-        amplitude at the CSA level where it arrives."""
+        amplitude at the CSA level where it arrives and the gap to the pulse before."""
         arrivals, charges = _train_inputs(arrivals, charges)
         levels = self.csa_levels(arrivals, charges)
+        gaps = np.insert(np.diff(arrivals), 0, math.inf)
         t = np.asarray(t, dtype=float)
         total = np.zeros(t.shape)
-        for arrival, charge, level in zip(arrivals, charges, levels):
+        for arrival, charge, level, gap in zip(arrivals, charges, levels, gaps):
             later = t > arrival
-            total[later] += self.amplitude(charge, level) * self.form(t[later] - arrival, charge)
+            total[later] += self.amplitude(charge, level, gap) * self.form(t[later] - arrival, charge)
         return total
 
     def gain_spread(self, rate, charge=CHARGE_511):

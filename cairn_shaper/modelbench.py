@@ -353,7 +353,8 @@ def _pileup(folder):
         if run["delay"] < LEVEL_GAP:
             piled.append({"first_c": run["first"], "delay_s": run["delay"],
                           "peak_v": float(np.max(run["shout"][window])),
-                          "level_v": float(np.interp(arrival, run["t"], run["shout"]))})
+                          "level_v": float(np.interp(arrival, run["t"], run["shout"])),
+                          "csa_level_v": level, "gain_ratio": float(np.max(second[window])) / single_peak})
             continue
         levels.append(level)
         ratios.append(float(np.max(second[window])) / single_peak)
@@ -365,7 +366,7 @@ def _pileup(folder):
     if len(levels) < 3 or np.any(np.diff(levels) <= 0) or levels[0] <= 0:
         raise SimulationError("pileup: the second pulses do not give three distinct raised CSA levels")
     return {"charge_c": charges, "time_step_s": SHAPE_STEP, "shape": shapes, "csa_step_v_per_c": steps,
-            "level_charge_c": PILEUP_CHARGE, "level_v": levels, "gain_ratio": ratios, "level_pairs": pairs, "piled": piled,
+            "level_charge_c": PILEUP_CHARGE, "level_gap_s": LEVEL_GAP, "level_v": levels, "gain_ratio": ratios, "level_pairs": pairs, "piled": piled,
             "single_peak_v": single_peak, "composition_error_pct": 100.0 * composition / single_peak}
 
 

@@ -56,11 +56,12 @@ def rate_rows(channel):
     latch = channel.latch_rate(CHARGE_511)
     for rate in RATES:
         if rate >= latch:
-            rows.append((rate, None, None, None, f"past the latch rate of {latch * 1e-3:.0f} kHz"))
+            rows.append((rate, None, None, None, None, f"past the latch rate of {latch * 1e-3:.0f} kHz"))
             continue
         terms = channel.energy_resolution(rate)
         shift = channel.baseline_shift(rate, CHARGE_511)
-        rows.append((rate, shift, terms["baseline_pct"], terms["fwhm_pct"], f"{terms['pile_up_loss_pct']:.1f} % rejected as pile-up"))
+        rows.append((rate, shift, terms["baseline_pct"], terms["gain_spread_pct"], terms["fwhm_pct"],
+                     f"{terms['pile_up_loss_pct']:.1f} % rejected as pile-up"))
     return rows
 
 
@@ -99,16 +100,19 @@ def report(runs):
     lines += ["", "## Baseline and energy resolution against rate", "",
               f"Pulses of {CHARGE_511 * 1e15:.0f} fC (511 keV) at a mean rate, with 5 nA leakage. The baseline shift is the",
               "mean SHOUT shift, the baseline term the spread that earlier pulses' tails leave under a pulse",
-              f"(pulses closer than {model.RESOLVING_TIME * 1e6:g} us are rejected), and the resolution adds the APD statistics,",
-              "the ENC and that spread in quadrature.", ""]
+              f"(pulses closer than {model.RESOLVING_TIME * 1e6:g} us are rejected), and the gain term the spread of the",
+              "pulses' gain over the CSA levels where they arrive, 2.355 times its rms over the model's own",
+              f"seeded train of {model.SPREAD_PULSES} pulses. The resolution adds the APD statistics, the ENC and both",
+              "spreads in quadrature.", ""]
     for corner, channel in channels.items():
-        lines += [f"### {corner}", "", "| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | resolution (% FWHM) | note |",
-                  "|---|---|---|---|---|"]
-        for rate, shift, baseline, fwhm, note in rate_rows(channel):
+        lines += [f"### {corner}", "",
+                  "| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | gain term (% FWHM) | resolution (% FWHM) | note |",
+                  "|---|---|---|---|---|---|"]
+        for rate, shift, baseline, spread, fwhm, note in rate_rows(channel):
             if shift is None:
-                lines.append(f"| {rate * 1e-3:g} | latched | | | {note} |")
+                lines.append(f"| {rate * 1e-3:g} | latched | | | | {note} |")
             else:
-                lines.append(f"| {rate * 1e-3:g} | {shift * 1e3:.2f} | {baseline:.2f} | {fwhm:.2f} | {note} |")
+                lines.append(f"| {rate * 1e-3:g} | {shift * 1e3:.2f} | {baseline:.2f} | {spread:.2f} | {fwhm:.2f} | {note} |")
         lines.append("")
     return "\n".join(lines)
 

@@ -126,7 +126,7 @@ class StandInChannel:
         self.rates.append(rate)
         if self.broken:
             return {"noise_pct": 1.0}
-        return {"fwhm_pct": 10 + 5 * rate / self.latch, "noise_pct": 1.0}
+        return {"fwhm_pct": 10 + 5 * rate / self.latch, "noise_pct": 1.0, "gain_spread_pct": 4 * rate / self.latch}
 
 
 def test_enc_figure_spans_the_detector_range(tmp_path):

@@ -42,7 +42,9 @@ def cr_rc2():
         "top_swing_v": 0.7,
         "csa_rail_v": 0.95,
         "pileup": {"charge_c": [100e-15], "time_step_s": 2e-9, "shape": [list(form)],
-                   "level_v": [0.1, 0.3], "gain_ratio": [1.02, 1.04]},
+                   "level_v": [0.1, 0.3], "gain_ratio": [1.02, 1.04], "level_gap_s": 1e-6,
+                   "piled": [{"first_c": 100e-15, "delay_s": 0.4e-6, "peak_v": 0.5, "level_v": 0.1,
+                              "csa_level_v": 0.3, "gain_ratio": 1.04 * 1.01}]},
         "noise": {"capacitance_f": [7e-12, 14e-12, 21e-12],
                   "parallel_flicker": [0.0, 0.0, 0.0], "parallel_white": [1e-26, 1e-26, 1e-26],
                   "series_flicker": [0.0, 0.0, 0.0], "series_white": [0.0, 0.0, 0.0]},
@@ -212,6 +214,13 @@ def test_level_gain_and_form():
     assert channel.level_gain(-0.1) == pytest.approx(1.0)
     assert channel.level_gain(0.8) == pytest.approx(1.04)
 
+    # the pair 0.4 us apart gains 1 % beyond its level's 1.04, and nothing from 1 us on
+    assert channel.recent_gain(0.4e-6) == pytest.approx(1.01)
+    assert channel.recent_gain(0.7e-6) == pytest.approx(1.005)
+    assert channel.recent_gain(0.1e-6) == pytest.approx(1.01)
+    assert channel.recent_gain(2e-6) == pytest.approx(1.0)
+    assert channel.amplitude(100e-15, 0.2, 0.7e-6) == pytest.approx(1.03 * 1.005 * channel.amplitude(100e-15), rel=1e-9)
+
     # a block run whose pulse peaks at 3 tau instead of 2: half-way in charge, half of each form
     parameters = cr_rc2()
     grid = np.arange(0.0, 10e-6, 2e-9)
@@ -258,7 +267,7 @@ def test_gain_spread_over_a_train():
         channel.gain_spread(0.0)
 
 
-@pytest.mark.parametrize("change", ["no_pileup", "peak", "levels", "ratio", "rail"])
+@pytest.mark.parametrize("change", ["no_pileup", "peak", "levels", "ratio", "rail", "piled", "gap"])
 def test_garbled_pileup_fails(change):
     parameters = copy.deepcopy(cr_rc2())
     if change == "no_pileup":
@@ -269,6 +278,10 @@ def test_garbled_pileup_fails(change):
         parameters["pileup"]["level_v"] = [0.3, 0.1]
     elif change == "ratio":
         parameters["pileup"]["gain_ratio"] = [1.02]
+    elif change == "piled":
+        parameters["pileup"]["piled"] = []
+    elif change == "gap":
+        parameters["pileup"]["piled"][0]["delay_s"] = 2e-6
     else:
         parameters["csa_rail_v"] = 0.5
     with pytest.raises(model.ModelError):
@@ -318,7 +331,11 @@ def test_pileup_runs_give_known_gains(tmp_path):
     expected = sorted([0.3 * math.exp(-d / 2) for d in (1, 2, 4, 8)] + [0.75 * math.exp(-d / 2) for d in (1, 4, 8)])
     assert pileup["level_v"] == pytest.approx(expected, rel=1e-3)
     assert pileup["gain_ratio"] == pytest.approx([1 + 0.1 * level for level in expected], rel=1e-4)
-    assert sorted(pair["delay_s"] for pair in pileup["piled"]) == pytest.approx([0.2e-6, 0.4e-6])
+    piled = sorted(pileup["piled"], key=lambda pair: pair["delay_s"])
+    assert [pair["delay_s"] for pair in piled] == pytest.approx([0.2e-6, 0.4e-6])
+    # the second pulse of a pair comes in at 1 + 0.1 per volt of the level where it arrives
+    for pair in piled:
+        assert pair["gain_ratio"] == pytest.approx(1 + 0.1 * pair["csa_level_v"], rel=1e-4)
     assert pileup["csa_step_v_per_c"] == pytest.approx([3e12] * 4, rel=0.01)
 
 
