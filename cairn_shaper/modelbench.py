@@ -321,8 +321,11 @@ def _pileup(folder):
     if round(PILEUP_CHARGE * 1e18) not in singles:
         raise SimulationError("pileup: no 100 fC pulse from idle")
 
-    # composition: stage B from the recorded SA against the same run's own stage B
-    composition = max(float(np.max(np.abs(run["shout"] - run["block_shout"]))) for run in runs)
+    # composition: stage B from the recorded SA against the same run's own stage B, over the
+    # runs of 100 fC pulses (the rate train's) and over all
+    gaps = {index: float(np.max(np.abs(run["shout"] - run["block_shout"]))) for index, run in enumerate(runs)}
+    composition = max(gaps[index] for index, run in enumerate(runs) if abs(run["first"] - PILEUP_CHARGE) < 1e-18)
+    composition_all = max(gaps.values())
     reference = singles[round(PILEUP_CHARGE * 1e18)]
     single_peak = float(np.max(reference["shout"]))
 
@@ -367,7 +370,8 @@ def _pileup(folder):
         raise SimulationError("pileup: the second pulses do not give three distinct raised CSA levels")
     return {"charge_c": charges, "time_step_s": SHAPE_STEP, "shape": shapes, "csa_step_v_per_c": steps,
             "level_charge_c": PILEUP_CHARGE, "level_gap_s": LEVEL_GAP, "level_v": levels, "gain_ratio": ratios, "level_pairs": pairs, "piled": piled,
-            "single_peak_v": single_peak, "composition_error_pct": 100.0 * composition / single_peak}
+            "single_peak_v": single_peak, "composition_error_pct": 100.0 * composition / single_peak,
+            "composition_error_all_pct": 100.0 * composition_all / single_peak}
 
 
 def _unit(folder):
@@ -579,6 +583,7 @@ def figures(channel, peaks):
         "csa_level_deviation_mv": 1e3 * level_error,
         "level_gain_deviation_pct": level_gain_error,
         "composition_error_pct": channel.parameters["pileup"]["composition_error_pct"],
+        "composition_error_all_pct": channel.parameters["pileup"]["composition_error_all_pct"],
         "level_gain_max": float(np.max(channel.parameters["pileup"]["gain_ratio"])),
     })
     return out
