@@ -15,8 +15,40 @@ The small-signal chain comes from one AC run of the channel (benches/model/ac.sp
 
 Each transfer is a vector fit in pole-residue form over 300 Hz to 20 MHz, with the lowest order whose largest relative error stays within 0.5% (four to ten poles, complex pairs included). Neither shaper stage is an RC pole. Stage A and stage B are bandwidth-limited loops, and a chain of real poles with the right DC gain peaks 30% low (DR21). The product of the three chain stages is expanded into its own poles and residues, so the shaped pulse is a sum of exponentials, convolved with the fixture's 2 ns charge pulse.
 
-The channel's gain grows with amplitude. At tt the 150 fC peak is 5.0% above 10 times the 15 fC peak, both with 5 nA. The CSA's loop takes the charge off the detector faster at large pulses, so the network passes more of it into Y within the peaking time. benches/model/frontend.sp measures this in the front end alone. Y is held at its operating point by 1 uF, 15, 50, 100, 150, 200 and 250 fC are injected, and the current into Y is weighted by the idle shaper's response. A quadratic in charge through these six gains gives the front end's factor F(q) against its small-signal limit, about 1.04 at 150 fC at tt. The gain follows the units' state rather than the pulse alone, so a pulse that arrives with the CSA still up from an earlier one is given the increment of q F(q) from the charge that the CSA level stands for (doc/notes/rate-unit-state-gain.md). The shaper stays at its idle transfers. See ../notes/model-large-signal-gain.md for the shaper terms that were tried and left out.
+The channel's gain grows with amplitude. At tt the 150 fC peak is 5.0% above 10 times the 15 fC peak, both with 5 nA. The CSA's loop takes the charge off the detector faster at large pulses, so the network passes more of it into Y within the peaking time. benches/model/frontend.sp measures this in the front end alone. Y is held at its operating point by 1 uF, 15, 50, 100, 150, 200 and 250 fC are injected, and the current into Y is weighted by the idle shaper's response. A quadratic in charge through these six gains gives the front end's factor F(q) against its small-signal limit, about 1.04 at 150 fC at tt. The shaper stays at its idle transfers. See ../notes/model-large-signal-gain.md for the shaper terms that were tried and left out. The largest run's CSA step per charge is also taken from here, since its units are saturated and lose the least during the rise.
 
+So a pulse from idle peaks at
+
+    A(q) = g q F(q)
+
+where g is the small-signal chain's peak per charge.
+
+## Pulses in a train
+
+Under pile-up a pulse arrives while the CSA is still up from an earlier one, or on its falling edge at SHOUT. Two more decks supply what the model needs there, with Y free:
+
+| block run | deck | what it holds |
+|---|---|---|
+| pile-up | benches/model/pileup.sp | the core loaded by the shaper, as in the core bench, with stage B's own load (1 pF, the discriminator and the VBL follower for its threshold); 15, 100, 150 and 250 fC from idle, and 100 fC following 100 fC by 0.2, 0.4, 1, 2, 4 and 8 us and 250 fC by 1, 4 and 8 us |
+| stage B | benches/model/stage_b.sp | stage B driven by each pile-up run's recorded SA, as a PWL source on SA, through its own R_in and into its own load |
+
+SHOUT is taken from the stage B runs. The stage B deck repeats the pile-up run's charges, because stage A's input pair couples Y's swing into VREF, which is stage B's reference (../notes/model-stage-b-reference.md). The largest gap between a stage B run and its pile-up run's own SHOUT is printed as composition_error_pct (100 fC runs) and composition_error_all_pct.
+
+From these runs the model takes three things:
+
+- The form of a pulse, SHOUT normalised to a peak of 1 and sampled for 10 us. Between charges it is a straight line in charge between neighbouring runs, and the idle small-signal chain stands for no charge. Past 10 us the small-signal tail takes over.
+- The gain of a second 100 fC pulse against the first one's, R(V), at the CSA level V where it arrives. The second pulse is the pair's run less the run of its first pulse alone. Pairs 1 us apart and more give the table, with straight lines between levels and R(0) = 1.
+- The further gain P(d) of a pulse d after the one before, from the pairs 0.2 and 0.4 us apart, which bracket every gap under 600 ns in the seeded rate train. P is 1 from 1 us on.
+
+A pulse of charge q at the CSA level V, d after the pulse before, is then
+
+    v(t) = A(q) R(V) P(d) f_q(t)
+
+and a train is the sum of its pulses. The CSA level is carried from pulse to pulse. Each charge steps it by q times the CSA step per charge, but the step comes in over the CSA stage's own rise (its small-signal response up to its peak, about 0.5 us), and once it is in, the level falls with the units' current law I_sat tanh(V / (R0 I_sat)) against the leakage. The level stops at the CSA's rail, the highest level of the swing run.
+
+At tt, R rises from 1 to 1.018 at 84 mV and 1.033 at 290 mV, stays near 1.03 up to 535 mV, and falls to 0.987 at 670 mV and 0.85 at 758 mV, where the CSA runs into its rail. The pairs give P = 1.015 at 0.2 us and 1.002 at 0.4 us. Note that A(q) still comes from the small-signal chain. The block runs set only the ratios R and P and the form, so a fault in a block shows up in model_agreement and is not followed by the model.
+
+## Other parameters
 ## Other parameters
 
 | parameter | block run | use |
@@ -24,6 +56,7 @@ The channel's gain grows with amplitude. At tt the 150 fC peak is 5.0% above 10 
 | unit I-V, R0 and I_sat at 0.5 V | benches/model/unit.sp, one rf_unit at the channel's own VG, VREF and VWELL | the units' current law I_sat tanh(V / (R0 I_sat)) for the CSA level |
 | replica mismatch | benches/model/replica.sp, 32 separate units with the kit's mismatch switched on | sigma of one unit's resistance, and from it the residual's sigma |
 | top swing | benches/model/swing.sp, 30 fC every 0.5 us until the CSA rails | the CSA level above idle at which its step falls to 90% |
+| rail | benches/model/swing.sp | the highest CSA level above idle, where a step stops |
 | noise densities | benches/model/noise.sp, .noise of the channel at 7, 14 and 21 pF | parallel 1/f and white, series 1/f and white at IN |
 | idle levels | benches/model/ac.sp | VG, VREF, VWELL and the idle outputs |
 
@@ -40,10 +73,16 @@ The noise densities are the input-referred current noise at IN, fitted as a/f + 
 | dc_transimpedance | SHOUT shift per ampere of mean input current (0.84 mV/nA at tt) |
 | baseline shift | DC transimpedance x rate x charge, valid below the latch rate |
 | latch rate | (I_sat - leakage) / charge, the mean rate that uses up the units' saturated current |
-| CSA level | the CSA output integrated through the units' current law, sampled before each arrival; each charge steps it by the largest front-end run's own CSA step per charge |
-| energy resolution | APD statistics, ENC and the baseline spread at 511 keV added in quadrature |
+| CSA level | the CSA output before each arrival, as in the train above |
+| gain spread | rms of R(V) over the pulses of the model's own seeded Poisson train (4000 pulses) that pile-up inspection keeps, times 2.355 |
+| energy resolution | APD statistics, ENC, the baseline spread and the gain spread at 511 keV added in quadrature |
+| piled_peak_deviation_pct, piled_level_deviation_pct | the model's train of each piled pair against the pile-up run: the peak after the second arrival and the level at it, in % of the single peak, the worse of the two pairs |
+| csa_level_deviation_mv, level_gain_deviation_pct | the model's CSA level before each second pulse of the level pairs against the run's own, and what the difference does to R, up to the top swing |
+| block_peak_deviation_pct | the model's 100 fC peak from idle against the pile-up run's |
 
-The baseline spread is the rms of the tails that earlier pulses leave under a pulse (Campbell's theorem on the modelled pulse from 1 us after its arrival). Pulses that arrive within 1 us of another are counted as rejected pile-up and are not in the spread.
+The baseline spread is the rms of the tails that earlier pulses leave under a pulse (Campbell's theorem on the modelled pulse from 1 us after its arrival). Pulses that arrive within 1 us of another are counted as rejected pile-up and are not in either spread.
+
+The gain spread follows the CSA level. At 1 kHz almost every pulse finds the CSA at idle, and at 40 kHz about a third arrive within 10 us of another, a few percent high, while a burst that takes the CSA near its rail gives a few low ones. Its rms is a fair width only for a Gaussian, and this distribution is skewed, so the term is a rough FWHM. The rate bench prints the transistors' and the model's spread of the peaks of the same clean pulses (2 us clear before, a whole window after) side by side, with the model's own gain spread at the bench's rate.
 
 ## APD and crystal figures
 
