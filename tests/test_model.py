@@ -356,3 +356,45 @@ def test_pileup_runs_missing_or_garbled_fail(tmp_path):
     _pileup_files(tmp_path, runs)
     with pytest.raises(modelbench.SimulationError, match="alone"):
         modelbench._pileup(tmp_path)
+
+
+def _with_pairs(deltas):
+    """cr_rc2 with the level pairs 1 and 2 us after 100 fC, at the model's own levels plus `deltas`."""
+    parameters = copy.deepcopy(cr_rc2())
+    channel = model.Channel(parameters)
+    own = [float(channel.csa_levels([0.0, delay], [100e-15, 100e-15])[1]) for delay in (2e-6, 1e-6)]
+    parameters["pileup"].update({"level_v": [level + delta for level, delta in zip(own, deltas)],
+                                 "gain_ratio": [1.02, 1.04], "level_pairs": [[100e-15, 2e-6], [100e-15, 1e-6]],
+                                 "level_charge_c": 100e-15})
+    return model.Channel(parameters)
+
+
+def test_level_deviations_pick_the_worst_pair():
+    # the runs' level 10 mV above the model's at 2 us, 2 mV below at 1 us, then the other way round
+    for deltas, worst in (((0.010, -0.002), -0.010), ((0.002, -0.010), 0.010)):
+        channel = _with_pairs(deltas)
+        level, gain = modelbench.level_deviations(channel)
+        assert level == pytest.approx(worst, rel=1e-6)
+        blocks = channel.parameters["pileup"]["level_v"]
+        gains = [100 * float(channel.level_gain(block - delta) - channel.level_gain(block)) for block, delta in zip(blocks, deltas)]
+        assert gain == pytest.approx(max(gains, key=abs), rel=1e-6)
+        assert abs(gain) > 0
+
+
+def test_piled_deviation_of_a_known_offset():
+    parameters = copy.deepcopy(cr_rc2())
+    channel = model.Channel(parameters)
+    t = np.arange(0.0, 1.4e-6, 1e-9)
+    shaped = channel.train(t, [0.0, 0.4e-6], [100e-15, 100e-15])
+    single = channel.peak(100e-15)[0]
+    # the runs' pair 1 % of a single peak higher at its peak and 0.5 % lower at the second arrival
+    parameters["pileup"].update({"single_peak_v": single, "level_charge_c": 100e-15})
+    parameters["pileup"]["piled"][0].update({"peak_v": float(np.max(shaped[t > 0.4e-6])) + 0.01 * single,
+                                             "level_v": float(np.interp(0.4e-6, t, shaped)) - 0.005 * single})
+    peak, level = modelbench.piled_deviations(model.Channel(parameters))
+    assert peak == pytest.approx(-1.0, abs=1e-3)
+    assert level == pytest.approx(0.5, abs=1e-3)
+
+    parameters["pileup"]["piled"] = []
+    with pytest.raises(model.ModelError):
+        modelbench.piled_deviations(model.Channel(parameters))
