@@ -94,6 +94,19 @@ The energy resolution uses these figures, taken from the master's thesis "Develo
 
 This channel takes 511 keV as 100 fC, two thirds of its 150 fC full scale, so the APD runs at a gain of about 310. F = 3.4 there is the thesis's M^x law through F = 2.3 at gain 50, extrapolated beyond the range that the thesis states. The statistical term is then 2.355 sqrt(F / 2000) = 9.7% FWHM. That happens to equal the 9.7% FWHM that the same thesis measured at 511 keV with one LYSO pixel and one APD (section 4.8, figure 4.60). The crystal's own intrinsic resolution is not added.
 
+## Rate bench
+
+The rate bench (`signoff sim signoff/channel.toml rate --corner tt --samples 0`, several minutes) runs the model's block runs, then the channel under a seeded Poisson train of 100 fC at 40 kHz for 1 ms, and feeds the model the same arrivals. It compares every pulse's peak and the SHOUT level just before it, and the spread of the peaks over the clean pulses. Four rows hold it at tt, with limits derived term by term in signoff/channel.toml from the model bench's block-run checks:
+
+| row | figure | limit | tt |
+|---|---|---|---|
+| rate_peak_difference | largest peak difference, % of the single peak | 2.73 % | 1.59 % (pulse 32) |
+| rate_train_difference | the same, less the first pulse's own | 2.06 % | 0.52 % (pulse 32) |
+| rate_level_difference | largest level difference before a pulse | 1.27 % | 0.93 % (pulse 7) |
+| rate_spread_difference | spread of the clean pulses' peaks, transistors against model | 0.68 % | 0.10 % (1.05 against 0.95 % rms) |
+
+The tt values come from `signoff sim signoff/channel.toml rate --corner tt --samples 0` on ff9ee59, model against extracted core. The first pulse, which arrives from idle, is 1.06% high in the transistors, most of it the discriminator's kick-back (../notes/rate-cancelling-errors.md).
+
 ## Results
 
 The model bench's figures at tt, ss and ff, from `signoff sim signoff/channel.toml model` on the extracted core, are in the datasheet with the run that made them. `make records` writes the longer tables from the model to ../model_records.md.

@@ -12,4 +12,4 @@ The model's error on an isolated 100 fC pulse is the discriminator's kick-back. 
 
 The pile-up and stage B block runs (doc/blocks/model.md) now give the model each pulse's form at its own charge, with Y free and stage B's own load, the gain R against the CSA level, and the further gain P of a pulse on an earlier one's falling edge. The amplitude from idle still comes from the small-signal chain, so the kick-back stays a known model error of about 1%, within model_agreement. It is not calibrated out, because a gain taken from the composed runs would follow a fault in the shaper as well.
 
-With the same train (rate bench at tt on ff12e76, model against extracted core) the largest peak difference is 1.59% (pulse 32), of which 1.06% is the first pulse's own error and 0.52% comes from the train. The level before pulse 7 is 130.4 against 127.4 mV, the largest level difference at 0.93% of the single peak. The rows now hold the train's own difference, the level before each pulse and the spread of the peaks, each with a limit derived term by term in signoff/channel.toml, and rate_peak_difference gives its piled pulses their own terms (2.73%, re-derived from 3.5%).
+With the same train (rate bench at tt on ff9ee59, model against extracted core) the largest peak difference is 1.59% (pulse 32), of which 1.06% is the first pulse's own error and 0.52% comes from the train. The level before pulse 7 is 130.4 against 127.4 mV, the largest level difference at 0.93% of the single peak. The rows now hold the train's own difference, the level before each pulse and the spread of the peaks, each with a limit derived term by term in signoff/channel.toml, and rate_peak_difference gives its piled pulses their own terms (2.73%, re-derived from 3.5%).

@@ -17,3 +17,5 @@ At 40 kHz about a third of the pulses come within 10 us of an earlier one (15 of
 The worst pulse is now pulse 7, 384 ns after pulse 6, where the model is 3.15% high. The model's pulse from idle falls more slowly than the transistors' and is 4 to 11 mV high from 250 to 450 ns after the arrival, so the level under pulse 7 is 142.5 mV in the model against 127.4 mV (the 15.1 mV of baseline_difference_mv). The derivation of the row gives such piled pulses no term, because no row holds the model's shape on the falling edge.
 
 The same runs show that the CSA keeps its gain well past the model's top swing. The train takes the CSA output 762 mV above idle (pulse 20) with a full 338 mV rise at SHOUT, while the model's top swing is 658 mV. In the two-pulse runs with 5 nA a third pulse takes it 861 mV above idle and still rises 337 mV. With 12 nA of leakage the third pulse stops the CSA at 1.74 V, 56 mV under VDD, and its rise falls to 139 mV.
+
+The model now takes the gain against the CSA level from two-pulse block runs with Y free, where this mechanism acts, instead of the held-Y front end (rate-cancelling-errors.md).
