@@ -1,6 +1,6 @@
 # Energy resolution without the gain spread
 
-The model gave the same energy resolution at 1 kHz and at 40 kHz, 9.72% FWHM at tt (model bench on 35a6180). Yet a pulse's gain depends on the CSA level where it arrives (rate-unit-state-gain.md). In the 1 ms transistor train at tt, the pulses with 2 us clear before them peak at 327.8 to 338.3 mV, 1.05% rms over 29 pulses (rate bench at tt on ff9ee59, extracted core). On its own that is about 2.5% FWHM, which the energy resolution left out.
+The model gave the same energy resolution at 1 kHz and at 40 kHz, 9.72% FWHM at tt (model bench on 35a6180). Yet a pulse's gain depends on the CSA level where it arrives (rate-unit-state-gain.md). In the 1 ms transistor train at tt, the 29 pulses with 2 us clear before them and a whole 600 ns window after peak at 327.8 to 338.1 mV, 1.05% rms (rate bench at tt on ff9ee59, extracted core). On its own that is about 2.5% FWHM, which the energy resolution left out.
 
 ## Fix
 
