@@ -34,47 +34,49 @@ The four noise densities are fitted at 7, 14 and 21 pF and taken as quadratic in
 
 Pulses of 100 fC (511 keV) at a mean rate, with 5 nA leakage. The baseline shift is the
 mean SHOUT shift, the baseline term the spread that earlier pulses' tails leave under a pulse
-(pulses closer than 1 us are rejected), and the resolution adds the APD statistics,
-the ENC and that spread in quadrature.
+(pulses closer than 1 us are rejected), and the gain term the spread of the
+pulses' gain over the CSA levels where they arrive, 2.355 times its rms over the model's own
+seeded train of 4000 pulses. The resolution adds the APD statistics, the ENC and both
+spreads in quadrature.
 
 ### tt
 
-| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | resolution (% FWHM) | note |
-|---|---|---|---|---|
-| 1 | 0.08 | 0.03 | 9.72 | 0.2 % rejected as pile-up |
-| 2 | 0.17 | 0.04 | 9.72 | 0.4 % rejected as pile-up |
-| 5 | 0.42 | 0.07 | 9.72 | 1.0 % rejected as pile-up |
-| 10 | 0.84 | 0.10 | 9.72 | 2.0 % rejected as pile-up |
-| 20 | 1.69 | 0.14 | 9.72 | 3.9 % rejected as pile-up |
-| 40 | 3.38 | 0.20 | 9.72 | 7.7 % rejected as pile-up |
-| 60 | 5.06 | 0.24 | 9.72 | 11.3 % rejected as pile-up |
-| 80 | 6.75 | 0.28 | 9.72 | 14.8 % rejected as pile-up |
-| 100 | 8.44 | 0.31 | 9.72 | 18.1 % rejected as pile-up |
+| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | gain term (% FWHM) | resolution (% FWHM) | note |
+|---|---|---|---|---|---|
+| 1 | 0.08 | 0.03 | 0.50 | 9.73 | 0.2 % rejected as pile-up |
+| 2 | 0.17 | 0.04 | 0.75 | 9.75 | 0.4 % rejected as pile-up |
+| 5 | 0.42 | 0.07 | 1.27 | 9.80 | 1.0 % rejected as pile-up |
+| 10 | 0.84 | 0.10 | 1.75 | 9.87 | 2.0 % rejected as pile-up |
+| 20 | 1.69 | 0.14 | 2.44 | 10.02 | 3.9 % rejected as pile-up |
+| 40 | 3.38 | 0.20 | 4.13 | 10.56 | 7.7 % rejected as pile-up |
+| 60 | 5.06 | 0.24 | 6.98 | 11.97 | 11.3 % rejected as pile-up |
+| 80 | 6.75 | 0.28 | 11.21 | 14.83 | 14.8 % rejected as pile-up |
+| 100 | 8.44 | 0.31 | 15.34 | 18.16 | 18.1 % rejected as pile-up |
 
 ### ss
 
-| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | resolution (% FWHM) | note |
-|---|---|---|---|---|
-| 1 | 0.09 | 0.02 | 9.71 | 0.2 % rejected as pile-up |
-| 2 | 0.19 | 0.03 | 9.71 | 0.4 % rejected as pile-up |
-| 5 | 0.47 | 0.05 | 9.71 | 1.0 % rejected as pile-up |
-| 10 | 0.94 | 0.08 | 9.71 | 2.0 % rejected as pile-up |
-| 20 | 1.88 | 0.11 | 9.72 | 3.9 % rejected as pile-up |
-| 40 | 3.75 | 0.15 | 9.72 | 7.7 % rejected as pile-up |
-| 60 | 5.63 | 0.18 | 9.72 | 11.3 % rejected as pile-up |
-| 80 | latched | | | past the latch rate of 78 kHz |
-| 100 | latched | | | past the latch rate of 78 kHz |
+| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | gain term (% FWHM) | resolution (% FWHM) | note |
+|---|---|---|---|---|---|
+| 1 | 0.09 | 0.02 | 0.49 | 9.73 | 0.2 % rejected as pile-up |
+| 2 | 0.19 | 0.03 | 0.74 | 9.74 | 0.4 % rejected as pile-up |
+| 5 | 0.47 | 0.05 | 1.20 | 9.79 | 1.0 % rejected as pile-up |
+| 10 | 0.94 | 0.08 | 1.63 | 9.85 | 2.0 % rejected as pile-up |
+| 20 | 1.88 | 0.11 | 2.15 | 9.95 | 3.9 % rejected as pile-up |
+| 40 | 3.75 | 0.15 | 2.59 | 10.06 | 7.7 % rejected as pile-up |
+| 60 | 5.63 | 0.18 | 2.36 | 10.00 | 11.3 % rejected as pile-up |
+| 80 | latched | | | | past the latch rate of 78 kHz |
+| 100 | latched | | | | past the latch rate of 78 kHz |
 
 ### ff
 
-| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | resolution (% FWHM) | note |
-|---|---|---|---|---|
-| 1 | 0.07 | 0.04 | 9.72 | 0.2 % rejected as pile-up |
-| 2 | 0.15 | 0.06 | 9.72 | 0.4 % rejected as pile-up |
-| 5 | 0.37 | 0.09 | 9.72 | 1.0 % rejected as pile-up |
-| 10 | 0.74 | 0.13 | 9.72 | 2.0 % rejected as pile-up |
-| 20 | 1.49 | 0.19 | 9.72 | 3.9 % rejected as pile-up |
-| 40 | 2.98 | 0.27 | 9.72 | 7.7 % rejected as pile-up |
-| 60 | 4.46 | 0.33 | 9.72 | 11.3 % rejected as pile-up |
-| 80 | 5.95 | 0.38 | 9.73 | 14.8 % rejected as pile-up |
-| 100 | 7.44 | 0.42 | 9.73 | 18.1 % rejected as pile-up |
+| rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | gain term (% FWHM) | resolution (% FWHM) | note |
+|---|---|---|---|---|---|
+| 1 | 0.07 | 0.04 | 0.56 | 9.73 | 0.2 % rejected as pile-up |
+| 2 | 0.15 | 0.06 | 0.79 | 9.75 | 0.4 % rejected as pile-up |
+| 5 | 0.37 | 0.09 | 1.42 | 9.82 | 1.0 % rejected as pile-up |
+| 10 | 0.74 | 0.13 | 2.01 | 9.93 | 2.0 % rejected as pile-up |
+| 20 | 1.49 | 0.19 | 2.64 | 10.07 | 3.9 % rejected as pile-up |
+| 40 | 2.98 | 0.27 | 6.20 | 11.53 | 7.7 % rejected as pile-up |
+| 60 | 4.46 | 0.33 | 9.81 | 13.81 | 11.3 % rejected as pile-up |
+| 80 | 5.95 | 0.38 | 15.66 | 18.43 | 14.8 % rejected as pile-up |
+| 100 | 7.44 | 0.42 | 21.91 | 23.97 | 18.1 % rejected as pile-up |
