@@ -69,6 +69,29 @@ def test_peaked_pulses_leave_out_the_crowded_ones():
     assert (expected, found) == (2, 2)
 
 
+def test_clean_pulses_need_room_on_both_sides():
+    # 2 us before and a whole 600 ns window after; gaps of 3, 1.5, 0.5 and 5 us
+    arrivals = np.array([10e-6, 13e-6, 14.5e-6, 15e-6, 20e-6])
+    assert list(rate.clean_pulses(arrivals)) == [True, True, False, False, True]
+    # the same gaps in the opposite order
+    reverse = np.cumsum(np.insert(np.diff(arrivals)[::-1], 0, 10e-6))
+    assert list(rate.clean_pulses(reverse)) == [True, False, False, False, True]
+    with pytest.raises(MeasurementError):
+        rate.clean_pulses([2e-6, 1e-6])
+    with pytest.raises(MeasurementError):
+        rate.clean_pulses([])
+
+
+def test_spread_of_peaks():
+    # 0.30, 0.33 and 0.36 V: sigma 30 mV over a 330 mV mean
+    assert rate.spread_pct([0.30, 0.33, 0.36]) == pytest.approx(100 * 0.03 / 0.33, rel=1e-9)
+    assert rate.spread_pct([0.36, 0.30, 0.33]) == pytest.approx(100 * 0.03 / 0.33, rel=1e-9)
+    assert rate.spread_pct([0.33] * 4) == 0.0
+    for bad in ([0.3, 0.3], [0.3, float("nan"), 0.3], [-0.3, -0.3, -0.3]):
+        with pytest.raises(MeasurementError):
+            rate.spread_pct(bad)
+
+
 def test_idle_level():
     t = grid()
     v = train(t, [12e-6], [0.3])
@@ -133,6 +156,9 @@ class StandIn:
     def csa_levels(self, arrivals, charges):
         return np.zeros(len(arrivals))
 
+    def gain_spread(self, rate, charge):
+        return 0.0
+
 
 def write_run(folder, t, shout, csa):
     rows = "\n".join(f" {a:.12e} {b:.9e} {c:.9e}" for a, b, c in zip(t, shout, csa))
@@ -141,7 +167,7 @@ def write_run(folder, t, shout, csa):
 
 def stand_in_run(scale):
     t = np.arange(0, rate.STOP + 5e-9, 10e-9)
-    times = np.array([20e-6, 60e-6, 60.4e-6, 500e-6])
+    times = np.array([20e-6, 60e-6, 60.4e-6, 100e-6, 150e-6, 200e-6, 500e-6])
     channel = StandIn()
     shout = BASELINE + scale * channel.train(t, times, np.full(times.size, rate.CHARGE))
     csa = 0.77 + np.zeros_like(t)
@@ -152,8 +178,11 @@ def test_compare_finds_a_gain_error(tmp_path):
     t, times, channel, shout, csa = stand_in_run(1.01)
     write_run(tmp_path, t, shout, csa)
     figures = rate.compare(tmp_path, channel, times)
-    assert figures["pulses"] == 4
-    assert figures["peaked_pulses"] == 3
+    assert figures["pulses"] == 7
+    assert figures["peaked_pulses"] == 6
+    assert figures["clean_pulses"] == 5
+    assert figures["spread_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["spread_difference_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["isolated_peak_difference_pct"] == pytest.approx(1.0, rel=0.02)
     assert figures["peak_difference_pct"] >= figures["isolated_peak_difference_pct"]
     assert figures["train_peak_difference_pct"] < 0.5
@@ -161,6 +190,7 @@ def test_compare_finds_a_gain_error(tmp_path):
     level = channel.train(np.array([60.4e-6]), times, np.full(times.size, rate.CHARGE))[0]
     assert figures["baseline_difference_mv"] == pytest.approx(1e3 * 0.01 * level, rel=0.02)
     assert figures["baseline_difference_pulse"] == 2
+    assert figures["level_difference_pct"] == pytest.approx(100 * 0.01 * level / (rate.CHARGE * channel.gain), rel=0.02)
     assert figures["csa_top_margin_mv"] == pytest.approx(600, abs=1e-3)
     assert (tmp_path / "rate_pulses.txt").is_file()
 
