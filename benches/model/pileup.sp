@@ -19,8 +19,8 @@ isecond IN 0 pulse(0 {second/2n} {t_charge + delay} 0.5n 0.5n 1.5n 1)
 ileak IN 0 5n
 
 * core with its bias lines and its next stage, as in the core bench
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
-xrbias VG VREF VWELL IB_RB VDD 0 rbias
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD 0 frontend
+xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
 cshout SHOUT 0 1p

@@ -20,8 +20,8 @@ ileak IN 0 5n
 * then sees R_in driven as in the channel, with its own load. The charges are repeated because
 * stage A's input pair couples Y's swing into VREF, which stage B takes as its reference: with
 * the front end idle, Y swings 100 mV further and VREF's 1.6 mV step takes 1.5 % off the peak.
-xfrontend IN CSAOUT Y VG VWELL IBN_CSA IBP_CSA VDD 0 frontend
-xrbias VG VREF VWELL IB_RB VDD 0 rbias
+xfrontend IN CSAOUT Y VG VWELL RBT RBX IBN_CSA IBP_CSA VDD 0 frontend
+xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
 cshout SHOUT 0 1p
