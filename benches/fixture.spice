@@ -4,6 +4,7 @@
 .include cells/frontend.spice
 .include cells/rbias.spice
 .include cells/shaper.spice
+.include cells/zc.spice
 .include cells/channel.spice
 
 .param vdd_start={vdd} ibias_start=10u t_ramp=10u
@@ -24,9 +25,10 @@ ileak IN 0 {leak}
 vthreshold VTH_SET VBL {threshold}
 rthreshold VTH_SET VTH 1k
 
-xdut IN SHOUT HIT VTH VBL IBIAS VDD 0 channel
+xdut IN SHOUT HIT TOUT VTH VBL IBIAS VDD 0 channel
 
-* loads: 1 pF on SHOUT, a kit inverter on HIT, 2 pF of wiring on VBL
+* loads: 1 pF on SHOUT, a kit inverter on HIT and on TOUT, 2 pF of wiring on VBL
 cshout SHOUT 0 1p
 xhit_load HIT 0 0 VDD VDD HIT_B sky130_fd_sc_hd__inv_1
+xtout_load TOUT 0 0 VDD VDD TOUT_B sky130_fd_sc_hd__inv_1
 cvbl VBL 0 2p

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cairn_shaper import measure
+from cairn_shaper import measure, zerocross
 from cairn_shaper.waveform import WaveformError, column, read_table, read_values
 
 # stimulus shared by the decks: trapezoid of 0.5 ns edges and 1.5 ns top
@@ -282,6 +282,129 @@ def startup_figures(folder):
     return {"settle_us": 1e6 * max(gate, shaped), "vg_settle_us": 1e6 * gate, "shout_settle_us": 1e6 * shaped}
 
 
+# the timing bench: walk from 50 to 150 fC, jitter at 100 fC, mean power at 40 kHz
+WALK_CHARGES = (50e-15, 150e-15)
+JITTER_CHARGE = 100e-15
+TRAIN_RATE = 40e3
+
+
+def _pulse_table(stimulus):
+    pulses = []
+    index = 1
+    while f"t_{index}" in stimulus:
+        pulses.append((stimulus[f"t_{index}"], stimulus[f"q_{index}"], int(stimulus[f"expected_{index}"])))
+        index += 1
+    if not pulses:
+        raise WaveformError("stimulus.txt lists no pulses")
+    return pulses
+
+
+def _first(pulses, charge):
+    for index, (_, q, _) in enumerate(pulses):
+        if abs(q - charge) < 1e-3 * charge:
+            return index
+    raise WaveformError(f"stimulus.txt has no pulse of {charge * 1e15:g} fC")
+
+
+def timing_figures(folder):
+    stimulus = _arrival(folder)
+    pulses = _pulse_table(stimulus)
+    table = _table(folder, "timing.txt")
+    t = column(table, "time")
+    shout = column(table, "v(shout)")
+    difference = shout - column(table, "v(xdut.xzc.copy)")
+    preamp = column(table, "v(xdut.xzc.load_c)") - column(table, "v(xdut.xzc.load_s)")
+    hit = column(table, "v(hit)")
+    tout = column(table, "v(tout)")
+    supply = column(table, "v(vdd)")
+    half = float(np.mean(supply)) / 2
+
+    # each pulse's crossing, where one is expected
+    crossings = []
+    for index, (arrival, _, expected) in enumerate(pulses):
+        stop = pulses[index + 1][0] if index + 1 < len(pulses) else t[-1]
+        if expected == zerocross.NONE:
+            crossings.append(None)
+            continue
+        try:
+            crossings.append(zerocross.crossing(t, difference, arrival, stop))
+        except measure.MeasurementError:
+            if expected == zerocross.ONE:
+                raise
+            crossings.append(None)
+    hit_rises = measure.rising_edges(t, hit, half)
+    expectations = [(arrival, expected) for arrival, _, expected in pulses]
+    errors = zerocross.tout_errors(t, tout, half, expectations, crossings, hit_rises, t[-1])
+
+    # start-up: no TOUT edge from the ramp to the end of the run
+    startup = _table(folder, "timing_startup.txt")
+    startup_supply = column(startup, "v(vdd)")
+    startup_edges = measure.rising_edges(column(startup, "time"), column(startup, "v(tout)"), float(np.max(startup_supply)) / 2)
+    errors += len(startup_edges)
+    figures = {"tout_errors": errors, "startup_tout_edges": len(startup_edges)}
+
+    # TOUT, crossing and delay of each charge that must give one edge
+    edges = measure.rising_edges(t, tout, half)
+    timed = {}
+    for index, (arrival, charge, expected) in enumerate(pulses):
+        if expected != zerocross.ONE or crossings[index] is None:
+            continue
+        zero = crossings[index]
+        mine = [edge for edge in edges if zero.time <= edge <= zero.time + zerocross.AT_CROSSING]
+        if not mine:
+            continue
+        label = f"{charge * 1e15:.0f}fc"
+        if label in timed:
+            continue
+        timed[label] = (arrival, zero, mine[0])
+        figures[f"tout_{label}_ns"] = 1e9 * (mine[0] - arrival)
+        figures[f"crossing_{label}_ns"] = 1e9 * (zero.time - arrival)
+        figures[f"slope_{label}_mv_ns"] = -1e3 * zero.slope * 1e-9
+        figures[f"delay_{label}_ns"] = 1e9 * (mine[0] - zero.time)
+
+    # preamplifier offset from the pulses that set the walk
+    gains, lags = [], []
+    for charge in WALK_CHARGES + (JITTER_CHARGE,):
+        zero = crossings[_first(pulses, charge)]
+        if zero is None:
+            raise measure.MeasurementError(f"the {charge * 1e15:g} fC pulse has no crossing")
+        gain, lag, _ = zerocross.preamp_gain(t, difference, preamp, zero.time)
+        gains.append(gain)
+        lags.append(lag)
+    offset = zerocross.preamp_offset(t, preamp, float(np.mean(gains)), pulses[_first(pulses, WALK_CHARGES[0])][0])
+    figures["offset_mv"] = 1e3 * offset
+    figures["preamp_gain"] = float(np.mean(gains))
+    figures["preamp_lag_ns"] = 1e9 * float(np.mean(lags))
+
+    # walk, term by term; a missing TOUT edge leaves no walk and fails its row
+    low, high = (f"{charge * 1e15:.0f}fc" for charge in WALK_CHARGES)
+    if low in timed and high in timed:
+        terms = zerocross.walk_terms(timed[low], timed[high], offset)
+        figures["walk_ns"] = 1e9 * terms["walk"]
+        figures["walk_crossing_ns"] = 1e9 * terms["crossing"]
+        figures["walk_offset_ns"] = 1e9 * terms["offset"]
+        figures["walk_delay_ns"] = 1e9 * terms["delay"]
+    else:
+        print(f"timing: no TOUT edge at the crossing of {low if low not in timed else high}", file=sys.stderr)
+
+    # jitter at 100 fC from the noise at the comparator's input
+    noise = read_values(Path(folder) / "timing_noise.txt")["onoise_total"]
+    if not (noise > 0 and math.isfinite(noise)):
+        raise measure.MeasurementError(f"noise of SHOUT less its copy is {noise}")
+    jitter_zero = crossings[_first(pulses, JITTER_CHARGE)]
+    figures["input_noise_mv"] = 1e3 * noise
+    figures["jitter_ns"] = 1e9 * noise / abs(jitter_zero.slope)
+    # the comparator's balance point against the idle input, in input noise; ZC is gated by HIT
+    figures["idle_margin_sigma"] = abs(offset) / noise
+
+    # idle power before the 100 fC pulse and the mean power of a 40 kHz train of it
+    arrival = pulses[_first(pulses, JITTER_CHARGE)][0]
+    idle, train = zerocross.mean_power(t, -column(table, "i(vdd)"), supply, (arrival - 1.5e-6, arrival - 0.1e-6), (arrival, arrival + 2.4e-6), TRAIN_RATE)
+    figures["idle_power_uw"] = 1e6 * idle
+    figures["power_40khz_uw"] = 1e6 * train
+    return figures
+
+
 BENCHES = {
     "pulse": pulse_figures,
     "pulse_small": pulse_small_figures,
@@ -296,6 +419,7 @@ BENCHES = {
     "rbias_loop": rbias_figures,
     "startup": startup_figures,
     "core": core_figures,
+    "timing": timing_figures,
 }
 
 

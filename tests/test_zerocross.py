@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from cairn_shaper import zerocross
+from cairn_shaper.measure import MeasurementError
+
+STEP = 0.5e-9
+
+
+def bipolar(t, arrival, amplitude, zero_after=290e-9):
+    """A positive lobe then a negative one, falling through zero zero_after the arrival."""
+    x = np.clip(t - arrival, 0, None)
+    tau = zero_after / 2
+    return amplitude * (x / tau) * (1 - x / zero_after) * np.exp(-x / tau) * 4
+
+
+def step_edge(t, when, high=1.8):
+    return np.where(t >= when, high, 0.0)
+
+
+def test_crossing_time_and_slope():
+    t = np.arange(0, 3e-6, STEP)
+    d = bipolar(t, 1e-6, 0.1)
+    zero = zerocross.crossing(t, d, 1e-6, 3e-6)
+    assert zero.time == pytest.approx(1.29e-6, abs=0.05e-9)
+    # d = a (x/tau)(1 - x/z) e^(-x/tau) 4; at x = z the slope is -4 a (z/tau) e^(-2) / z
+    expected = -4 * 0.1 * 2 * np.exp(-2) / 290e-9
+    assert zero.slope == pytest.approx(expected, rel=0.01)
+
+
+def test_crossing_needs_a_fall():
+    t = np.arange(0, 1e-6, STEP)
+    with pytest.raises(MeasurementError):
+        zerocross.crossing(t, 1e-3 * np.ones_like(t), 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        zerocross.crossing(t, -1e-3 * np.ones_like(t), 0, 1e-6)
+
+
+def test_crossing_rejects_garbled_input():
+    t = np.arange(0, 1e-6, STEP)
+    d = bipolar(t, 0.1e-6, 0.1)
+    d[100] = np.nan
+    with pytest.raises(MeasurementError):
+        zerocross.crossing(t, d, 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        zerocross.crossing(t[:-1], d, 0, 1e-6)
+
+
+def test_preamp_gain_and_offset_known_answer():
+    t = np.arange(0, 3e-6, STEP)
+    d = bipolar(t, 1e-6, 0.02)
+    lag, gain, offset = 30e-9, 12.0, 0.6e-3
+    output = gain * (np.interp(t - lag, t, d) - offset)
+    zero = zerocross.crossing(t, d, 1e-6, 3e-6)
+    found_gain, found_lag, _ = zerocross.preamp_gain(t, d, output, zero.time)
+    assert found_gain == pytest.approx(gain, rel=1e-3)
+    assert found_lag == pytest.approx(lag, abs=0.5e-9)
+    assert zerocross.preamp_offset(t, output, found_gain, 1e-6) == pytest.approx(offset, rel=1e-3)
+    negative = gain * (np.interp(t - lag, t, d) + offset)
+    assert zerocross.preamp_offset(t, negative, gain, 1e-6) == pytest.approx(-offset, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        zerocross.preamp_offset(t, output, 0.0, 1e-6)
+    with pytest.raises(MeasurementError):
+        zerocross.preamp_offset(t, output, gain, 1e-9)
+
+
+def test_walk_terms_add_up_with_signs():
+    low = (0.0, zerocross.Crossing(292e-9, -0.7e6), 330e-9)
+    high = (0.0, zerocross.Crossing(290e-9, -2.1e6), 325e-9)
+    terms = zerocross.walk_terms(low, high, 1e-3)
+    assert terms["walk"] == pytest.approx(5e-9)
+    assert terms["crossing"] == pytest.approx(2e-9)
+    # a positive offset is met before the zero, earlier on the shallower slope
+    assert terms["offset"] == pytest.approx(1e-3 / -0.7e6 - 1e-3 / -2.1e6)
+    assert terms["offset"] < 0
+    assert terms["walk"] == pytest.approx(terms["crossing"] + terms["offset"] + terms["delay"])
+    swapped = zerocross.walk_terms(high, low, 1e-3)
+    assert swapped["walk"] == pytest.approx(-5e-9)
+    assert swapped["offset"] == pytest.approx(-terms["offset"])
+
+
+def _run(edges, hits, end=6e-6):
+    t = np.arange(0, end, STEP)
+    tout = sum((step_edge(t, on) - step_edge(t, off) for on, off in edges), np.zeros_like(t))
+    pulses = [(1e-6, zerocross.NONE), (2e-6, zerocross.ONE), (3e-6, zerocross.AT_MOST_ONE), (4e-6, zerocross.ONE)]
+    crossings = [None, zerocross.Crossing(2.29e-6, -1e6), zerocross.Crossing(3.29e-6, -1e5), zerocross.Crossing(4.29e-6, -1e6)]
+    return zerocross.tout_errors(t, tout, 0.9, pulses, crossings, hits, end)
+
+
+def test_tout_errors_clean_run():
+    hits = [2.1e-6, 3.2e-6, 4.1e-6]
+    assert _run([(2.32e-6, 2.8e-6), (4.33e-6, 4.8e-6)], hits) == 0
+    assert _run([(2.32e-6, 2.8e-6), (3.34e-6, 3.7e-6), (4.33e-6, 4.8e-6)], hits) == 0
+
+
+def test_tout_errors_each_fault():
+    hits = [2.1e-6, 3.2e-6, 4.1e-6]
+    # missing edge, second edge, edge on the small pulse, edge before the crossing
+    assert _run([(4.33e-6, 4.8e-6)], hits) == 1
+    assert _run([(2.32e-6, 2.4e-6), (2.5e-6, 2.8e-6), (4.33e-6, 4.8e-6)], hits) == 1
+    assert _run([(1.3e-6, 1.5e-6), (2.32e-6, 2.8e-6), (4.33e-6, 4.8e-6)], hits) == 1
+    assert _run([(2.2e-6, 2.8e-6), (4.33e-6, 4.8e-6)], hits) == 2
+    # at the firing point HIT rises after the crossing, so an edge there is late
+    late = [2.1e-6, 3.31e-6, 4.1e-6]
+    assert _run([(2.32e-6, 2.8e-6), (3.34e-6, 3.7e-6), (4.33e-6, 4.8e-6)], late) == 1
+    assert _run([(2.32e-6, 2.8e-6), (4.33e-6, 4.8e-6)], late) == 0
+
+
+def test_tout_errors_needs_matching_tables():
+    t = np.arange(0, 1e-6, STEP)
+    with pytest.raises(MeasurementError):
+        zerocross.tout_errors(t, np.zeros_like(t), 0.9, [], [], [], 1e-6)
+    with pytest.raises(MeasurementError):
+        zerocross.tout_errors(t, np.zeros_like(t), 0.9, [(0.1e-6, zerocross.ONE)], [], [], 1e-6)
+    with pytest.raises(MeasurementError):
+        zerocross.tout_errors(t, np.zeros_like(t), 0.9, [(0.1e-6, zerocross.ONE)], [None], [], 1e-6)
+
+
+def test_mean_power_known_answer():
+    t = np.arange(0, 10e-6, STEP)
+    current = np.full_like(t, 100e-6)
+    current[(t >= 5e-6) & (t < 6e-6)] += 20e-6
+    supply = np.full_like(t, 1.8)
+    idle, train = zerocross.mean_power(t, current, supply, (1e-6, 4e-6), (5e-6, 7e-6), 40e3)
+    assert idle == pytest.approx(180e-6)
+    # 36 uW for 1 us is 36 pJ a pulse, 1.44 uW at 40 kHz
+    assert train == pytest.approx(181.44e-6, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        zerocross.mean_power(t, current, supply, (1e-6, 4e-6), (5e-6, 7e-6), 1e6)
