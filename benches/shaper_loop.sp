@@ -4,6 +4,7 @@ cairn-shaper shaper loop: loop gain of stage A, stage B and the VBL buffer, each
 .include cells/core.spice
 .include cells/frontend.spice
 .include cells/shaper.spice
+.include cells/zc.spice
 
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
@@ -24,10 +25,13 @@ xblbuf VREF VBL VBL_AMP IB_BL VDD 0 ota
 vprobe_l VBL VBL_AMP dc 0 ac 0
 iprobe_l 0 VBL_AMP dc 0 ac 0
 xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
+xzc SHOUT HIT TOUT IB_DISC VDD 0 zc
 xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
 vthreshold VTH_SET VBL 25m
 rthreshold VTH_SET VTH 1k
 cshout SHOUT 0 1p
+xhit_load HIT 0 0 VDD VDD HIT_B sky130_fd_sc_hd__inv_1
+xtout_load TOUT 0 0 VDD VDD TOUT_B sky130_fd_sc_hd__inv_1
 * the VBL pin's largest load
 cvbl VBL 0 5p
 

@@ -26,7 +26,7 @@ setplot noise2
 print onoise_total > timing_noise.txt
 
 save v(shout) v(xdut.xzc.copy) v(xdut.xzc.load_s) v(xdut.xzc.load_c) v(hit) v(tout) i(vdd) v(vdd)
-tran 0.5n 25u
+tran 1n 25u
 wrdata timing.txt v(shout) v(xdut.xzc.copy) v(xdut.xzc.load_s) v(xdut.xzc.load_c) v(hit) v(tout) i(vdd) v(vdd)
 
 * start-up: the fixture's 10 us ramp of VDD and IBIAS from zero, no pulses
@@ -35,7 +35,7 @@ alterparam ibias_start = 0
 alterparam shift = 1
 reset
 save v(hit) v(tout) v(vdd)
-tran 2n 40u uic
+tran 5n 40u uic
 wrdata timing_startup.txt v(hit) v(tout) v(vdd)
 
 * pulse table: arrival, charge and expected TOUT edges (1 exactly one, 0 none, 2 none or one at the crossing)

@@ -2,8 +2,8 @@
 .subckt zc SHOUT HIT TOUT IB VDD VSS
 
 * R_l C_l copy of SHOUT
-XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=300 $ R_l, 98 kOhm
-XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ C_l, 0.6 pF
+XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=94 $ R_l, 31 kOhm
+XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ C_l, 3.0 pF
 
 * bias lines
 XRP IB PB VSS sky130_fd_pr__res_high_po_0p35 l=500
@@ -38,6 +38,20 @@ XHCC VSS HIT_RC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 XHLP HIT_LB HIT_RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLN HIT_LB HIT_RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* arm comparator, switched on by HIT
+* XKD is 1.8 times wider than XKM, so AOUT rises only once LOAD_C stands about 20 mV
+* above LOAD_S (about 4 mV of SHOUT over its copy). A slow drift of SHOUT, as at start-up,
+* gives a far smaller difference and never arms the latch. The offset is set in the mirror
+* and not in the pair, because a wider pair device kicks its own side harder at switch-on.
+XFA TAIL_A PF FAST VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA
+XKC AMIRROR LOAD_C TAIL_A TAIL_A sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38
+XKS AOUT LOAD_S TAIL_A TAIL_A sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38
+XKM AMIRROR AMIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKD AOUT AMIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XKR AOUT HIT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKWP ASWING PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+XKWN ASWING AOUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * output stage, SWING high while SHOUT is above its copy
 XWP SWING PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA
 XWN SWING DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -52,20 +66,40 @@ XGN2 ZG HIT_LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=
 XZP ZC ZC_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XZN ZC ZC_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* arm latch: set while HIT and ZC are high, cleared while HIT is low
+* ZA, high while the difference is past the arming level and HIT_LATE is high
+XYP1 ZA1 ASWING VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XYP2 ZA HIT_LB ZA1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XYN1 ZA ASWING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XYN2 ZA HIT_LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-on hold
+* A 50 nA copy of the reference charges about 1 pF, so READY rises some 17 us after the
+* bias is up. SHOUT swings like a pulse while the supply ramps, and HIT is then high, so
+* both latches are held clear until READY.
+XPT PORC PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK VSS PORC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPIP READY_B PORC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPIN READY_B PORC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRP READY READY_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPRN READY READY_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* arm latch: set while HIT and ZA are high, cleared while HIT or READY is low
 XAS1 ARM_B HIT_D AS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XAS2 AS ZC VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAS2 AS ZA AS3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAS3 AS3 READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XAR ARM_B HIT_D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAP ARM_B READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XAIP ARM ARM_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XAIN ARM ARM_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAKP ARM_B ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAKN ARM_B ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* output latch: set when ZC falls while armed, cleared while HIT is low
+* output latch: set when ZC falls while armed, cleared while HIT or READY is low
 XTS1 TOUT_B HIT_D TS1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTS2 TS1 ARM TS2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTS3 TS2 ZC_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTR TOUT_B HIT_D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTP TOUT_B READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTIP TOUT_K TOUT_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XTIN TOUT_K TOUT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTKP TOUT_B TOUT_K VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
