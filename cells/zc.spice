@@ -2,8 +2,8 @@
 .subckt zc SHOUT HIT TOUT IB VDD VSS
 
 * R_l C_l copy of SHOUT
-XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=94 $ R_l, 31 kOhm
-XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ C_l, 3.0 pF
+XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=57 $ R_l, 19 kOhm
+XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ C_l, 5.0 pF
 
 * bias lines
 XRP IB PB VSS sky130_fd_pr__res_high_po_0p35 l=500
