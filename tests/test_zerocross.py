@@ -127,3 +127,61 @@ def test_mean_power_known_answer():
     assert train == pytest.approx(181.44e-6, rel=1e-3)
     with pytest.raises(MeasurementError):
         zerocross.mean_power(t, current, supply, (1e-6, 4e-6), (5e-6, 7e-6), 1e6)
+
+
+def write_timing_run(folder, delays, noise=0.3e-3):
+    """A timing bench folder: one bipolar difference per pulse, HIT over each, TOUT delays[charge] after each zero."""
+    pulses = [(2e-6, 3e-15, 0), (4.5e-6, 50e-15, 1), (7e-6, 100e-15, 1), (9.5e-6, 150e-15, 1)]
+    t = np.arange(0, 12e-6, STEP)
+    difference = np.zeros_like(t)
+    hit = np.zeros_like(t)
+    tout = np.zeros_like(t)
+    for arrival, charge, expected in pulses:
+        difference += bipolar(t, arrival, charge * 2e12)
+        if expected:
+            hit += step_edge(t, arrival + 100e-9) - step_edge(t, arrival + 800e-9)
+            tout += step_edge(t, arrival + 290e-9 + delays[charge]) - step_edge(t, arrival + 800e-9)
+    copy = np.full_like(t, 0.7)
+    load_s = 0.4 - 2.5 * difference
+    load_c = 0.4 + 2.5 * difference
+    supply = np.full_like(t, 1.8)
+    current = np.full_like(t, -350e-6)
+    columns = {"time": t, "v(shout)": copy + difference, "v(xdut.xzc.copy)": copy, "v(xdut.xzc.load_s)": load_s,
+               "v(xdut.xzc.load_c)": load_c, "v(hit)": hit, "v(tout)": tout, "i(vdd)": current, "v(vdd)": supply}
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[name][k]:.9e}" for name in names) for k in range(len(t))]
+    (folder / "timing.txt").write_text("\n".join(rows) + "\n")
+    ts = np.arange(0, 40e-6, 10e-9)
+    ramp = np.clip(ts / 10e-6, 0, 1) * 1.8
+    startup = [" ".join(["time", "v(hit)", "v(tout)", "v(vdd)"])] + [f"{a:.9e} 0 0 {b:.9e}" for a, b in zip(ts, ramp)]
+    (folder / "timing_startup.txt").write_text("\n".join(startup) + "\n")
+    (folder / "timing_noise.txt").write_text(f"onoise_total = {noise:.9e}\n")
+    lines = ["t_ramp = 1.000000e-05"]
+    for index, (arrival, charge, expected) in enumerate(pulses, start=1):
+        lines += [f"t_{index} = {arrival:.9e}", f"q_{index} = {charge:.9e}", f"expected_{index} = {expected}"]
+    (folder / "stimulus.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_timing_post_known_answers(tmp_path):
+    from cairn_shaper import post
+    write_timing_run(tmp_path, {50e-15: 45e-9, 100e-15: 42e-9, 150e-15: 40e-9})
+    figures = post.timing_figures(tmp_path)
+    assert figures["tout_errors"] == 0
+    assert figures["walk_ns"] == pytest.approx(5.0, abs=0.05)
+    assert figures["walk_crossing_ns"] == pytest.approx(0.0, abs=0.05)
+    assert figures["walk_delay_ns"] == pytest.approx(5.0, abs=0.05)
+    assert figures["preamp_gain"] == pytest.approx(5.0, rel=0.01)
+    slope = 4 * 100e-15 * 2e12 * 2 * np.exp(-2) / 290e-9
+    assert figures["jitter_ns"] == pytest.approx(1e9 * 0.3e-3 / slope, rel=0.02)
+    assert figures["slope_150fc_mv_ns"] > figures["slope_50fc_mv_ns"]
+
+
+def test_timing_post_missing_input_fails(tmp_path, capsys):
+    from cairn_shaper import post
+    write_timing_run(tmp_path, {50e-15: 45e-9, 100e-15: 42e-9, 150e-15: 40e-9})
+    (tmp_path / "timing_noise.txt").unlink()
+    assert post.main(["timing", str(tmp_path)]) == 1
+    write_timing_run(tmp_path, {50e-15: 45e-9, 100e-15: 42e-9, 150e-15: 40e-9})
+    (tmp_path / "timing_startup.txt").write_text("time v(hit)\n0 1 2\n")
+    assert post.main(["timing", str(tmp_path)]) == 1
+    assert "cannot measure" in capsys.readouterr().err
