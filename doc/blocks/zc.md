@@ -14,7 +14,7 @@ The arm comparator is a matched W=5.4 L=1 pair whose NMOS mirror is 1.8 to 1, so
 
 ZC and ZA reach the latch through NOR gates enabled by HIT_LATE, a copy of HIT delayed about 7 ns by a res_high_po_0p35 and a gate capacitor, so that the state the stages take while they start up never reaches the latch. The arm latch is set while HIT and ZA are high. The output latch is set while HIT and ARM are high and ZC is low, that is when ZC falls at the crossing after the peak. Both are cleared while HIT is low. A pulse whose HIT rises after its crossing never sees ZA high and gives no TOUT, and a second toggle of ZC while HIT is high gives no second edge.
 
-A power-on hold keeps both latches clear until READY rises. READY comes from a 50 nA copy of the reference (lvt W=0.42 L=8) charging an NMOS gate of W=10 L=10, about 1 pF. At tt READY rose 12 us after the start of the fixture's 10 us supply ramp (the timing bench's start-up case rerun with READY saved). SHOUT swings like a pulse while the supply ramps through 1.3 to 1.45 V, with HIT high, and without the hold TOUT rose there (see ../notes/zc-startup.md).
+A power-on hold keeps both latches clear until READY rises. READY comes from a small copy of the reference (lvt W=0.42 L=8, about 50 nA by its width ratio) charging an NMOS gate of W=10 L=10, about 1 pF. At tt READY rose 12 us after the start of the fixture's 10 us supply ramp (the timing bench's start-up case rerun with READY saved). SHOUT swings like a pulse while the supply ramps through 1.3 to 1.45 V, with HIT high, and without the hold TOUT rose there (see ../notes/zc-startup.md).
 
 At idle the comparator cannot toggle, because ZC and ZA are gated by HIT_LATE and DECIDE and AOUT are held at VSS. The preamplifier itself has no positive feedback, so its noise only moves its load nodes by a few mV. The bench still prints, for each mismatch sample, the preamplifier's idle balance point against the noise of SHOUT less its copy (idle_margin_sigma, the offset over the input noise). It is well under one, so a comparator without the gate would chatter at idle in most samples, which is why the decision stages run only while HIT is high.
 
