@@ -73,9 +73,9 @@ XYN1 ZA ASWING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.
 XYN2 ZA HIT_LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * power-on hold
-* A small copy of the reference (about 50 nA by width ratio) charges about 1 pF, so READY rises 12 us after the
-* supply starts to ramp at tt. SHOUT swings like a pulse while the supply ramps, and HIT is then high, so
-* both latches are held clear until READY.
+* A small copy of the reference (about 50 nA by width ratio) charges about 1 pF, so
+* READY rises 12 us after the supply starts to ramp at tt. SHOUT swings like a pulse
+* while the supply ramps, and HIT is then high, so both latches are held clear until READY.
 XPT PORC PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPK VSS PORC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPIP READY_B PORC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
