@@ -306,10 +306,32 @@ def _first(pulses, charge):
     raise WaveformError(f"stimulus.txt has no pulse of {charge * 1e15:g} fC")
 
 
+def _runs_end_to_end(folder, count):
+    """The runs timing_1.txt to timing_COUNT.txt on one time axis, each starting where the last ended."""
+    if count < 1:
+        raise WaveformError(f"stimulus.txt gives {count} runs")
+    tables = [_table(folder, f"timing_{index}.txt") for index in range(1, count + 1)]
+    names = list(tables[0])
+    joined = {name: [] for name in names}
+    start = 0.0
+    for index, table in enumerate(tables, start=1):
+        if list(table) != names:
+            raise WaveformError(f"timing_{index}.txt has other vectors than timing_1.txt")
+        t = column(table, "time")
+        # the first sample of a later run would repeat the last one's end
+        keep = slice(0, None) if index == 1 else slice(1, None)
+        for name in names:
+            joined[name].append(t[keep] + start if name == "time" else table[name][keep])
+        start += float(t[-1])
+    return {name: np.concatenate(parts) for name, parts in joined.items()}
+
+
 def timing_figures(folder):
     stimulus = _arrival(folder)
     pulses = _pulse_table(stimulus)
-    table = _table(folder, "timing.txt")
+    if "runs" not in stimulus:
+        raise WaveformError("stimulus.txt gives no count of runs")
+    table = _runs_end_to_end(folder, int(stimulus["runs"]))
     t = column(table, "time")
     shout = column(table, "v(shout)")
     difference = shout - column(table, "v(xdut.xzc.copy)")

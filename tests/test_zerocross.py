@@ -3,6 +3,7 @@ import pytest
 
 from cairn_shaper import zerocross
 from cairn_shaper.measure import MeasurementError
+from cairn_shaper.waveform import WaveformError
 
 STEP = 0.5e-9
 
@@ -150,13 +151,18 @@ def write_timing_run(folder, delays, noise=0.3e-3):
                "v(xdut.xzc.load_c)": load_c, "v(hit)": hit, "v(tout)": tout, "i(vdd)": current, "v(vdd)": supply}
     names = list(columns)
     rows = [" ".join(names)] + [" ".join(f"{columns[name][k]:.9e}" for name in names) for k in range(len(t))]
-    (folder / "timing.txt").write_text("\n".join(rows) + "\n")
+    # two runs laid end to end: the second starts at zero where the first ended
+    split = len(t) // 2
+    first = [rows[0]] + rows[1:split + 2]
+    second = [rows[0]] + [" ".join(f"{columns[name][k] - (t[split] if name == 'time' else 0):.9e}" for name in names) for k in range(split, len(t))]
+    (folder / "timing_1.txt").write_text("\n".join(first) + "\n")
+    (folder / "timing_2.txt").write_text("\n".join(second) + "\n")
     ts = np.arange(0, 40e-6, 10e-9)
     ramp = np.clip(ts / 10e-6, 0, 1) * 1.8
     startup = [" ".join(["time", "v(hit)", "v(tout)", "v(vdd)"])] + [f"{a:.9e} 0 0 {b:.9e}" for a, b in zip(ts, ramp)]
     (folder / "timing_startup.txt").write_text("\n".join(startup) + "\n")
     (folder / "timing_noise.txt").write_text(f"onoise_total = {noise:.9e}\n")
-    lines = ["t_ramp = 1.000000e-05"]
+    lines = ["t_ramp = 1.000000e-05", "runs = 2"]
     for index, (arrival, charge, expected) in enumerate(pulses, start=1):
         lines += [f"t_{index} = {arrival:.9e}", f"q_{index} = {charge:.9e}", f"expected_{index} = {expected}"]
     (folder / "stimulus.txt").write_text("\n".join(lines) + "\n")
@@ -185,3 +191,17 @@ def test_timing_post_missing_input_fails(tmp_path, capsys):
     (tmp_path / "timing_startup.txt").write_text("time v(hit)\n0 1 2\n")
     assert post.main(["timing", str(tmp_path)]) == 1
     assert "cannot measure" in capsys.readouterr().err
+
+
+def test_timing_runs_end_to_end(tmp_path):
+    from cairn_shaper import post
+    (tmp_path / "timing_1.txt").write_text("time v(a)\n0 1\n1e-6 2\n2e-6 3\n")
+    (tmp_path / "timing_2.txt").write_text("time v(a)\n0 3\n1e-6 4\n")
+    table = post._runs_end_to_end(tmp_path, 2)
+    assert list(table["time"]) == pytest.approx([0, 1e-6, 2e-6, 3e-6])
+    assert list(table["v(a)"]) == pytest.approx([1, 2, 3, 4])
+    (tmp_path / "timing_2.txt").write_text("time v(b)\n0 3\n1e-6 4\n")
+    with pytest.raises(WaveformError):
+        post._runs_end_to_end(tmp_path, 2)
+    with pytest.raises(WaveformError):
+        post._runs_end_to_end(tmp_path, 3)
