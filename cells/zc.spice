@@ -1,0 +1,111 @@
+* zc: zero-crossing timing comparator and its arming latch
+.subckt zc SHOUT HIT TOUT IB VDD VSS
+
+* R_l C_l copy of SHOUT
+XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=57 $ R_l, 19 kOhm
+XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ C_l, 5.0 pF
+
+* bias lines
+XRP IB PB VSS sky130_fd_pr__res_high_po_0p35 l=500
+XCP VDD PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRF IB PF VSS sky130_fd_pr__res_high_po_0p35 l=100
+XCF VDD PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* preamplifier, always on
+XTAIL TAIL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA
+XPS LOAD_S SHOUT TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=96 l=5 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XPC LOAD_C COPY TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=96 l=5 nf=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+XRS LOAD_S VSS VSS sky130_fd_pr__res_high_po_0p35 l=220
+XRC LOAD_C VSS VSS sky130_fd_pr__res_high_po_0p35 l=220
+
+* decision stage, switched on by HIT
+XFW FAST HIT_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFS TAIL_F PF FAST VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 uA
+XFK TAIL_F PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA standby
+XQS MIRROR LOAD_S TAIL_F TAIL_F sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XQC DECIDE LOAD_C TAIL_F TAIL_F sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMM MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD DECIDE MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDR DECIDE HIT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* HIT buffers
+XHBP HIT_B HIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHBN HIT_B HIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHDP HIT_D HIT_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHDN HIT_D HIT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHRC HIT_D HIT_RC VSS sky130_fd_pr__res_high_po_0p35 l=300
+XHCC VSS HIT_RC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHLP HIT_LB HIT_RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHLN HIT_LB HIT_RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* arm comparator, switched on by HIT
+* XKD is 1.8 times wider than XKM, so AOUT rises only once LOAD_C stands about 20 mV
+* above LOAD_S (about 4 mV of SHOUT over its copy). A slow drift of SHOUT, as at start-up,
+* gives a far smaller difference and never arms the latch. The offset is set in the mirror
+* and not in the pair, because a wider pair device kicks its own side harder at switch-on.
+XFA TAIL_A PF FAST VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA
+XKC AMIRROR LOAD_C TAIL_A TAIL_A sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38
+XKS AOUT LOAD_S TAIL_A TAIL_A sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38
+XKM AMIRROR AMIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKD AOUT AMIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XKR AOUT HIT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKWP ASWING PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+XKWN ASWING AOUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output stage, SWING high while SHOUT is above its copy
+XWP SWING PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 uA
+XWN SWING DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ZC, gated by HIT_LATE
+XHTP HIT_LATE HIT_LB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHTN HIT_LATE HIT_LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGP1 ZC_B SWING VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGP2 ZC_B HIT_LATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGN1 ZC_B SWING ZG VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XGN2 ZG HIT_LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XZP ZC ZC_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XZN ZC ZC_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ZA, high while the difference is past the arming level and HIT_LATE is high
+XYP1 ZA1 ASWING VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XYP2 ZA HIT_LB ZA1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XYN1 ZA ASWING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XYN2 ZA HIT_LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-on hold
+* A small copy of the reference (about 50 nA by width ratio) charges about 1 pF, so
+* READY rises 12 us after the supply starts to ramp at tt. SHOUT swings like a pulse
+* while the supply ramps, and HIT is then high, so both latches are held clear until READY.
+XPT PORC PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPK VSS PORC VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPIP READY_B PORC VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPIN READY_B PORC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPRP READY READY_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPRN READY READY_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* arm latch: set while HIT and ZA are high, cleared while HIT or READY is low
+XAS1 ARM_B HIT_D AS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAS2 AS ZA AS3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAS3 AS3 READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAR ARM_B HIT_D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAP ARM_B READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAIP ARM ARM_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAIN ARM ARM_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAKP ARM_B ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAKN ARM_B ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output latch: set when ZC falls while armed, cleared while HIT or READY is low
+XTS1 TOUT_B HIT_D TS1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTS2 TS1 ARM TS2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTS3 TS2 ZC_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTR TOUT_B HIT_D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTP TOUT_B READY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTIP TOUT_K TOUT_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XTIN TOUT_K TOUT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTKP TOUT_B TOUT_K VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTKN TOUT_B TOUT_K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output inverter
+XOP TOUT TOUT_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XON TOUT TOUT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends zc
