@@ -3,6 +3,7 @@ cairn-shaper csa loop: loop gain at the CSA output, with Cf, Mf, the PZ network 
 .include cells/frontend.spice
 .include cells/rbias.spice
 .include cells/shaper.spice
+.include cells/zc.spice
 
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
@@ -32,6 +33,8 @@ xrbias VG RBT RBX VREF IB_RB VDD 0 rbias
 xshaper Y SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xblbuf VREF VBL VBL IB_BL VDD 0 ota
 xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
+xzc SHOUT HIT TOUT IB_DISC VDD 0 zc $ the timing path on SHOUT beside the discriminator
+xtout_load TOUT 0 0 VDD VDD TOUT_B sky130_fd_sc_hd__inv_1
 xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
 vthreshold VTH VBL 25m
 cshout SHOUT 0 1p

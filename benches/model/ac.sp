@@ -4,6 +4,7 @@ cairn-shaper model block run: small-signal transfer of each stage with its real 
 .include cells/core.spice
 .include cells/frontend.spice
 .include cells/shaper.spice
+.include cells/zc.spice
 
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
@@ -19,6 +20,8 @@ vyprobe Y YS dc 0
 xshaper YS SA SHOUT VREF IB_SA IB_SB VDD 0 shaper
 xblbuf VREF VBL VBL IB_BL VDD 0 ota
 xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
+xzc SHOUT HIT TOUT IB_DISC VDD 0 zc $ the timing path on SHOUT beside the discriminator
+xtout_load TOUT 0 0 VDD VDD TOUT_B sky130_fd_sc_hd__inv_1
 xbias IBIAS VREF VWELL IBN_CSA IBP_CSA IB_RB IB_SA IB_SB IB_BL IB_DISC VDD 0 bias
 vthreshold VTH_SET VBL 25m
 rthreshold VTH_SET VTH 1k

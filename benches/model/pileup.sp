@@ -4,6 +4,7 @@ cairn-shaper model block run: the core loaded by shaper stage A with Y free, 100
 .include cells/frontend.spice
 .include cells/rbias.spice
 .include cells/shaper.spice
+.include cells/zc.spice
 
 .param first=100f second=0 delay=1u t_charge=2u
 .csparam t_charge={t_charge}
@@ -29,6 +30,8 @@ cshout SHOUT 0 1p
 * adds close to 1 % to a 100 fC peak, and the VBL follower that sets its threshold
 xblbuf VREF VBL VBL IB_BL VDD 0 ota
 xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
+xzc SHOUT HIT TOUT IB_DISC VDD 0 zc $ the timing path on SHOUT beside the discriminator
+xtout_load TOUT 0 0 VDD VDD TOUT_B sky130_fd_sc_hd__inv_1
 vthreshold VTH_SET VBL 25m
 rthreshold VTH_SET VTH 1k
 xhit_load HIT 0 0 VDD VDD HIT_B sky130_fd_sc_hd__inv_1

@@ -4,6 +4,7 @@ cairn-shaper model block run: shaper stage B driven by a recorded SA waveform th
 .include cells/frontend.spice
 .include cells/rbias.spice
 .include cells/shaper.spice
+.include cells/zc.spice
 
 * cairn_shaper.modelbench puts the recorded SA in front of these lines (vsa SA 0 pwl) and sets
 * the pile-up run's charges, its t_charge and the stop time
@@ -29,6 +30,8 @@ cshout SHOUT 0 1p
 * stage B's own load, as in the pile-up run
 xblbuf VREF VBL VBL IB_BL VDD 0 ota
 xdisc SHOUT VTH HIT IB_DISC VDD 0 disc
+xzc SHOUT HIT TOUT IB_DISC VDD 0 zc $ the timing path on SHOUT beside the discriminator
+xtout_load TOUT 0 0 VDD VDD TOUT_B sky130_fd_sc_hd__inv_1
 vthreshold VTH_SET VBL 25m
 rthreshold VTH_SET VTH 1k
 xhit_load HIT 0 0 VDD VDD HIT_B sky130_fd_sc_hd__inv_1
