@@ -66,4 +66,30 @@ XMD5 VWELL VWELL VWELL VWELL rf_unit $ dummy
 XMD6 VWELL VWELL VWELL VWELL rf_unit $ dummy
 XMD7 VWELL VWELL VWELL VWELL rf_unit $ dummy
 XMD8 VWELL VWELL VWELL VWELL rf_unit $ dummy
+
+* dummies, the outer ring of the 7 x 7 array
+XMD9 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD10 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD11 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD12 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD13 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD14 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD15 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD16 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD17 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD18 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD19 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD20 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD21 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD22 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD23 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD24 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD25 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD26 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD27 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD28 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD29 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD30 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD31 VWELL VWELL VWELL VWELL rf_unit $ dummy
+XMD32 VWELL VWELL VWELL VWELL rf_unit $ dummy
 .ends pznet

@@ -296,10 +296,16 @@ RING = [(0, 0), (1, 0), (2, 0), (2, 1), (2, 2), (1, 2), (0, 2), (0, 1)]
 RBIAS = {1: (0, -1), 5: (2, 3), 2: (3, 0), 6: (-1, 2), 3: (2, -1), 7: (0, 3), 4: (3, 2), 8: (-1, 0)}
 DUMMIES = [(-1, -1), (1, -1), (3, -1), (3, 1), (3, 3), (1, 3), (-1, 3), (-1, 1)]
 
+# the outer ring of dummies keeps rbias's units off the array's edge, XMD9 at its bottom left
+# corner and on anticlockwise
+EDGE = [(column, -2) for column in range(-2, 4)] + [(4, row) for row in range(-2, 4)] \
+    + [(column, 4) for column in range(4, -2, -1)] + [(-2, row) for row in range(4, -2, -1)]
+LOW, HIGH = -2, 4
+
 
 def placement(pznet):
     """Which MIM unit and which rf_unit of pznet sits in each cell of the 3 x 3 array, and
-    which rbias unit or dummy in each cell of the ring around it.
+    which rbias unit or dummy in each cell of the two rings around it.
 
     Cf and Mf take the centre, XCPZk and XMPZk the k-th cell of the ring. A cell whose
     device is not in the netlist is drawn without it. Every rbias unit and dummy must be
@@ -314,7 +320,7 @@ def placement(pznet):
     for index, cell in RBIAS.items():
         expected[f"XMR{index}"] = [f"R{index}A", f"R{index}B", "VG", "VWELL"]
         outer[cell] = index
-    for index, cell in enumerate(DUMMIES, start=1):
+    for index, cell in enumerate(DUMMIES + EDGE, start=1):
         expected[f"XMD{index}"] = ["VWELL"] * 4
         outer[cell] = None
     for name, device in pznet.items():
@@ -334,7 +340,8 @@ def feedback_array(draw, unit, side, centre_side, pznet):
 
     Every cell holds a MIM unit and, under it, an rf_unit whose B end lands on the
     MIM's bottom plate and whose A end climbs to the top plate beside it, so every
-    unit is wired alike. A ring of dummy MIMs, both plates on VSS, with rbias's units and dummy rf_units under them, surrounds the array."""
+    unit is wired alike. A ring of dummy MIMs, both plates on VSS, with rbias's units and dummy rf_units
+    under them, surrounds the array, and a ring of dummy rf_units alone surrounds that."""
     drawn, outer = placement(pznet)
     offset = 1.0
     box = rf_unit_box(unit)
@@ -349,9 +356,9 @@ def feedback_array(draw, unit, side, centre_side, pznet):
     unit_x = offset + 0.6
     ports = {}
 
-    # the deep n-well, centred on the 5 x 5 rf_unit array with 5 um on every side
-    well_x0, well_x1 = -pitch + unit_x + box[0] - 5.0, 3 * pitch + unit_x + box[2] + 5.0
-    well_y0, well_y1 = -pitch + unit_y - 5.0, 3 * pitch + unit_y + height + 5.0
+    # the deep n-well, centred on the 7 x 7 rf_unit array with 5 um on every side
+    well_x0, well_x1 = LOW * pitch + unit_x + box[0] - 5.0, HIGH * pitch + unit_x + box[2] + 5.0
+    well_y0, well_y1 = LOW * pitch + unit_y - 5.0, HIGH * pitch + unit_y + height + 5.0
     left, right = snap(well_x0 - 0.4), snap(well_x1 + 0.4)
     bottom, top = snap(well_y0 - 0.4), snap(well_y1 + 0.4)
 
@@ -424,7 +431,7 @@ def feedback_array(draw, unit, side, centre_side, pznet):
     ports["Y"] = ("m2", (edge["tab"][0], edge["b_y"] - 0.2, right + 4.0, edge["b_y"] + 0.2))
     draw.rect("m2", *ports["Y"][1])
 
-    # the ring of rbias units and dummies
+    # the rings of rbias units and dummies
     for (column, row), index in outer.items():
         cx, cy = column * pitch, row * pitch
         pins = rf_unit(draw, cx + unit_x, cy + unit_y, unit)
@@ -473,8 +480,9 @@ def feedback_array(draw, unit, side, centre_side, pznet):
         vg_y = lines[(0, 0)]["vg_y"] + row * pitch
         draw.rect("m1", -pitch + offset, vg_y, right + 2.0, vg_y + 0.4)
         vg.append(vg_y)
+    for row in range(LOW, HIGH + 1):
         vwell_y = lines[(0, 0)]["vwell_y"] + row * pitch
-        draw.rect("m1", left - 2.0, vwell_y, 3 * pitch + unit_x + width, vwell_y + 0.4)
+        draw.rect("m1", left - 2.0, vwell_y, HIGH * pitch + unit_x + width, vwell_y + 0.4)
         vwell.append(vwell_y)
     ports["VG"] = ("m1", (right + 1.0, vg[0], right + 2.0, vg[-1] + 0.4))
     ports["VWELL"] = ("m1", (left - 2.0, vwell[0], left - 1.0, vwell[-1] + 0.4))
