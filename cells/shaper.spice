@@ -32,7 +32,9 @@ XRB SHOUT INB VSS sky130_fd_pr__res_high_po w=1 l={lb} $ R_b, 62.8 kOhm, sets th
 XCB SHOUT INB sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb} $ C_b, 0.34 pF
 
 * output capacitor: limits the bandwidth of stage B's output-stage noise (gm5/C)
-XCO SHOUT VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
+* The timing path's copy and preamplifier add their own load on SHOUT, so this is 1.2 pF
+* and no longer 1.8 pF, to hold the peaking time.
+XCO SHOUT VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 $ 1.2 pF
 .ends shaper_net
 
 .subckt shaper Y SA SHOUT VREF IBA IBB VDD VSS

@@ -2,8 +2,10 @@
 .subckt zc SHOUT HIT TOUT IB VDD VSS
 
 * R_l C_l copy of SHOUT
-XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=57 $ R_l, 19 kOhm
-XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ C_l, 5.0 pF
+* C_l is small and R_l large so that the copy hardly loads stage B. With 5 pF on 19 kOhm
+* the 150 fC pulse peaked 232 ns after the charge at tt, against 208 ns now.
+XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=285 $ R_l, 93 kOhm
+XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ C_l, 1.0 pF
 
 * bias lines
 XRP IB PB VSS sky130_fd_pr__res_high_po_0p35 l=500
@@ -18,15 +20,24 @@ XPC LOAD_C COPY TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=96 l=5 nf=1 ad=27.84 as=
 XRS LOAD_S VSS VSS sky130_fd_pr__res_high_po_0p35 l=220
 XRC LOAD_C VSS VSS sky130_fd_pr__res_high_po_0p35 l=220
 
+* slow switch-off of the HIT-switched stages
+* A weak pull-up lets SLOW_B rise over a few hundred ns when HIT falls, so the 24 uA of
+* the decision stage and the arm comparator die away slowly. Cut off at once, their tails
+* kicked SHOUT about 3 mV down through the preamplifier, 0.5% of the 150 fC peak in the
+* undershoot. Switch-on stays fast through the wide pull-down.
+XSLP SLOW_B HIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 1 uA
+XSLN SLOW_B HIT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLC VSS SLOW_B VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.2 pF
+
 * decision stage, switched on by HIT
-XFW FAST HIT_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFW FAST SLOW_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFS TAIL_F PF FAST VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 uA
 XFK TAIL_F PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA standby
 XQS MIRROR LOAD_S TAIL_F TAIL_F sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQC DECIDE LOAD_C TAIL_F TAIL_F sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMM MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD DECIDE MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDR DECIDE HIT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDR DECIDE SLOW_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * HIT buffers
 XHBP HIT_B HIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -48,7 +59,7 @@ XKC AMIRROR LOAD_C TAIL_A TAIL_A sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1 nf=1 ad=1
 XKS AOUT LOAD_S TAIL_A TAIL_A sky130_fd_pr__pfet_01v8_lvt w=5.4 l=1 nf=1 ad=1.57 as=1.57 pd=11.38 ps=11.38
 XKM AMIRROR AMIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKD AOUT AMIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=1 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
-XKR AOUT HIT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XKR AOUT SLOW_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XKWP ASWING PF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
 XKWN ASWING AOUT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
