@@ -28,12 +28,13 @@ sim: gds
 	signoff sim signoff/channel.toml pulse --corner tt --samples 0
 	$(PYTHON) -m cairn_shaper.plot $(PULSE_RUN) build/pulse_tt.png "150 fC pulse, extracted core, tt 27 C 1.8 V"
 
-# datasheet figures: the pulse from a sign-off folder, ENC and rate from the model's parameters
+# datasheet figures: the pulse and TOUT from a sign-off folder, ENC and rate from the model's parameters
 FIGURES_RUN ?= build/signoff/channel
 MODEL_PARAMETERS ?= build/signoff/channel/spec/model/tt/model_parameters.json
 RUN_NAME ?=
 figures: deps
 	$(PYTHON) -m cairn_shaper.figures pulse $(FIGURES_RUN) doc/pulse.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
+	$(PYTHON) -m cairn_shaper.figures timing $(FIGURES_RUN) doc/timing.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
 	$(PYTHON) -m cairn_shaper.figures enc $(MODEL_PARAMETERS) doc/enc.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
 	$(PYTHON) -m cairn_shaper.figures rate $(MODEL_PARAMETERS) doc/rate.png $(if $(RUN_NAME),--run "$(RUN_NAME)")
 

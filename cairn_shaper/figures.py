@@ -1,4 +1,4 @@
-"""Datasheet figures: the shaped pulse from a sign-off run, and ENC and rate from the model."""
+"""Datasheet figures: the shaped pulse and TOUT from a sign-off run, and ENC and rate from the model."""
 
 import argparse
 import math
@@ -98,6 +98,54 @@ def pulse_figure(runroot, output, corners=tuple(CORNERS), run=None):
     return _save(figure, output)
 
 
+# timing figure
+
+TIMING_CHARGES = (15e-15, 50e-15, 100e-15, 150e-15)
+
+
+def read_timing_corner(runroot, corner, charges=TIMING_CHARGES, before=0.2e-6, after=0.9e-6):
+    """Per charge: time after the charge (s), SHOUT less its copy (V), TOUT (V), from the timing runs."""
+    from cairn_shaper import post
+
+    folder = Path(runroot) / "spec" / "timing" / corner
+    if not folder.is_dir():
+        raise FigureError(f"{folder}: no timing run at corner {corner}")
+    stimulus = read_values(folder / "stimulus.txt")
+    if "runs" not in stimulus:
+        raise FigureError(f"{folder}: stimulus.txt gives no count of runs")
+    table = post._runs_end_to_end(folder, int(stimulus["runs"]))
+    t = column(table, "time")
+    difference = column(table, "v(shout)") - column(table, "v(xdut.xzc.copy)")
+    tout = column(table, "v(tout)")
+    pulses = post._pulse_table(stimulus)
+    traces = {}
+    for charge in charges:
+        arrival = pulses[post._first(pulses, charge)][0] + CHARGE_CENTROID
+        inside = (t >= arrival - before) & (t <= arrival + after)
+        if np.count_nonzero(inside) < 3:
+            raise FigureError(f"{folder}: the {charge * 1e15:g} fC run has no samples around its charge")
+        traces[charge] = (t[inside] - arrival, difference[inside], tout[inside])
+    return traces, _netlist_source(folder)
+
+
+def timing_figure(runroot, output, corner="tt", run=None):
+    traces, source = read_timing_corner(runroot, corner)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, constrained_layout=True)
+    for charge, (t, difference, tout) in traces.items():
+        label = f"{charge * 1e15:g} fC"
+        line, = upper.plot(t * 1e9, difference * 1e3, label=label)
+        lower.plot(t * 1e9, tout, color=line.get_color(), label=label)
+    upper.axhline(0, color="black", linewidth=0.6)
+    upper.set_ylabel("SHOUT less its copy (mV)")
+    lower.set_ylabel("TOUT (V)")
+    lower.set_xlabel("time after the charge (ns)")
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    upper.legend(fontsize=8)
+    figure.suptitle(f"zero-crossing timing at {CORNERS.get(corner, corner)}, {source}, {run or runroot}", fontsize=10)
+    return _save(figure, output)
+
+
 # model figures
 
 def _finite(values, what):
@@ -174,6 +222,11 @@ def main(argv=None):
     pulse.add_argument("output")
     pulse.add_argument("--corners", default=",".join(CORNERS))
     pulse.add_argument("--run", help="the run's name for the title, the folder by default")
+    timing = figures.add_parser("timing", help="SHOUT less its copy and TOUT at several charges, from a sign-off folder")
+    timing.add_argument("runroot")
+    timing.add_argument("output")
+    timing.add_argument("--corner", default="tt")
+    timing.add_argument("--run", help="the run's name for the title, the folder by default")
     for name, text in (("enc", "ENC against detector capacitance"), ("rate", "baseline and resolution against rate")):
         model_figure = figures.add_parser(name, help=f"{text}, from the model")
         model_figure.add_argument("parameters")
@@ -185,6 +238,8 @@ def main(argv=None):
         if arguments.figure == "pulse":
             corners = [corner for corner in arguments.corners.split(",") if corner]
             written = pulse_figure(arguments.runroot, arguments.output, corners, arguments.run)
+        elif arguments.figure == "timing":
+            written = timing_figure(arguments.runroot, arguments.output, arguments.corner, arguments.run)
         else:
             channel = model.Channel.from_file(arguments.parameters)
             run = arguments.run or arguments.parameters

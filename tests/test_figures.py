@@ -173,3 +173,39 @@ def test_model_figure_fails_on_a_garbled_parameter_file(tmp_path):
     (tmp_path / "garbled.json").write_text('{"unit": ')
     assert figures.main(["rate", str(tmp_path / "garbled.json"), str(tmp_path / "rate.png")]) == 1
     assert not (tmp_path / "rate.png").exists()
+
+
+def write_timing_corner(runroot, corner="tt"):
+    from test_zerocross import write_timing_run
+
+    folder = runroot / "spec" / "timing" / corner
+    folder.mkdir(parents=True)
+    write_timing_run(folder, {50e-15: 45e-9, 100e-15: 42e-9, 150e-15: 40e-9})
+    (folder / "cells.spice").write_text("* The cells of bench timing\n* core, extracted by Magic\n")
+    return folder
+
+
+def test_timing_traces_start_at_each_charge(tmp_path):
+    write_timing_corner(tmp_path)
+    traces, source = figures.read_timing_corner(tmp_path, "tt", charges=(50e-15, 150e-15))
+    assert source == "extracted core"
+    for charge, (t, difference, tout) in traces.items():
+        assert t[0] == pytest.approx(-0.2e-6, abs=2e-9)
+        assert t[-1] == pytest.approx(0.9e-6, abs=2e-9)
+        # TOUT rises after the charge, never before it
+        assert np.all(tout[t < 0] < 0.5)
+        assert np.any(tout[t > 0] > 0.5)
+    # the larger charge gives the larger difference
+    assert np.max(traces[150e-15][1]) > 2 * np.max(traces[50e-15][1])
+
+
+def test_timing_figure_fails_on_a_missing_charge(tmp_path):
+    write_timing_corner(tmp_path)
+    with pytest.raises(WaveformError):
+        figures.timing_figure(tmp_path, tmp_path / "timing.png")
+
+
+def test_timing_figure_fails_on_a_missing_corner(tmp_path):
+    write_timing_corner(tmp_path)
+    with pytest.raises(figures.FigureError):
+        figures.timing_figure(tmp_path, tmp_path / "timing.png", corner="ss")
