@@ -2,8 +2,8 @@
 .subckt zc SHOUT HIT TOUT IB VDD VSS
 
 * R_l C_l copy of SHOUT
-XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=57 $ R_l, 19 kOhm
-XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ C_l, 5.0 pF
+XRL SHOUT COPY VSS sky130_fd_pr__res_high_po w=1 l=190 $ R_l, 62 kOhm
+XCL COPY VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 $ C_l, 1.5 pF
 
 * bias lines
 XRP IB PB VSS sky130_fd_pr__res_high_po_0p35 l=500
@@ -33,7 +33,7 @@ XHBP HIT_B HIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.
 XHBN HIT_B HIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHDP HIT_D HIT_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHDN HIT_D HIT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XHRC HIT_D HIT_RC VSS sky130_fd_pr__res_high_po_0p35 l=300
+XHRC HIT_D HIT_RC VSS sky130_fd_pr__res_high_po_0p35 l=600
 XHCC VSS HIT_RC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XHLP HIT_LB HIT_RC VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHLN HIT_LB HIT_RC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -59,6 +59,8 @@ XWN SWING DECIDE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 * ZC, gated by HIT_LATE
 XHTP HIT_LATE HIT_LB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHTN HIT_LATE HIT_LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHXP HIT_LATE_B HIT_LATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHXN HIT_LATE_B HIT_LATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGP1 ZC_B SWING VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGP2 ZC_B HIT_LATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XGN1 ZC_B SWING ZG VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -68,9 +70,9 @@ XZN ZC ZC_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 
 * ZA, high while the difference is past the arming level and HIT_LATE is high
 XYP1 ZA1 ASWING VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XYP2 ZA HIT_LB ZA1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XYP2 ZA HIT_LATE_B ZA1 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XYN1 ZA ASWING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XYN2 ZA HIT_LB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XYN2 ZA HIT_LATE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * power-on hold
 * A small copy of the reference (about 50 nA by width ratio) charges about 1 pF, so
