@@ -1,6 +1,6 @@
 # Zero-crossing timing (zc)
 
-The zc block gives each pulse that raised HIT one rising edge on TOUT, at the zero crossing of SHOUT less a low-pass copy of itself. The copy is SHOUT through R_l (res_high_po, 19 kOhm) onto C_l (MIM, 5 pF), about 100 ns with the comparator's input. Their difference is a bipolar pulse whose zero falls about 90 ns after the peak of SHOUT. A PET scanner pairs events by that time, so what matters is how little it moves with the charge (walk) and with noise (jitter).
+The zc block gives each pulse that raised HIT one rising edge on TOUT, at the zero crossing of SHOUT less a low-pass copy of itself. The copy is SHOUT through R_l (res_high_po, 62 kOhm) onto C_l (MIM, 1.5 pF), which with the comparator's input capacitance gives a little over 100 ns. Their difference is a bipolar pulse whose zero falls about 100 ns after the peak of SHOUT. A PET scanner pairs events by that time, so what matters is how little it moves with the charge (walk) and with noise (jitter).
 
 A preamplifier, always on, compares SHOUT with its copy. A decision stage and an arm comparator run only while HIT is high. A latch of a few transistors turns their outputs into TOUT. There is no standard-cell logic in the block.
 
@@ -12,7 +12,7 @@ When HIT rises, two PMOS switches in the sources of the decision stage's 20 uA t
 
 The arm comparator is a matched W=5.4 L=1 pair whose NMOS mirror is 1.8 to 1, so ZA rises only once the load nodes stand about 20 mV apart, about 4 mV of SHOUT over its copy. Real pulses give 16 mV or more at the discriminator's firing point and 26 mV at 15 fC. A slow drift of SHOUT, as at start-up, gives less than 2 mV.
 
-ZC and ZA reach the latch through NOR gates enabled by HIT_LATE, a copy of HIT delayed about 7 ns by a res_high_po_0p35 and a gate capacitor, so that the state the stages take while they start up never reaches the latch. The arm latch is set while HIT and ZA are high. The output latch is set while HIT and ARM are high and ZC is low, that is when ZC falls at the crossing after the peak. Both are cleared while HIT is low. A pulse whose HIT rises after its crossing never sees ZA high and gives no TOUT, and a second toggle of ZC while HIT is high gives no second edge.
+ZC and ZA reach the latch through gates enabled by HIT_LATE, a copy of HIT delayed by a res_high_po_0p35 and a gate capacitor (14.2 ns at tt and 12.4 ns at ff, scratch runs of a 50 fC pulse), so that the state the stages take while they start up never reaches the latch. The arm comparator's output overshoots for about 10 ns after its tail switches on, and at ff a shorter delay let that overshoot arm the latch through start-up. ZA is enabled by HIT_LATE_B, one inverter after HIT_LATE, because ZC_B stands high while HIT_LATE is low, and an ARM set ahead of HIT_LATE would set TOUT at once (see ../notes/zc-walk-isolated.md). The arm latch is set while HIT and ZA are high. The output latch is set while HIT and ARM are high and ZC is low, that is when ZC falls at the crossing after the peak. Both are cleared while HIT is low. A pulse whose HIT rises after its crossing never sees ZA high and gives no TOUT, and a second toggle of ZC while HIT is high gives no second edge.
 
 A power-on hold keeps both latches clear until READY rises. READY comes from a small copy of the reference (lvt W=0.42 L=8, about 50 nA by its width ratio) charging an NMOS gate of W=10 L=10, about 1 pF. At tt READY rose 12 us after the start of the fixture's 10 us supply ramp (the timing bench's start-up case rerun with READY saved). SHOUT swings like a pulse while the supply ramps through 1.3 to 1.45 V, with HIT high, and without the hold TOUT rose there (see ../notes/zc-startup.md).
 
@@ -38,41 +38,42 @@ At idle the block draws the preamplifier's 4 uA and the 1 uA standby of the deci
 
 Walk is the TOUT time after the charge at 50 fC less that at 150 fC, and the bench splits it into three terms that add with their signs. The crossing term is the same difference of the zero crossings themselves. The offset term is the preamplifier's input offset (its idle output over its gain) crossed at a different time on each slope. The delay term is the rest, the comparator's own delay on each ramp.
 
-The crossing term is mostly the channel's own, but the comparator's input capacitance changes as the pair steers, and with a small C_l it moved the crossing by several ns (see ../notes/zc-copy-capacitance.md). C_l is therefore 5 pF.
+The crossing term is set by the shape of SHOUT and by how the copy loads it. Stage B pulls SHOUT up with 40 uA, and a full-scale pulse already rises at the slew limit, so every uA drawn into the copy delays the 150 fC peak and its crossing. With C_l at 5 pF and R_l at 19 kOhm the copy drew up to 13 uA and the crossing term at tt was -9.3 ns. At 1.5 pF and 62 kOhm it is -2.2 ns. A smaller C_l leaves more of the copy's time constant to the pair's input capacitance, which changes as the pair steers (see ../notes/zc-copy-capacitance.md and ../notes/zc-walk-isolated.md).
 
 ## Results
 
-All figures are from `signoff sim signoff/channel.toml timing --corner CORNER --samples 0` (schematic blocks, extracted core), with 5 nA of leakage.
+All figures are from `signoff sim signoff/channel.toml timing --corner CORNER --samples 0` (schematic blocks, extracted core), with 5 nA of leakage and every charge run from the idle operating point.
 
-| figure | tt | ss | ff | 30 samples at tt |
-|--------|----|----|----|------------------|
-| walk, 50 to 150 fC (ns) | 0.78 | -5.92 | 6.40 | -7.28 to 11.48, 3 outside 8 ns |
-| crossing term (ns) | -0.63 | -9.36 | 7.21 | -8.06 to 10.78 |
-| offset term (ns) | 0.00 | 0.01 | 0.00 | -3.11 to 1.95 |
-| delay term (ns) | 1.41 | 3.43 | -0.81 | -0.96 to 3.81 |
-| delay at 150 fC (ns) | 39.0 | 37.2 | 41.7 | 37.7 to 40.7 |
-| preamplifier lag (ns) | 35.8 | 31.5 | 49.0 | 29.7 to 43.8 |
-| noise of SHOUT less its copy (mV rms) | 0.326 | 0.320 | 0.324 | 0.318 to 0.332 |
-| jitter at 100 fC (ns rms) | 0.234 | 0.234 | 0.249 | 0.230 to 0.241 |
-| wrong TOUT edges | 0 | 0 | 0 | 0 to 2, in 11 samples |
-| TOUT edges through start-up | 0 | 0 | 0 | 0 to 1, in 7 samples |
-| preamplifier offset (mV) | 0.00 | -0.01 | 0.00 | -1.56 to 2.47, sigma 0.89 |
-| TOUT after the charge at 100 fC (ns) | 344.2 | 361.4 | 334.8 | 341.1 to 349.0, sigma 1.94 |
-| idle_margin_sigma | 0.008 | 0.034 | 0.006 | 0.002 to 7.7 |
-| channel idle power (uW) | 646.5 | 578.3 | 715.9 | |
-| channel mean power, 40 kHz of 100 fC (uW) | 647.6 | 579.2 | 717.1 | |
+| figure | tt | ss | ff |
+|--------|----|----|----|
+| walk, 50 to 150 fC (ns) | -0.68 | -0.14 | -2.11 |
+| crossing term (ns) | -2.17 | -4.54 | -0.70 |
+| offset term (ns) | 0.00 | 0.00 | 0.00 |
+| delay term (ns) | 1.48 | 4.39 | -1.41 |
+| crossing after the charge, 50 and 150 fC (ns) | 309.7, 311.9 | 328.2, 332.7 | 298.1, 298.8 |
+| delay at 150 fC (ns) | 39.9 | 37.3 | 42.9 |
+| preamplifier lag (ns) | 37.8 | 34.7 | 47.5 |
+| noise of SHOUT less its copy (mV rms) | 0.293 | 0.290 | 0.290 |
+| jitter at 100 fC (ns rms) | 0.258 | 0.250 | 0.282 |
+| wrong TOUT edges | 0 | 0 | 0 |
+| TOUT edges through start-up | 0 | 0 | 0 |
+| preamplifier offset (mV) | 0.00 | 0.00 | 0.00 |
+| TOUT after the charge at 100 fC (ns) | 348.6 | 365.5 | 338.9 |
+| idle_margin_sigma | 0.004 | 0.010 | 0.002 |
+| channel idle power (uW) | 646.5 | 578.2 | 715.9 |
+| channel mean power, 40 kHz of 100 fC (uW) | 647.7 | 579.3 | 717.3 |
 
-The samples come from `signoff sim signoff/channel.toml timing --corner tt --samples 30 -j 2`, read from each sample's post.log. Walk is met at the three corners and jitter everywhere. Over mismatch the crossing term alone spreads by 19 ns: the 150 fC crossing moves from 296 to 316 ns after the charge between samples, where the 100 fC crossing moves 6 ns, so a full-scale pulse meets some mismatch-dependent limit in the shaper or in the comparator's input. That is not understood yet and is listed in signoff/pending with the wrong edges over mismatch, seven of them through start-up, where the power-on hold releases before SHOUT's last drift over VTH in those samples. The offset's sigma of 0.89 mV is above the 0.7 mV aimed for, because the load resistors and the decision stage add to the pair's share.
+Walk is met at the three corners and jitter everywhere. The block was not rerun over mismatch with these values. The last 30-sample run (`signoff sim signoff/channel.toml timing --corner tt --samples 30 -j 2`) had C_l at 5 pF and its pulses 2.5 us apart, so that they piled up on the CSA output. It gave walk from -7.28 to 11.48 ns, 3 samples outside 8 ns, 0 to 2 wrong TOUT edges in 11 samples (7 of them one edge through start-up) and an offset sigma of 0.89 mV, above the 0.7 mV aimed for because the load resistors and the decision stage add to the pair's share. Those rows stay in signoff/pending until the 30-sample run is repeated.
 
-With the timing path on, the rows it can disturb were rerun at one corner each with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` (schematic blocks, extracted core). They were not rerun over mismatch or at the crossings.
+With the timing path on, the rows it can disturb were rerun at one corner each with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` (schematic blocks, extracted core), with C_l at 1.5 pF. The shaper's loop was run before ZA's gating changed, which does not touch SHOUT. They were not rerun over mismatch or at the crossings, and the noise bench was not rerun.
 
 | row | corner | with the timing path | before (README) |
 |-----|--------|----------------------|-----------------|
-| shaper phase margin, worst loop (stage B) | ff | 63.7 deg | 65 deg |
-| INL, 15 to 150 fC | ss | 0.73 % | 0.14 % |
-| ENC at 14 pF | ff | 1109 e, of which zc 39 e | 1164 e |
+| shaper phase margin, worst loop (stage B) | ff | 64.4 deg | 65 deg |
+| INL, 15 to 150 fC | ss | 0.52 % | 0.14 % |
+| ENC at 14 pF (with C_l at 5 pF) | ff | 1109 e, of which zc 39 e | 1164 e |
 | power | tt | 646.5 uW | 637 uW |
-| hits, and at the supply and temperature ends | tt, ff | 0 wrong hits | 0 |
+| hits, and at the supply and temperature ends | tt | 0 wrong hits | 0 |
 
 ## Delay window
 
@@ -80,4 +81,4 @@ The delay from the crossing to TOUT is about 40 ns at 150 fC, far outside the 4 
 
 ## Plot for the datasheet
 
-The datasheet's timing figure shows SHOUT less its copy and TOUT against time from the charge, for 15, 50, 100 and 150 fC at tt, with the crossings marked. The data are in the timing bench's run folder, build/signoff/channel.sim.timing/spec/timing/tt/timing.txt, in the columns time, v(shout), v(xdut.xzc.copy) and v(tout), with the arrivals and charges in stimulus.txt of the same folder.
+The datasheet's timing figure shows SHOUT less its copy and TOUT against time from the charge, for 15, 50, 100 and 150 fC at tt, with the crossings marked. The data are in the timing bench's run folder, build/signoff/channel.sim.timing/spec/timing/tt/, one file a charge (timing_1.txt to timing_9.txt, each from its own idle point), in the columns time, v(shout), v(xdut.xzc.copy) and v(tout). The charges are listed in stimulus.txt of the same folder, whose arrivals are those of the runs laid end to end.

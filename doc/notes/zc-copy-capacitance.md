@@ -12,3 +12,5 @@ Walk of TOUT at ff over four values of C_l, with R_l C_l near 100 ns (`signoff s
 | 5 pF | 19 kOhm | 6.4 ns | 7.2 ns |
 
 C_l is now 5 pF (2500 um2 of MIM), which also cut the crossing term at tt from 3.1 ns (3 pF) to -0.6 ns. It loads stage B with 19 kOhm in series with 5 pF.
+
+These figures came from the bench whose pulses followed each other 2.5 us apart and piled up on the CSA output. With each charge run from its own idle point, C_l at 5 pF turned out to slow stage B's rising edge at 150 fC, and C_l is now 1.5 pF with R_l at 62 kOhm (see zc-walk-isolated.md).
