@@ -65,13 +65,13 @@ All figures are from `signoff sim signoff/channel.toml timing --corner CORNER --
 
 Walk is met at the three corners and jitter everywhere. The block was not rerun over mismatch with these values. The last 30-sample run (`signoff sim signoff/channel.toml timing --corner tt --samples 30 -j 2`) had C_l at 5 pF and its pulses 2.5 us apart, so that they piled up on the CSA output. It gave walk from -7.28 to 11.48 ns, 3 samples outside 8 ns, 0 to 2 wrong TOUT edges in 11 samples (7 of them one edge through start-up) and an offset sigma of 0.89 mV, above the 0.7 mV aimed for because the load resistors and the decision stage add to the pair's share. Those rows stay in signoff/pending until the 30-sample run is repeated.
 
-With the timing path on, the rows it can disturb were rerun at one corner each with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` (schematic blocks, extracted core), with C_l at 1.5 pF. The shaper's loop was run before ZA's gating changed, which does not touch SHOUT. They were not rerun over mismatch or at the crossings, and the noise bench was not rerun.
+With the timing path on, the rows it can disturb were rerun at one corner each with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` (schematic blocks, extracted core), with C_l at 1.5 pF. The shaper's loop was run before ZA's gating changed, which does not touch SHOUT. They were not rerun over mismatch or at the crossings.
 
 | row | corner | with the timing path | before (README) |
 |-----|--------|----------------------|-----------------|
 | shaper phase margin, worst loop (stage B) | ff | 64.4 deg | 65 deg |
 | INL, 15 to 150 fC | ss | 0.52 % | 0.14 % |
-| ENC at 14 pF (with C_l at 5 pF) | ff | 1109 e, of which zc 39 e | 1164 e |
+| ENC at 14 pF | ff | 1131 e, of which zc 34 e | 1164 e |
 | power | tt | 646.5 uW | 637 uW |
 | hits, and at the supply and temperature ends | tt | 0 wrong hits | 0 |
 
