@@ -6,7 +6,9 @@ kit's model files and threshold tables. Each finding below names the case that
 broke the architecture, the change made for it and the run or test that now covers it.
 Figures in the first two columns of DR1 to DR11 come from that hand calculation, not from
 simulation. DR12 to DR18 come from a reading of the first cut's netlists and sign-off runs,
-and DR19 to DR23 from a hand calculation on the revised plan. The figures in the last column
+DR19 to DR23 from a hand calculation on the revised plan, DR24 to DR28 from a reading of the
+drawn channel's sign-off runs with two added runs at the weakest crossing, and DR29 to DR33
+from a hand calculation on the plan of the timing path and the repairs. The figures in the last column
 come from the runs named there: schematic unless the extracted core is named.
 
 .. list-table::
@@ -237,3 +239,126 @@ come from the runs named there: schematic unless the extracted core is named.
        doc/model_records.md).
      - ``rate_peak_difference`` row at tt (3.06%); the level before each
        pulse is listed (rate-baseline)
+   * - DR24
+     - The rate row passed because two model errors cancelled: the model was
+       1.04% low on an isolated 100 fC pulse and high on a pulse arriving
+       384 ns after another (level 142.3 against 127.4 mV), because the
+       model's train scaled the idle small-signal shape to 100 fC.
+     - serious
+     - The model's pulse takes its shape at each charge from a block run with
+       Y free (benches/model/pileup.sp: the core loaded by the shaper, 15 to
+       250 fC from idle and 100 fC 0.2 to 8 us after an earlier pulse), with
+       stage B driven by the recorded SA waveform (benches/model/stage_b.sp).
+       Its gain against the CSA level and on a falling edge comes from the
+       same pairs. The channel's own pulses are never fitted. The rate rows'
+       limits are derived term by term in signoff/channel.toml, piled pulses
+       included, which lowered the peak row's limit from 3.5 to 2.73%.
+     - ``rate_peak_difference``, ``rate_train_difference`` and
+       ``rate_level_difference`` at tt (doc/notes/rate-cancelling-errors.md)
+   * - DR25
+     - The energy resolution against rate left out the gain change with the
+       CSA level where a pulse arrives (1.08% rms in the transistor train,
+       about 2.5% FWHM alone), so 1 kHz and 40 kHz gave the same figure.
+     - serious
+     - The model's energy resolution against rate adds the rms of the gain
+       over the CSA levels of a seeded 4000-pulse train at that rate, and the
+       rate bench prints the transistors' and the model's spread of the clean
+       pulses side by side.
+     - ``rate_spread_difference`` at tt; ``model.energy_resolution_pct`` at
+       40 kHz against ``energy_resolution_1khz_pct``
+   * - DR26
+     - The full-scale pulse never ran at ff, 27 C, 1.8 V with R and C high,
+       where the unit saturates lowest (10.2 nA). There it took 38.0 us, and
+       28.3 to 56.6 us over 30 mismatch samples, because R0 spread 5.5%
+       sigma (a 14 mV comparison against a 0.9 mV amplifier offset).
+     - serious
+     - rbias compares two strings of four core units, centred on VREF by a
+       matched poly level shift, with 2 R0 of poly at a 76 mV drop, with a
+       pair twice as large and sinks four times larger. R0 spreads 1.2%
+       sigma over 30 samples at tt (was 5.6%). I_sat at the crossing reached
+       10.6 nA, not the 11.3 nA aimed for (three attempts in
+       doc/notes/rf_unit-weakest-crossing-recovery.md), so the row over
+       mismatch stays listed and the datasheet states the rate that holds
+       there.
+     - ``recovery_weakest`` and ``recovery_weakest_mismatch`` in
+       signoff/weakest_crossing.toml; ``rbias_loop`` prints R0's parts
+       (offset_pct, sink_pct, centre_mv, string_pct)
+   * - DR27
+     - The 3 x 3 rf_unit array had no dummies and sat off-centre in its
+       p-well, so every Mpz was an edge unit and Mf the only inner one, and
+       rbias's units, which set R0, were in another cell.
+     - moderate
+     - Every rf_unit is in one 7 x 7 array in one deep n-well p-well, centred
+       with 5 um to spare on each side: Mf in the centre, the eight Mpz
+       around it, rbias's eight units point-symmetric in the next ring with
+       eight dummies, and an outer ring of 24 dummies, so that no active unit
+       is an edge unit. The claim of a centroid for M1 and the fold sink was
+       dropped.
+     - LVS (527 devices) and DRC in signoff/core.toml, ``core_residual``,
+       every channel row on the new extraction; doc/layout_core.png
+   * - DR28
+     - CI grew too long as rows were added (2534 s for make check on a loaded
+       machine). The hits bench cost 4289 CPU-s and the pulse bench 2381.
+     - moderate
+     - The pulse bench stops once the CSA output is within 2 mV of its idle
+       level (80 us at most), and the hits bench puts its four pulses 4 to
+       8 us apart and runs 26 us instead of 62 us. Both give the same
+       figures at tt as before (496.4 mV, 0.395% undershoot, 18.95 us;
+       three hits with a 6.9 mV baseline offset).
+     - The bench-time table that ``make signoff`` prints in the CI log, and
+       the CI total
+   * - DR29
+     - The zero crossing itself walks 2.8, 5.2 and 1.8 ns from 45 to
+       150 fC at tt, ss and ff, and a comparator offset moves the switching
+       point about 1 ns per mV, so a 5 ns walk aim could not hold at ss.
+     - serious
+     - The crossing's own walk at full scale came mostly from stage B
+       charging a 5 pF copy on 19 kOhm. The copy is now 1 pF on 93 kOhm
+       (doc/notes/zc-walk-isolated.md, zc-shout-load.md). Each charge of the
+       timing bench runs from idle, since a train piled up on the CSA and
+       hid the real walk. Walk is printed with its crossing, offset and
+       delay terms.
+     - ``timing_walk`` at tt, ss and ff; ``timing_walk_mismatch`` over 30
+       samples
+   * - DR30
+     - A built-in idle offset cannot hold the timing comparator still across
+       mismatch, and a comparator toggling on noise kicks SHOUT, which no
+       noiseless transient shows.
+     - serious
+     - The decision stage and the arm comparator are biased only while HIT
+       is high, and ZC and ZA are gated by a delayed HIT, so the comparator
+       has no idle state to hold. Their switch-off is slowed through SLOW_B,
+       because a hard switch-off kicked SHOUT down by about 3 mV.
+     - ``timing.idle_margin_sigma`` in every sample; ``undershoot``,
+       ``inl`` and the hits rows with the timing path on
+   * - DR31
+     - TOUT as a gate of HIT and the comparator fires late at the firing
+       point, twice on a second toggle, and at power-up.
+     - serious
+     - TOUT comes from a transistor latch armed while HIT and ZA are high,
+       set when ZC falls, cleared while HIT or a power-on hold is low.
+     - ``timing_edges`` at every corner and ``timing_edges_mismatch`` over
+       30 samples: 3, 9, 10.5, 15, 50, 75, 100 and 150 fC, two 50 fC pulses
+       1.2 us apart, and the start-up ramp
+   * - DR32
+     - The planned R0 fix could not bring recovery within 40 us at the
+       weakest crossing: the X and Y sinks alone spread R0 by 1.7%, and units
+       hung below VREF conduct 13 to 23% more than Mf.
+     - serious
+     - As DR26: the string's middle sits at the VREF copy through a level
+       shift whose current is a fixed multiple of the string current, the
+       sinks are four times larger, and the comparison drop is 76 mV.
+       Lifting VWELL and lengthening the unit were tried and could not reach
+       11.3 nA within 0.15 V of VG headroom at fs, 70 C.
+     - ``recovery_weakest_mismatch`` (listed with its best figure),
+       ``rbias_loop`` R0 and its parts over 30 samples
+   * - DR33
+     - No block run supplied the model's large-signal pulse shape, because
+       the one large-signal run held Y with 1 uF, and a shape fitted to the
+       channel's own pulse would make the comparison circular.
+     - serious
+     - The model bench runs benches/model/pileup.sp and stage_b.sp at every
+       corner and checks the composed model against its own block runs,
+       never against the channel's pulse.
+     - the model bench's block-run checks; ``model_agreement`` and the rate
+       rows

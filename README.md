@@ -1,6 +1,6 @@
 # cairn-shaper
 
-cairn-shaper is a transistor-level readout channel for one avalanche photodiode of a PET detector module, on SKY130. A folded-cascode charge-sensitive amplifier (CSA) integrates the detector charge on a 0.3 pF MIM capacitor and is discharged by an NMOS feedback resistor. The pole-zero network is made of eight copies of the feedback resistor unit, on the same gate and well, and eight capacitor units 4% larger than the feedback capacitor, which make up for the charge that the CSA's finite gain leaves on the detector. The current it passes into the shaper is therefore eight times the detector current at every corner and amplitude. A two-stage CR-RC2 shaper turns that current into a 200 ns semi-Gaussian pulse of about 3.2 mV/fC, and a continuous-time discriminator with hysteresis flags pulses above a threshold set on a pin. The channel runs from 1.62 to 1.98 V and one 10 uA reference current, at 0 to 70 C.
+cairn-shaper is a transistor-level readout channel for one avalanche photodiode of a PET detector module, on SKY130. A folded-cascode charge-sensitive amplifier (CSA) integrates the detector charge on a 0.3 pF MIM capacitor and is discharged by an NMOS feedback resistor. The pole-zero network is made of eight copies of the feedback resistor unit, on the same gate and well, and eight capacitor units 4% larger than the feedback capacitor, which make up for the charge that the CSA's finite gain leaves on the detector. The current it passes into the shaper is therefore eight times the detector current at every corner and amplitude. A two-stage CR-RC2 shaper turns that current into a 200 ns semi-Gaussian pulse of about 3.2 mV/fC, and a continuous-time discriminator with hysteresis flags pulses above a threshold set on a pin. A zero-crossing comparator, armed by the discriminator, gives each pulse one timing edge on TOUT a fixed time after its peak, for time-of-flight. The channel runs from 1.62 to 1.98 V and one 10 uA reference current, at 0 to 70 C.
 
 ```
             Cf (1 unit)
@@ -8,9 +8,10 @@ cairn-shaper is a transistor-level readout channel for one avalanche photodiode 
           |  Mf (1)   |           Cpz (8 units)
  IN ------+---/\/\----+--[ csa ]--+----||----+
  14 pF detector           CSAOUT  |  Mpz (8)  |-- Y --[ stage A ]-- SA --[ stage B ]-- SHOUT --[ disc ]-- HIT
- + leakage                        +---/\/\----+   (virtual ground)                                 |
-                                                                                       VTH --------+
- VG     <-- [ rbias: 4 units against a poly resistor, loop amplifier ]
+ + leakage                        +---/\/\----+   (virtual ground)                  |             |
+                                                                                   |   VTH ------+
+                                                           SHOUT, R_l C_l copy --[ zc ]-- TOUT (armed by HIT)
+ VG     <-- [ rbias: two strings of four core units against poly, loop amplifier ]
  VREF, VWELL, 5 uA references <-- [ bias: cascoded mirrors, replicas of the CSA input device ] <-- IBIAS
  VBL    <-- [ follower of VREF ]
 ```
@@ -77,6 +78,7 @@ make check    # the tests: Python tests, then signoff run on every configuration
 | IN | in | detector node, 14 pF; the detector draws its signal and leakage current out of IN (APD cathode) |
 | SHOUT | out | shaped pulse, positive-going from a baseline near VREF, drives 1 pF |
 | HIT | out | CMOS output, high while SHOUT is above VTH |
+| TOUT | out | CMOS output, rises at the zero crossing of SHOUT less its R_l C_l copy for a pulse that raised HIT, falls with HIT; drives a standard-cell input |
 | VTH | in | discriminator threshold, set as a fixed step above VBL (25 mV is about 7.7 fC at 3.23 mV/fC) |
 | VBL | out | baseline reference, a buffered copy of VREF, for a threshold input of at least 1 MOhm and up to 5 pF |
 | IBIAS | in | 10 uA reference current into the channel |
@@ -91,12 +93,13 @@ The threshold is given relative to VBL because the SHOUT baseline follows VREF, 
 | csa | folded cascode, 64 pfet_01v8 input fingers, degenerated NMOS fold sink, cascodes and a 1.4 pF output MIM | 196 uA |
 | rf_unit | ten nfet_01v8_lvt W=0.42 L=15 in series, in the isolated p-well on VWELL | |
 | pznet | Cf and Mf, with eight Cpz units (4% larger than Cf) and eight Mpz units | |
-| core | csa and pznet, drawn by layout/core.py (doc/blocks/core.md) | |
+| core | csa and pznet with rbias's units and dummies in one 7 x 7 rf_unit array, drawn by layout/core.py (doc/blocks/core.md) | |
 | csa_bias, frontend | the csa's references and gate filters (schematic), and the core with them and the p-well junction | |
-| rbias | four rf_units against a poly resistor, loop amplifier driving VG | 5.4 uA |
+| rbias | two strings of four rf_units in the core's array, centred on VREF, against poly, loop amplifier driving VG | 5.4 uA |
 | ota | two-stage Miller OTA with pfet_01v8_lvt pair, sized per instance (the VBL follower alone) | 12.5 uA |
 | shaper | stage A (transimpedance on Y) and stage B (inverting), with a 1.8 pF output capacitor | 95 uA |
 | disc | lvt pair with cross-coupled loads, gain stage and inverter | 14 uA |
+| zc | R_l C_l copy of SHOUT, preamplifier, decision stage and arm comparator biased while HIT is high, TOUT latch | 5 uA |
 | bias | cascoded mirrors from IBIAS, VREF and VWELL replicas with 23 pF each | 20 uA |
 | channel | top level, instances only | |
 
