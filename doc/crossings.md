@@ -13,76 +13,78 @@ Each block's shortest bench runs once at each crossing of the specification's ra
 | sf_cold | sf | 0 C | 1.62 V | high |
 | fs_hot | fs | 70 C | 1.98 V | low |
 
-64 cases: 51 met, 0 missed, 0 failed to run, 4 recorded where no row holds, 9 not run.
+66 cases: 51 met, 3 missed, 0 failed to run, 4 recorded where no row holds, 8 not run.
 
 ## Rows
 
 | bench | crossing | figure | value | limit | verdict |
 |---|---|---|---|---|---|
-| pulse | ss_cold_high | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold and fs_hot, where the unit's saturation current and the CSA top swing are least) |
-| pulse | ff_hot_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold and fs_hot, where the unit's saturation current and the CSA top swing are least) |
-| pulse | ss_rc_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold and fs_hot, where the unit's saturation current and the CSA top swing are least) |
-| pulse | ff_rc_high | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold and fs_hot, where the unit's saturation current and the CSA top swing are least) |
-| pulse | sf_cold | undershoot_pct | 0.4377 % of peak | 0 to 1 % of peak | met |
-| pulse | sf_cold | baseline_2us_pct | 0.01486 % of peak | -0.5 to 0.5 % of peak | met |
-| pulse | sf_cold | recovery_us | 33.88 us | 0 to 40 us | met |
-| pulse | fs_hot | undershoot_pct | 0.1889 % of peak | 0 to 1 % of peak | met |
-| pulse | fs_hot | baseline_2us_pct | 0.01215 % of peak | -0.5 to 0.5 % of peak | met |
-| pulse | fs_hot | recovery_us | 10.10 us | 0 to 40 us | met |
-| pulse_small | ss_cold_high | undershoot_pct | 0.2479 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ff_hot_low | undershoot_pct | 0.3492 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ss_rc_low | undershoot_pct | 0.3004 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ff_rc_high | undershoot_pct | 0.2515 % of peak | 0 to 1 % of peak | met |
-| pulse_small | sf_cold | undershoot_pct | 0.1932 % of peak | 0 to 1 % of peak | met |
-| pulse_small | fs_hot | undershoot_pct | 0.3274 % of peak | 0 to 1 % of peak | met |
+| pulse | ss_cold_high | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
+| pulse | ff_hot_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
+| pulse | ss_rc_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
+| pulse | ff_rc_high | undershoot_pct | 0.5338 % of peak | 0 to 1 % of peak | met |
+| pulse | ff_rc_high | baseline_2us_pct | -0.005204 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | ff_rc_high | recovery_us | 35.59 us | 0 to 40 us | met |
+| pulse | sf_cold | undershoot_pct | 0.5018 % of peak | 0 to 1 % of peak | met |
+| pulse | sf_cold | baseline_2us_pct | -0.007212 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | sf_cold | recovery_us | 30.77 us | 0 to 40 us | met |
+| pulse | fs_hot | undershoot_pct | 0.1792 % of peak | 0 to 1 % of peak | met |
+| pulse | fs_hot | baseline_2us_pct | -0.03092 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | fs_hot | recovery_us | 10.97 us | 0 to 40 us | met |
+| pulse_small | ss_cold_high | undershoot_pct | 0.2054 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ff_hot_low | undershoot_pct | 0.3099 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ss_rc_low | undershoot_pct | 0.3119 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ff_rc_high | undershoot_pct | 0.2025 % of peak | 0 to 1 % of peak | met |
+| pulse_small | sf_cold | undershoot_pct | 0.1334 % of peak | 0 to 1 % of peak | met |
+| pulse_small | fs_hot | undershoot_pct | 0.3548 % of peak | 0 to 1 % of peak | met |
 | linearity | ss_cold_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | ff_hot_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | ss_rc_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | ff_rc_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | sf_cold | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
-| linearity | fs_hot | inl_pct | 0.5566 % of full scale | 0 to 1.5 % of full scale | met |
-| power | ss_cold_high | power_uw | 699.9 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
-| power | ff_hot_low | power_uw | 573.9 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
-| power | ss_rc_low | power_uw | 635.5 uW | 0 to 650 uW | met |
-| power | ff_rc_high | power_uw | 637.9 uW | 0 to 650 uW | met |
-| power | sf_cold | power_uw | 569.8 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
-| power | fs_hot | power_uw | 704.2 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
+| linearity | fs_hot | inl_pct | 0.6527 % of full scale | 0 to 1.5 % of full scale | met |
+| power | ss_cold_high | power_uw | 709.7 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
+| power | ff_hot_low | power_uw | 582.2 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
+| power | ss_rc_low | power_uw | 644.4 uW | 0 to 650 uW | met |
+| power | ff_rc_high | power_uw | 647.0 uW | 0 to 650 uW | met |
+| power | sf_cold | power_uw | 577.8 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
+| power | fs_hot | power_uw | 714.6 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
 | hits | ss_cold_high | hit_errors | 0 | exactly 0 | met |
 | hits | ff_hot_low | hit_errors | 0 | exactly 0 | met |
 | hits | ss_rc_low | hit_errors | 0 | exactly 0 | met |
 | hits | ff_rc_high | hit_errors | 0 | exactly 0 | met |
 | hits | sf_cold | hit_errors | 0 | exactly 0 | met |
 | hits | fs_hot | hit_errors | 0 | exactly 0 | met |
-| csa_loop | ss_cold_high | pm_deg | 99.70 deg | at least 60 deg | met |
-| csa_loop | ff_hot_low | pm_deg | 98.94 deg | at least 60 deg | met |
-| csa_loop | ss_rc_low | pm_deg | 98.53 deg | at least 60 deg | met |
-| csa_loop | ff_rc_high | pm_deg | 99.69 deg | at least 60 deg | met |
-| csa_loop | sf_cold | pm_deg | 99.90 deg | at least 60 deg | met |
-| csa_loop | fs_hot | pm_deg | 98.66 deg | at least 60 deg | met |
-| shaper_loop | ss_cold_high | pm_deg | 72.52 deg | at least 60 deg | met |
-| shaper_loop | ff_hot_low | pm_deg | 66.69 deg | at least 60 deg | met |
-| shaper_loop | ss_rc_low | pm_deg | 65.56 deg | at least 60 deg | met |
-| shaper_loop | ff_rc_high | pm_deg | 72.05 deg | at least 60 deg | met |
-| shaper_loop | sf_cold | pm_deg | 72.80 deg | at least 60 deg | met |
-| shaper_loop | fs_hot | pm_deg | 65.41 deg | at least 60 deg | met |
-| rbias_loop | ss_cold_high | pm_deg | 67.07 deg | at least 60 deg | met |
-| rbias_loop | ff_hot_low | pm_deg | 75.08 deg | at least 60 deg | met |
-| rbias_loop | ss_rc_low | pm_deg | 69.69 deg | at least 60 deg | met |
-| rbias_loop | ff_rc_high | pm_deg | 73.74 deg | at least 60 deg | met |
-| rbias_loop | sf_cold | pm_deg | 70.97 deg | at least 60 deg | met |
-| rbias_loop | fs_hot | pm_deg | 75.10 deg | at least 60 deg | met |
-| core | ss_cold_high | residual_pct | -0.2566 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ff_hot_low | residual_pct | 0.3600 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ss_rc_low | residual_pct | -0.2434 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ff_rc_high | residual_pct | -0.2997 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | sf_cold | residual_pct | -0.2458 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | fs_hot | residual_pct | 0.2664 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| startup | ss_cold_high | settle_us | 215.6 us | 0 to 500 us | met |
-| startup | ff_hot_low | settle_us | 177.8 us | 0 to 500 us | met |
-| startup | ss_rc_low | settle_us | 163.5 us | 0 to 500 us | met |
-| startup | ff_rc_high | settle_us | 234.6 us | 0 to 500 us | met |
-| startup | sf_cold | settle_us | 220.7 us | 0 to 500 us | met |
-| startup | fs_hot | settle_us | 174.4 us | 0 to 500 us | met |
+| csa_loop | ss_cold_high | pm_deg | 99.86 deg | at least 60 deg | met |
+| csa_loop | ff_hot_low | pm_deg | 99.10 deg | at least 60 deg | met |
+| csa_loop | ss_rc_low | pm_deg | 98.78 deg | at least 60 deg | met |
+| csa_loop | ff_rc_high | pm_deg | 99.78 deg | at least 60 deg | met |
+| csa_loop | sf_cold | pm_deg | 100.1 deg | at least 60 deg | met |
+| csa_loop | fs_hot | pm_deg | 98.84 deg | at least 60 deg | met |
+| shaper_loop | ss_cold_high | pm_deg | 73.19 deg | at least 60 deg | met |
+| shaper_loop | ff_hot_low | pm_deg | 66.67 deg | at least 60 deg | met |
+| shaper_loop | ss_rc_low | pm_deg | 66.07 deg | at least 60 deg | met |
+| shaper_loop | ff_rc_high | pm_deg | 72.61 deg | at least 60 deg | met |
+| shaper_loop | sf_cold | pm_deg | 73.49 deg | at least 60 deg | met |
+| shaper_loop | fs_hot | pm_deg | 65.49 deg | at least 60 deg | met |
+| rbias_loop | ss_cold_high | pm_deg | 64.56 deg | at least 60 deg | met |
+| rbias_loop | ff_hot_low | pm_deg | 76.47 deg | at least 60 deg | met |
+| rbias_loop | ss_rc_low | pm_deg | 76.08 deg | at least 60 deg | met |
+| rbias_loop | ff_rc_high | pm_deg | 62.97 deg | at least 60 deg | met |
+| rbias_loop | sf_cold | pm_deg | 61.84 deg | at least 60 deg | met |
+| rbias_loop | fs_hot | pm_deg | 79.59 deg | at least 60 deg | met |
+| core | ss_cold_high | residual_pct | -0.2492 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ff_hot_low | residual_pct | 0.5054 % of SA peak | -0.45 to 0.45 % of SA peak | missed |
+| core | ss_rc_low | residual_pct | 0.3014 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ff_rc_high | residual_pct | -0.2951 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | sf_cold | residual_pct | -0.2423 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | fs_hot | residual_pct | 0.4197 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| startup | ss_cold_high | settle_us | 312.5 us | 0 to 500 us | met |
+| startup | ff_hot_low | settle_us | 464.7 us | 0 to 500 us | met |
+| startup | ss_rc_low | settle_us | 538.6 us | 0 to 500 us | missed |
+| startup | ff_rc_high | settle_us | 230.1 us | 0 to 500 us | met |
+| startup | sf_cold | settle_us | 269.9 us | 0 to 500 us | met |
+| startup | fs_hot | settle_us | 519.4 us | 0 to 500 us | missed |
 
 ## Every figure
 
@@ -90,39 +92,39 @@ Every figure that the runs printed, the rows' own included, for reading the oper
 
 ### pulse
 
-| figure | sf_cold | fs_hot |
-|---|---|---|
-| peak_mv | 518.5 | 447.0 |
-| peaking_ns | 209.7 | 207.7 |
-| undershoot_pct | 0.4377 | 0.1889 |
-| baseline_2us_pct | 0.01486 | 0.01215 |
-| y_swing_mv | 47.41 | 57.90 |
-| vref_step_mv | 5.152 | 4.609 |
-| vwell_step_mv | 1.828 | 3.190 |
-| recovery_us | 33.88 | 10.10 |
-| recovered | 1.000 | 1.000 |
+| figure | ff_rc_high | sf_cold | fs_hot |
+|---|---|---|---|
+| peak_mv | 495.6 | 512.2 | 442.3 |
+| peaking_ns | 229.7 | 212.4 | 210.4 |
+| undershoot_pct | 0.5338 | 0.5018 | 0.1792 |
+| baseline_2us_pct | -0.005204 | -0.007212 | -0.03092 |
+| y_swing_mv | 48.52 | 47.05 | 57.38 |
+| vref_step_mv | 5.224 | 5.081 | 4.555 |
+| vwell_step_mv | 1.673 | 1.783 | 3.098 |
+| recovery_us | 35.59 | 30.77 | 10.97 |
+| recovered | 1.000 | 1.000 | 1.000 |
 
 ### pulse_small
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| peak_mv | 49.92 | 41.29 | 44.80 | 47.55 | 49.16 | 42.41 |
-| peaking_ns | 205.6 | 213.9 | 183.3 | 227.0 | 205.5 | 208.6 |
-| undershoot_pct | 0.2479 | 0.3492 | 0.3004 | 0.2515 | 0.1932 | 0.3274 |
-| baseline_2us_pct | 0.07636 | 0.1486 | 0.06643 | 0.1540 | 0.2213 | 0.04617 |
+| peak_mv | 51.11 | 43.30 | 43.99 | 49.29 | 50.43 | 41.72 |
+| peaking_ns | 218.9 | 228.1 | 184.3 | 240.0 | 215.5 | 209.8 |
+| undershoot_pct | 0.2054 | 0.3099 | 0.3119 | 0.2025 | 0.1334 | 0.3548 |
+| baseline_2us_pct | -0.05649 | -0.1012 | -0.1980 | 0.01430 | 0.06309 | -0.1788 |
 
 ### linearity
 
 | figure | fs_hot |
 |---|---|
-| inl_pct | 0.5566 |
-| slope_mv_fc | 2.974 |
+| inl_pct | 0.6527 |
+| slope_mv_fc | 2.941 |
 
 ### power
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| power_uw | 699.9 | 573.9 | 635.5 | 637.9 | 569.8 | 704.2 |
+| power_uw | 709.7 | 582.2 | 644.4 | 647.0 | 577.8 | 714.6 |
 
 ### hits
 
@@ -130,62 +132,67 @@ Every figure that the runs printed, the rows' own included, for reading the oper
 |---|---|---|---|---|---|---|
 | hit_errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | hits | 3.000 | 3.000 | 3.000 | 3.000 | 3.000 | 3.000 |
-| baseline_offset_mv | 7.162 | 8.726 | 6.249 | 7.561 | 7.471 | 6.467 |
+| baseline_offset_mv | 7.097 | 8.622 | 6.166 | 7.498 | 7.402 | 6.384 |
 
 ### csa_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ugf_csa_mhz | 1.524 | 1.177 | 1.294 | 1.399 | 1.473 | 1.187 |
-| dc_gain_csa_db | 65.33 | 61.76 | 62.50 | 63.92 | 61.79 | 62.52 |
-| pm_deg | 99.70 | 98.94 | 98.53 | 99.69 | 99.90 | 98.66 |
+| ugf_csa_mhz | 1.502 | 1.159 | 1.271 | 1.381 | 1.451 | 1.168 |
+| dc_gain_csa_db | 65.23 | 61.89 | 62.61 | 63.85 | 61.71 | 62.71 |
+| pm_deg | 99.86 | 99.10 | 98.78 | 99.78 | 100.1 | 98.84 |
 
 ### shaper_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| pm_stage_a_deg | 110.8 | 92.60 | 94.98 | 111.5 | 110.4 | 92.12 |
-| ugf_stage_a_mhz | 7.241 | 3.964 | 4.716 | 6.016 | 7.592 | 3.968 |
-| dc_gain_stage_a_db | 49.76 | 44.74 | 46.71 | 49.27 | 49.16 | 46.66 |
-| pm_stage_b_deg | 72.52 | 66.80 | 65.56 | 72.05 | 72.80 | 65.41 |
-| ugf_stage_b_mhz | 2.235 | 2.154 | 2.624 | 1.947 | 2.251 | 2.241 |
-| dc_gain_stage_b_db | 62.32 | 43.23 | 58.91 | 59.05 | 58.59 | 58.54 |
-| pm_buffer_deg | 82.47 | 66.69 | 66.81 | 83.00 | 82.26 | 65.49 |
-| ugf_buffer_mhz | 2.270 | 1.479 | 1.731 | 2.012 | 2.363 | 1.491 |
-| dc_gain_buffer_db | 82.90 | 70.63 | 81.88 | 81.36 | 79.11 | 83.21 |
-| pm_deg | 72.52 | 66.69 | 65.56 | 72.05 | 72.80 | 65.41 |
+| pm_stage_a_deg | 111.3 | 92.47 | 94.98 | 111.7 | 111.0 | 92.01 |
+| ugf_stage_a_mhz | 7.064 | 3.891 | 4.618 | 5.867 | 7.392 | 3.893 |
+| dc_gain_stage_a_db | 49.75 | 44.77 | 46.73 | 49.25 | 49.14 | 46.68 |
+| pm_stage_b_deg | 73.19 | 67.19 | 66.07 | 72.61 | 73.49 | 65.81 |
+| ugf_stage_b_mhz | 2.214 | 2.135 | 2.599 | 1.930 | 2.231 | 2.220 |
+| dc_gain_stage_b_db | 62.32 | 43.31 | 58.92 | 59.07 | 58.60 | 58.55 |
+| pm_buffer_deg | 82.47 | 66.67 | 66.81 | 83.00 | 82.27 | 65.49 |
+| ugf_buffer_mhz | 2.270 | 1.480 | 1.731 | 2.012 | 2.363 | 1.491 |
+| dc_gain_buffer_db | 82.90 | 70.71 | 81.88 | 81.37 | 79.13 | 83.22 |
+| pm_deg | 73.19 | 66.67 | 66.07 | 72.61 | 73.49 | 65.49 |
 
 ### rbias_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ugf_rbias_mhz | 0.09568 | 0.09725 | 0.1008 | 0.09426 | 0.1035 | 0.09182 |
-| dc_gain_rbias_db | 68.45 | 60.88 | 59.92 | 69.76 | 69.16 | 54.32 |
-| pm_deg | 67.07 | 75.08 | 69.69 | 73.74 | 70.97 | 75.10 |
-| r0_mohm | 7.464 | 5.852 | 5.371 | 8.127 | 7.696 | 5.658 |
-| tau_f_us | 2.537 | 1.539 | 1.413 | 2.762 | 2.615 | 1.488 |
-| vg_v | 1.554 | 1.312 | 1.516 | 1.339 | 1.075 | 1.809 |
-| vg_headroom_v | 0.4259 | 0.3081 | 0.2837 | 0.4608 | 0.5455 | 0.1710 |
-| isat_na | 12.69 | 21.48 | 26.26 | 10.24 | 10.90 | 25.65 |
+| ugf_rbias_mhz | 0.008077 | 0.008593 | 0.009802 | 0.007466 | 0.008482 | 0.008302 |
+| dc_gain_rbias_db | 76.60 | 71.64 | 70.39 | 77.96 | 78.16 | 65.57 |
+| pm_deg | 64.56 | 76.47 | 76.08 | 62.97 | 61.84 | 79.59 |
+| r0_mohm | 7.363 | 5.986 | 5.469 | 7.975 | 7.459 | 5.825 |
+| tau_f_us | 2.502 | 1.574 | 1.438 | 2.710 | 2.535 | 1.532 |
+| vg_v | 1.557 | 1.306 | 1.511 | 1.343 | 1.081 | 1.800 |
+| vg_headroom_v | 0.4225 | 0.3135 | 0.2887 | 0.4570 | 0.5394 | 0.1797 |
+| isat_na | 13.00 | 20.60 | 25.38 | 10.57 | 11.49 | 24.27 |
+| drop_mv | 86.68 | 66.67 | 65.11 | 85.93 | 89.82 | 64.56 |
+| offset_pct | -0.4633 | -0.9554 | -0.6712 | -0.6852 | -0.5779 | -0.8594 |
+| sink_pct | -0.005189 | -0.006862 | -0.005312 | -0.007002 | -0.007142 | -0.005742 |
+| centre_mv | -4.421 | -2.248 | -2.378 | -3.737 | -0.8770 | -4.275 |
+| string_pct | -2.809 | -1.170 | -0.9871 | -2.975 | -0.9454 | -1.765 |
 
 ### core
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| residual_15fc_pct | -0.1505 | 0.3600 | -0.2434 | 0.1290 | 0.1437 | 0.2664 |
-| csa_step_15fc_mv_fc | 2.550 | 3.017 | 2.997 | 2.584 | 2.553 | 3.002 |
-| sa_peak_15fc_mv | 30.60 | 23.87 | 25.02 | 29.58 | 30.39 | 23.83 |
-| shout_peak_15fc_mv | 50.27 | 41.32 | 44.81 | 48.01 | 49.88 | 42.31 |
-| residual_150fc_pct | -0.2566 | -0.06692 | -0.06816 | -0.2997 | -0.2458 | -0.07679 |
-| csa_step_150fc_mv_fc | 2.717 | 3.334 | 3.296 | 2.736 | 2.723 | 3.295 |
-| sa_peak_150fc_mv | 327.5 | 252.8 | 266.0 | 316.5 | 323.8 | 253.6 |
-| shout_peak_150fc_mv | 511.3 | 416.9 | 464.5 | 495.3 | 511.4 | 441.7 |
-| residual_pct | -0.2566 | 0.3600 | -0.2434 | -0.2997 | -0.2458 | 0.2664 |
+| residual_15fc_pct | -0.09712 | 0.5054 | 0.3014 | 0.1199 | 0.1394 | 0.4197 |
+| csa_step_15fc_mv_fc | 2.572 | 3.067 | 3.050 | 2.597 | 2.562 | 3.059 |
+| sa_peak_15fc_mv | 30.29 | 23.56 | 24.64 | 29.30 | 30.06 | 23.53 |
+| shout_peak_15fc_mv | 49.25 | 40.43 | 43.68 | 47.10 | 48.86 | 41.38 |
+| residual_150fc_pct | -0.2492 | -0.05203 | -0.05685 | -0.2951 | -0.2423 | -0.05745 |
+| csa_step_150fc_mv_fc | 2.723 | 3.363 | 3.333 | 2.737 | 2.723 | 3.335 |
+| sa_peak_150fc_mv | 325.7 | 251.5 | 263.9 | 314.9 | 321.9 | 252.0 |
+| shout_peak_150fc_mv | 499.9 | 412.1 | 453.9 | 485.3 | 499.5 | 432.0 |
+| residual_pct | -0.2492 | 0.5054 | 0.3014 | -0.2951 | -0.2423 | 0.4197 |
 
 ### startup
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| settle_us | 215.6 | 177.8 | 163.5 | 234.6 | 220.7 | 174.4 |
-| vg_settle_us | 119.7 | 115.7 | 117.8 | 111.3 | 119.9 | 130.1 |
-| shout_settle_us | 215.6 | 177.8 | 163.5 | 234.6 | 220.7 | 174.4 |
+| settle_us | 312.5 | 464.7 | 538.6 | 230.1 | 269.9 | 519.4 |
+| vg_settle_us | 312.5 | 464.7 | 538.6 | 210.7 | 269.9 | 519.4 |
+| shout_settle_us | 219.0 | 201.2 | 200.9 | 230.1 | 168.0 | 197.7 |
