@@ -275,11 +275,14 @@ come from the runs named there: schematic unless the extracted core is named.
      - rbias compares two strings of four core units, centred on VREF by a
        matched poly level shift, with 2 R0 of poly at a 76 mV drop, with a
        pair twice as large and sinks four times larger. R0 spreads 1.2%
-       sigma over 30 samples at tt (was 5.6%). I_sat at the crossing reached
+       sigma over 30 samples at tt (was 5.6%; 1.4% in the sign-off of
+       2d9f734). I_sat at the crossing reached
        10.6 nA, not the 11.3 nA aimed for (three attempts in
-       doc/notes/rf_unit-weakest-crossing-recovery.md), so the row over
-       mismatch stays listed and the datasheet states the rate that holds
-       there.
+       doc/notes/rf_unit-weakest-crossing-recovery.md), but with R0's
+       smaller spread the full-scale pulse clears there in 35.6 us, and in
+       30.7 to 39.7 us over 30 samples (``signoff run
+       signoff/weakest_crossing.toml`` on fd18fba). The datasheet states
+       the rate that holds there.
      - ``recovery_weakest`` and ``recovery_weakest_mismatch`` in
        signoff/weakest_crossing.toml; ``rbias_loop`` prints R0's parts
        (offset_pct, sink_pct, centre_mv, string_pct)
@@ -350,7 +353,7 @@ come from the runs named there: schematic unless the extracted core is named.
        sinks are four times larger, and the comparison drop is 76 mV.
        Lifting VWELL and lengthening the unit were tried and could not reach
        11.3 nA within 0.15 V of VG headroom at fs, 70 C.
-     - ``recovery_weakest_mismatch`` (listed with its best figure),
+     - ``recovery_weakest_mismatch`` (met, 39.7 us in the slowest sample),
        ``rbias_loop`` R0 and its parts over 30 samples
    * - DR33
      - No block run supplied the model's large-signal pulse shape, because

@@ -54,7 +54,7 @@ With rbias's present strings (doc/blocks/rbias.md), on the extracted core, the f
 
 (`signoff sim signoff/channel.toml rbias_loop --corner tt` and `signoff sim crossings/crossings.toml rbias_loop --corner NAME --samples 0`, recovery from the pulse bench.) Across 30 mismatch samples at tt R0 spreads from 6.53 to 6.82 MOhm (sigma 1.2%) and I_sat from 15.3 to 16.4 nA (sigma 0.31), against 5.86 to 7.53 MOhm and 12.8 to 19.6 nA with the former rbias.
 
-At ff, 27 C, 1.8 V with R and C high, 30 mismatch samples of the full-scale pulse recover in 30.3 to 42.5 us (sigma 2.8), 2 of them beyond 40 us (`signoff sim signoff/weakest_crossing.toml pulse --corner ff_rc_high --samples 30 -j 3`), against 28.3 to 56.6 us and 12 of 30 with the former rbias. The worst sample's recovery corresponds to a net discharge of 4.6 nA, so at that crossing the CSA holds a mean signal current up to about 4.6 nA over mismatch: 30 kHz of 150 fC pulses or 46 kHz of 100 fC pulses. The attempts to raise I_sat there to 11.3 nA are in ../notes/rf_unit-weakest-crossing-recovery.md.
+At ff, 27 C, 1.8 V with R and C high, 30 mismatch samples of the full-scale pulse recover in 30.3 to 42.5 us (sigma 2.8), 2 of them beyond 40 us (`signoff sim signoff/weakest_crossing.toml pulse --corner ff_rc_high --samples 30 -j 3`), against 28.3 to 56.6 us and 12 of 30 with the former rbias. The worst sample's recovery corresponds to a net discharge of 4.6 nA, so at that crossing the CSA holds a mean signal current up to about 4.6 nA over mismatch: 30 kHz of 150 fC pulses or 46 kHz of 100 fC pulses. The attempts to raise I_sat there to 11.3 nA are in ../notes/rf_unit-weakest-crossing-recovery.md. On the final circuit, with the 7 x 7 array and the timing path (`signoff run signoff/weakest_crossing.toml` on fd18fba, extracted core), they recover in 30.7 to 39.7 us, all within the row.
 
 In 30 mismatch samples of the pulse bench at tt (`signoff sim signoff/channel.toml pulse --corner tt`) the recovery spreads from 13.9 to 22.2 us and the undershoot from 0.22 to 0.30%.
 

@@ -1,6 +1,6 @@
 # Zero-crossing timing (zc)
 
-The zc block gives each pulse that raised HIT one rising edge on TOUT, at the zero crossing of SHOUT less a low-pass copy of itself. The copy is SHOUT through R_l (res_high_po, 62 kOhm) onto C_l (MIM, 1.5 pF), which with the comparator's input capacitance gives a little over 100 ns. Their difference is a bipolar pulse whose zero falls about 100 ns after the peak of SHOUT. A PET scanner pairs events by that time, so what matters is how little it moves with the charge (walk) and with noise (jitter).
+The zc block gives each pulse that raised HIT one rising edge on TOUT, at the zero crossing of SHOUT less a low-pass copy of itself. The copy is SHOUT through R_l (res_high_po, 93 kOhm) onto C_l (MIM, 1.0 pF), which with the comparator's input capacitance gives a little over 100 ns. Their difference is a bipolar pulse whose zero falls about 100 ns after the peak of SHOUT. A PET scanner pairs events by that time, so what matters is how little it moves with the charge (walk) and with noise (jitter).
 
 A preamplifier, always on, compares SHOUT with its copy. A decision stage and an arm comparator run only while HIT is high. A latch of a few transistors turns their outputs into TOUT. There is no standard-cell logic in the block.
 
@@ -8,7 +8,7 @@ A preamplifier, always on, compares SHOUT with its copy. A decision stage and an
 
 The preamplifier is a pfet_01v8_lvt pair of 480 um2 per device (W=96 L=5) with its wells on the tail, 4 uA of tail current and res_high_po_0p35 loads of about 230 kOhm (LOAD_S on the SHOUT side, LOAD_C on the copy side). Its gain is about 5.5 on a pulse and it lags SHOUT less its copy by about 37 ns (timing bench at tt). The pair sets the comparator's offset, about 0.7 mV sigma from the kit's mismatch figure for this area. The load resistors match to about 0.1 %, which adds less than 0.1 mV.
 
-When HIT rises, two PMOS switches in the sources of the decision stage's 20 uA tail and of the arm comparator's 4 uA tail close. The decision stage is a W=16 L=1 lvt pair on the load nodes with an NMOS mirror. Its output DECIDE swings from VSS to about 1 V, and a 4 uA current-source inverter (SWING) turns that into a full swing. ZC is high while SHOUT stands above its copy. A 1 uA standby current keeps the decision stage's tail near its operating point, and the switch sits between VDD and the tail device, so that its own current limits the inrush (see ../notes/zc-switch-on.md). While HIT is low DECIDE is held at VSS.
+When HIT rises, two PMOS switches in the sources of the decision stage's 20 uA tail and of the arm comparator's 4 uA tail close. The decision stage is a W=16 L=1 lvt pair on the load nodes with an NMOS mirror. Its output DECIDE swings from VSS to about 1 V, and a 4 uA current-source inverter (SWING) turns that into a full swing. ZC is high while SHOUT stands above its copy. A 1 uA standby current keeps the decision stage's tail near its operating point, and the switch sits between VDD and the tail device, so that its own current limits the inrush (see ../notes/zc-switch-on.md). While HIT is low DECIDE is held at VSS. The tail switches and the two reset devices of DECIDE and AOUT take SLOW_B, an inverted HIT whose weak pull-up makes it rise over a few hundred ns, while its wide pull-down switches the stages on at once. Switched off hard, the 24 uA kicked SHOUT about 3 mV down as HIT fell, which doubled the undershoot after 150 fC at ss (0.96 % against 0.45 %, see ../notes/zc-shout-load.md).
 
 The arm comparator is a matched W=5.4 L=1 pair whose NMOS mirror is 1.8 to 1, so ZA rises only once the load nodes stand about 20 mV apart, about 4 mV of SHOUT over its copy. Real pulses give 16 mV or more at the discriminator's firing point and 26 mV at 15 fC. A slow drift of SHOUT, as at start-up, gives less than 2 mV.
 
@@ -38,42 +38,30 @@ At idle the block draws the preamplifier's 4 uA and the 1 uA standby of the deci
 
 Walk is the TOUT time after the charge at 50 fC less that at 150 fC, and the bench splits it into three terms that add with their signs. The crossing term is the same difference of the zero crossings themselves. The offset term is the preamplifier's input offset (its idle output over its gain) crossed at a different time on each slope. The delay term is the rest, the comparator's own delay on each ramp.
 
-The crossing term is set by the shape of SHOUT and by how the copy loads it. Stage B pulls SHOUT up with 40 uA, and a full-scale pulse already rises at the slew limit, so every uA drawn into the copy delays the 150 fC peak and its crossing. With C_l at 5 pF and R_l at 19 kOhm the copy drew up to 13 uA and the crossing term at tt was -9.3 ns. At 1.5 pF and 62 kOhm it is -2.2 ns. A smaller C_l leaves more of the copy's time constant to the pair's input capacitance, which changes as the pair steers (see ../notes/zc-copy-capacitance.md and ../notes/zc-walk-isolated.md).
+The crossing term is set by the shape of SHOUT and by how the copy loads it. Stage B pulls SHOUT up with 40 uA, and a full-scale pulse already rises near the slew limit, so every uA drawn into the copy delays the 150 fC peak and its crossing. With C_l at 5 pF and R_l at 19 kOhm the copy drew up to 13 uA, the crossing term at tt was -9.3 ns and the 150 fC pulse peaked 232 ns after the charge, outside the 190 to 210 ns of the peaking row. The copy is now 1 pF on 93 kOhm, and stage B's output capacitor went from 1.8 to 1.2 pF to hold the peaking time. A smaller C_l leaves more of the copy's time constant to the pair's input capacitance, which changes as the pair steers (see ../notes/zc-copy-capacitance.md, ../notes/zc-walk-isolated.md and ../notes/zc-shout-load.md).
 
 ## Results
 
-All figures are from `signoff sim signoff/channel.toml timing --corner CORNER --samples 0` (schematic blocks, extracted core), with 5 nA of leakage and every charge run from the idle operating point.
+The figures below come from the timing bench in the sign-off of a clean clone of 2d9f734 (run S2 of the datasheet, schematic blocks, extracted core), with 5 nA of leakage and every charge run from the idle operating point. That commit has the 1 pF copy on 93 kOhm, stage B's 1.2 pF output capacitor and the slow switch-off.
 
 | figure | tt | ss | ff |
 |--------|----|----|----|
-| walk, 50 to 150 fC (ns) | -0.68 | -0.14 | -2.11 |
-| crossing term (ns) | -2.17 | -4.54 | -0.70 |
-| offset term (ns) | 0.00 | 0.00 | 0.00 |
-| delay term (ns) | 1.48 | 4.39 | -1.41 |
-| crossing after the charge, 50 and 150 fC (ns) | 309.7, 311.9 | 328.2, 332.7 | 298.1, 298.8 |
-| delay at 150 fC (ns) | 39.9 | 37.3 | 42.9 |
-| preamplifier lag (ns) | 37.8 | 34.7 | 47.5 |
-| noise of SHOUT less its copy (mV rms) | 0.293 | 0.290 | 0.290 |
-| jitter at 100 fC (ns rms) | 0.258 | 0.250 | 0.282 |
-| wrong TOUT edges | 0 | 0 | 0 |
-| TOUT edges through start-up | 0 | 0 | 0 |
-| preamplifier offset (mV) | 0.00 | 0.00 | 0.00 |
-| TOUT after the charge at 100 fC (ns) | 348.6 | 365.5 | 338.9 |
-| idle_margin_sigma | 0.004 | 0.010 | 0.002 |
-| channel idle power (uW) | 646.5 | 578.2 | 715.9 |
-| channel mean power, 40 kHz of 100 fC (uW) | 647.7 | 579.3 | 717.3 |
+| walk, 50 to 150 fC (ns) | 3.47 | 4.79 | 0.94 |
+| crossing term (ns) | 1.57 | -0.25 | 2.20 |
+| offset term (ns) | -0.01 | -0.01 | 0.00 |
+| delay term (ns) | 1.91 | 5.04 | -1.26 |
+| delay at 150 fC (ns) | 40.1 | 37.4 | 43.1 |
+| noise of SHOUT less its copy (mV rms) | 0.267 | 0.266 | 0.263 |
+| jitter at 100 fC (ns rms) | 0.28 | 0.26 | 0.31 |
+| wrong TOUT edges | 0 | 0 | 1 |
+| TOUT edges through start-up | 0 | 0 | 1 |
+| TOUT after the charge at 100 fC (ns) | 355.6 | 372.4 | 346.0 |
+| channel idle power (uW) | 646.1 | 577.8 | 715.4 |
+| channel mean power, 40 kHz of 100 fC (uW) | 647.5 | 579.0 | 717.1 |
 
-Walk is met at the three corners and jitter everywhere. The block was not rerun over mismatch with these values. The last 30-sample run (`signoff sim signoff/channel.toml timing --corner tt --samples 30 -j 2`) had C_l at 5 pF and its pulses 2.5 us apart, so that they piled up on the CSA output. It gave walk from -7.28 to 11.48 ns, 3 samples outside 8 ns, 0 to 2 wrong TOUT edges in 11 samples (7 of them one edge through start-up) and an offset sigma of 0.89 mV, above the 0.7 mV aimed for because the load resistors and the decision stage add to the pair's share. Those rows stay in signoff/pending until the 30-sample run is repeated.
+Walk is met at the three corners and jitter everywhere. At ff the start-up ramp gives one TOUT edge (../notes/zc-startup.md), which is listed in signoff/pending with the rows over mismatch. Over 30 mismatch samples at tt (same run) walk spans -0.7 to 9.1 ns with one sample outside 8 ns, five samples give wrong TOUT edges (three through start-up), the offset has 0.82 mV sigma and TOUT at 100 fC spreads by 2.2 ns sigma.
 
-With the timing path on, the rows it can disturb were rerun at one corner each with `signoff sim signoff/channel.toml BENCH --corner CORNER --samples 0` (schematic blocks, extracted core), with C_l at 1.5 pF. The shaper's loop was run before ZA's gating changed, which does not touch SHOUT. They were not rerun over mismatch or at the crossings.
-
-| row | corner | with the timing path | before (README) |
-|-----|--------|----------------------|-----------------|
-| shaper phase margin, worst loop (stage B) | ff | 64.4 deg | 65 deg |
-| INL, 15 to 150 fC | ss | 0.52 % | 0.14 % |
-| ENC at 14 pF | ff | 1131 e, of which zc 34 e | 1164 e |
-| power | tt | 646.5 uW | 637 uW |
-| hits, and at the supply and temperature ends | tt | 0 wrong hits | 0 |
+The rows that the timing path can disturb hold in the same sign-off: peaking 207.9 ns at tt, undershoot after 150 fC 0.42, 0.48 and 0.21 % at tt, ss and ff, INL 0.46 to 0.77 %, ENC 1139 e at ff (of which zc 38 e), the shaper's worst phase margin 65.9 deg at ff, power 646.1 uW at tt, and no wrong hit in any hits row.
 
 ## Delay window
 

@@ -7,3 +7,5 @@ At ff, 27 C, 1.8 V with R and C high the feedback unit saturates at the least cu
 3. The unit lengthened with the new rbias (rbias_loop, schematic core): 160 um gives 11.09 nA at the crossing and 0.158 V of VDD - VG at fs, 70 C, 1.98 V with R low, and 165 um gives 11.35 nA and 0.148 V. The 11.3 nA and 0.15 V cannot both be met by the length, and VSG(M1), the other lever, was not changed.
 
 The unit stays at 150 um, and the mismatch row of signoff/weakest_crossing.toml stays on the pending list with its best figure, 42.5 us.
+
+On the final circuit (the 7 x 7 array, the timing path, fd18fba) `signoff run signoff/weakest_crossing.toml` gave 35.6 us nominally and 30.7 to 39.7 us over the 30 samples, so both recovery rows are met although I_sat stays at 10.6 nA: the smaller spread of R0 was enough.

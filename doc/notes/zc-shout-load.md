@@ -15,3 +15,12 @@ Two causes were found with `signoff sim signoff/channel.toml pulse` on scratch c
   undershoot at ss was 0.446%. Their tail switch and the two reset devices now take SLOW_B,
   which a weak pull-up raises over a few hundred ns, while the wide pull-down keeps the
   switch-on fast. Undershoot is 0.42% at tt and 0.48% at ss again.
+
+The switch-on kicks SHOUT too. At ss the 15 fC pulse peaks at 50.22 mV, 220 ns after the
+charge, against 48.26 mV and 209 ns with the switched stages held on (pulse_small on scratch
+copies of fd18fba). That is 4% of a small pulse and 0.4% of full scale, inside the INL row, but
+the model, which has no such kick, then misses its 15 fC row at ss by 2.56% against 2%. Slowing
+the switch-on would spread the same charge over a time still far shorter than the shaping, and
+must settle before a 15 fC crossing. The levers left are isolating the decision stage's gates
+from the preamplifier's loads (a cascode or a buffer) or keeping more standby current in the
+tails, and neither has been tried yet.

@@ -29,3 +29,5 @@ The same run at ff gave one TOUT edge through start-up (timing_edges missed). It
 | HIT delay resistor l=600, ZA enabled by an inverter after HIT_LATE | signoff | 0 wrong edges, walk -2.11 |
 
 The long delay removed the start-up edge but every pulse then gave TOUT about 30 ns after HIT. ZA was enabled by HIT_LB, one inverter ahead of HIT_LATE, and ZC_B is held high while HIT_LATE is low, so with the arm comparator settled the arm latch was set while ZC_B still stood high. ZA is now enabled by HIT_LATE_B, an inverter after HIT_LATE, so ARM cannot be set before ZC_B follows SWING. The delay resistor at l=600 makes HIT_LATE rise 14.2 ns after HIT at tt and 12.4 ns at ff (scratch runs of a 50 fC pulse), past the AOUT overshoot.
+
+The peaking row then missed at tt with the 1.5 pF copy, and the copy went to 1 pF on 93 kOhm with stage B's output capacitor at 1.2 pF (zc-shout-load.md).
