@@ -309,7 +309,9 @@ come from the runs named there: schematic unless the extracted core is named.
        figures at tt as before (496.4 mV, 0.395% undershoot, 18.95 us;
        three hits with a 6.9 mV baseline offset).
      - The bench-time table that ``make signoff`` prints in the CI log, and
-       the CI total
+       the CI total. With the timing bench (about 270 s a run over 36 runs)
+       and the model's stage B replays, make check is still over 30 minutes
+       on 8 cores, and that is listed in signoff/pending (ci-time)
    * - DR29
      - The zero crossing itself walks 2.8, 5.2 and 1.8 ns from 45 to
        150 fC at tt, ss and ff, and a comparator offset moves the switching
