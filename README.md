@@ -48,7 +48,10 @@ Every figure below comes from the `signoff run` of each configuration in signoff
 | start-up after a 10 us ramp | at most 500 us | 391 us | 245 us | 400 us | extracted core |
 | model peak against transistors, 150 fC | at most 2 % | 0.29 % | 0.79 % | 0.87 % | model against extracted core |
 | model peak against transistors, 15 fC, no leakage | at most 2 % | 1.51 % | 2.56 %, missed | 0.63 % | model against extracted core |
-@RATEROWS@
+| pulse peaks of a 40 kHz train of 100 fC, model against transistors | at most 2.73 % | not measured in S2 | | | model against extracted core |
+| the train's own part of that difference | at most 2.06 % | not measured in S2 | | | model against extracted core |
+| SHOUT level before each pulse, model against transistors | at most 1.27 % | not measured in S2 | | | model against extracted core |
+| spread of clean pulses' peaks, model against transistors | at most 0.68 % rms | not measured in S2 | | | model against extracted core |
 | TOUT walk, 50 to 150 fC | within 8 ns | 3.5 ns | 4.8 ns | 0.9 ns | extracted core |
 | TOUT walk, 30 mismatch samples | within 8 ns | -0.7 to 9.1 ns, 1 outside | | | extracted core |
 | TOUT jitter at 100 fC | at most 1 ns rms | 0.28 ns | 0.26 ns | 0.31 ns | extracted core |
@@ -57,7 +60,7 @@ Every figure below comes from the `signoff run` of each configuration in signoff
 | ENC stretch | at most 800 e | 936 e | 832 e | 1139 e | extracted core |
 | undershoot stretch | at most 0.3 % | 0.42 % | 0.48 % | 0.21 % | extracted core |
 
-The peaking time is a row at tt only; the same bench gives 214.6 ns at ss and 207.6 ns at ff. The replica residual, the 15 fC model row, the rate, timing and weakest-crossing rows are the project's own, with their limits derived in signoff/channel.toml where they are not the specification's. Three rows miss and are listed in signoff/pending with their causes: the replica residual at ff, the 15 fC model row at ss (the timing comparator's switch-on kicks SHOUT, doc/notes/zc-shout-load.md), one TOUT edge through the start-up ramp at ff, while recovery at the weakest crossing is now met in every mismatch sample.
+The peaking time is a row at tt only; the same bench gives 214.6 ns at ss and 207.6 ns at ff. The replica residual, the 15 fC model row, the rate, timing and weakest-crossing rows are the project's own, with their limits derived in signoff/channel.toml where they are not the specification's. The rate bench of S2 did not finish within the 30 minutes that a run may take by default, on a machine shared with other simulations, so its four rows gave no value there; the bench now may take 90 minutes. Before the timing path was merged, the same bench gave 1.57, 0.47, 1.02 and 0.06 % against these limits (`signoff sim signoff/channel.toml rate --corner tt` on the merge of the model branch, extracted core). Three rows miss and are listed in signoff/pending with their causes: the replica residual at ff, the 15 fC model row at ss (the timing comparator's switch-on kicks SHOUT, doc/notes/zc-shout-load.md), one TOUT edge through the start-up ramp at ff, while recovery at the weakest crossing is now met in every mismatch sample.
 
 Other figures of the same run: 491 mV peak at 150 fC at tt (3.18 mV/fC from the gain bench), R0 of 6.69 MOhm and tau_f of 2.01 us at tt (rbias_loop), the feedback unit's saturated current of 15.7, 13.6 and 20.1 nA at tt, ss and ff with VG 0.39, 0.42 and 0.32 V below VDD, and Y moving 52 mV at full scale at tt. Across the 30 mismatch samples of rbias_loop at tt, R0 spans 6.46 to 6.92 MOhm (sigma 1.4 %, against 5.6 % with the first rbias), and rbias_loop prints its parts: the amplifier's offset, the sinks' ratio, the strings' centre against VREF and the strings' units against a unit at VREF. The drawn core has no DRC error in Magic or KLayout, matches its schematic in netgen with 527 devices, covers 47900 um2 and carries 9009 fF of extracted wiring.
 

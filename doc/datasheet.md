@@ -93,7 +93,10 @@ All rows are the specification's rows and the project's own, as held by signoff/
 | start-up after a 10 us ramp | at most 500 us | 391 us | 245 us | 400 us | extracted core |
 | model peak against the transistors, 150 fC | at most 2 % | 0.29 % | 0.79 % | 0.87 % | model against extracted core |
 | model peak against the transistors, 15 fC, no leakage | at most 2 % | 1.51 % | 2.56 %, missed | 0.63 % | model against extracted core |
-@RATEROWS@
+| pulse peaks of a 40 kHz train of 100 fC, model against transistors | at most 2.73 % | not measured in S2 | | | model against extracted core |
+| the train's own part of that difference | at most 2.06 % | not measured in S2 | | | model against extracted core |
+| SHOUT level before each pulse, model against transistors | at most 1.27 % | not measured in S2 | | | model against extracted core |
+| spread of clean pulses' peaks, model against transistors | at most 0.68 % rms | not measured in S2 | | | model against extracted core |
 | TOUT walk, 50 to 150 fC | within 8 ns | 3.5 ns | 4.8 ns | 0.9 ns | extracted core |
 | TOUT walk, 30 mismatch samples | within 8 ns | -0.7 to 9.1 ns, 1 outside | | | extracted core |
 | TOUT jitter at 100 fC | at most 1 ns rms | 0.28 ns | 0.26 ns | 0.31 ns | extracted core |
@@ -102,7 +105,7 @@ All rows are the specification's rows and the project's own, as held by signoff/
 | ENC, stretch | at most 800 e | 936 e | 832 e | 1139 e | extracted core |
 | undershoot after 150 fC, stretch | at most 0.3 % | 0.42 % | 0.48 % | 0.21 % | extracted core |
 
-The two stretch rows are missed and gate nothing. The peaking time is held at tt only; the same bench gives 214.6 ns at ss and 207.6 ns at ff. The replica residual row is the project's own, with its limit derived in signoff/channel.toml from the 1 % undershoot row. It misses at ff, where the 15 fC tail is +0.47 % of the SA peak, and it is listed in signoff/pending while its cause is found (doc/notes/core-residual-fast-low-supply.md). The rate and timing rows, the recovery rows at the weakest crossing and the 15 fC model row are the project's own too.
+The two stretch rows are missed and gate nothing. The peaking time is held at tt only; the same bench gives 214.6 ns at ss and 207.6 ns at ff. The replica residual row is the project's own, with its limit derived in signoff/channel.toml from the 1 % undershoot row. It misses at ff, where the 15 fC tail is +0.47 % of the SA peak, and it is listed in signoff/pending while its cause is found (doc/notes/core-residual-fast-low-supply.md). The rate and timing rows, the recovery rows at the weakest crossing and the 15 fC model row are the project's own too. The rate bench of S2 did not finish within the 30 minutes that a run may take by default, on a machine shared with other simulations, so its four rows gave no value there; the bench now may take 90 minutes. Before the timing path was merged, the same bench gave 1.57, 0.47, 1.02 and 0.06 % against these limits (`signoff sim signoff/channel.toml rate --corner tt` on the merge of the model branch, extracted core).
 
 Further figures of S2, all on the extracted core:
 
