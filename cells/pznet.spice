@@ -3,15 +3,18 @@
 * MIM units of Cf and of the eight Cpz
 * The CSA's DC gain A is held near 62 dB by the network's own load (R0/9 on OUT), so a
 * charge Cdet/A stays on the 14 pF detector and follows OUT, and the CSA tail decays as
-* R0 (Cf + Cdet/A), 3 to 4% slower than R0 Cf. Each Cpz unit is 4% larger in area to
-* put the zero there too (the core bench's residual at 15 fC was 0.2 to 0.6% of the SA
-* peak with equal units). The cancellation is therefore set for a 14 pF detector.
+* R0 (Cf + Cdet/A), 3 to 4% slower than R0 Cf. The same finite loop gain leaves a short
+* positive tail at SA about 1 us after the peak, largest at ff and 70 C, which no zero
+* can cancel. Each Cpz unit is 7.7% larger in area than Cf, past the 3 to 4%, so the
+* slow tail goes slightly negative and balances that early one inside the core_residual
+* window at every corner (doc/notes/core-residual-fast-low-supply.md). The cancellation
+* is therefore set for a 14 pF detector.
 .subckt cf_unit A B
 XC A B sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF, 2 fF/um2 plus fringe
 .ends cf_unit
 
 .subckt cpz_unit A B
-XC A B sky130_fd_pr__cap_mim_m3_1 w=12.34 l=12.34 $ 4% more area than cf_unit, same array
+XC A B sky130_fd_pr__cap_mim_m3_1 w=12.56 l=12.56 $ 7.7% more area than cf_unit, same array
 .ends cpz_unit
 
 .subckt pznet IN OUT Y VG VWELL VDD R1A R1B R2A R2B R3A R3B R4A R4B
@@ -27,14 +30,14 @@ XMF OUT IN VG VWELL rf_unit $ R0 = 6.67 MOhm, 2 us with Cf
 XMH IN IN OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off in operation, charges IN at start-up
 
 * pole-zero network, 8 x the feedback
-XCPZ1 OUT Y cpz_unit $ Cf unit and 4%
-XCPZ2 OUT Y cpz_unit $ Cf unit and 4%
-XCPZ3 OUT Y cpz_unit $ Cf unit and 4%
-XCPZ4 OUT Y cpz_unit $ Cf unit and 4%
-XCPZ5 OUT Y cpz_unit $ Cf unit and 4%
-XCPZ6 OUT Y cpz_unit $ Cf unit and 4%
-XCPZ7 OUT Y cpz_unit $ Cf unit and 4%
-XCPZ8 OUT Y cpz_unit $ Cf unit and 4%
+XCPZ1 OUT Y cpz_unit $ Cf unit and 7.7%
+XCPZ2 OUT Y cpz_unit $ Cf unit and 7.7%
+XCPZ3 OUT Y cpz_unit $ Cf unit and 7.7%
+XCPZ4 OUT Y cpz_unit $ Cf unit and 7.7%
+XCPZ5 OUT Y cpz_unit $ Cf unit and 7.7%
+XCPZ6 OUT Y cpz_unit $ Cf unit and 7.7%
+XCPZ7 OUT Y cpz_unit $ Cf unit and 7.7%
+XCPZ8 OUT Y cpz_unit $ Cf unit and 7.7%
 XMPZ1 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ2 OUT Y VG VWELL rf_unit $ Mf unit
 XMPZ3 OUT Y VG VWELL rf_unit $ Mf unit

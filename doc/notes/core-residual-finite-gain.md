@@ -15,3 +15,5 @@ The CSA's DC gain A is about 62 to 64 dB (csa_loop.dc_gain_csa_db: 63.8 dB at tt
 ## Fix
 
 Each Cpz unit is 12.34 x 12.34 um, 4% more area than the Cf unit, in the same array and with the same wiring. The zero then sits near R0 (Cf + Cdet/A) at the middle of its corner spread. The cancellation is set for the 14 pF detector of the specification. The larger Cpz raises the channel's gain by about 3% and its 150 fC undershoot to 0.45% at ss (pulse bench, extracted core), and the fault that drops one Mpz unit now moves the core residual to -0.50 to -0.70% at tt, ss and ff, outside the row.
+
+The oversize was later raised to 7.7% (12.56 um units), because the same finite loop gain also leaves an early positive tail at ff that no zero cancels, and the slow tail now balances it (core-residual-fast-low-supply.md).
