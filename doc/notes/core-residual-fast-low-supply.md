@@ -75,7 +75,13 @@ the extracted core:
 | peaking time (pulse) | 209.3 ns | 216.4 ns | 209.0 ns |
 | csa_loop phase margin | 99.7 deg | 100.4 deg | 98.9 deg |
 
-The row now holds with about 0.14% to spare. At tt the linearity bench gives an INL of
+The row now holds with about 0.14% to spare at the corners. At the other crossings of crossings/crossings.toml
+the core residual is -0.299% (ss_cold_high), -0.312% (ss_rc_low), -0.337% (ff_rc_high),
+-0.286% (sf_cold) and -0.334% (fs_hot), against -0.25, +0.30, -0.30, -0.24 and +0.42% in
+doc/crossings.md, and the undershoot after 15 fC there is 0.28 to 0.53%. The full-scale
+pulse undershoots by 0.58, 0.55 and 0.27% at ff_rc_high, sf_cold and fs_hot (0.53, 0.50 and
+0.18% before) and recovers in 35.6, 30.8 and 11.0 us (`signoff sim crossings/crossings.toml
+BENCH --corner NAME --samples 0`, extracted core). At tt the linearity bench gives an INL of
 0.68% and the gain bench 3.25 mV/fC. The 150 fC peak at tt is 502 mV.
 
 The cost is in the rows the slow tail reaches. Against the sign-off of 2d9f734 (4% Cpz), the
@@ -86,8 +92,11 @@ limit, which leaves little room for a later change that slows the shaping.
 
 The fault that drops one Mpz unit (tests/faults/drop_mpz_unit.patch, on a patched copy with
 `make gds` rebuilt) gives a core residual of -0.80, -0.66 and -1.00% at tt, ss and ff, outside
-the row at every corner.
+the row at every corner. With the larger Cpz the same fault now also takes the undershoot
+after 15 fC past 1% (1.18, 1.01 and 1.37% at tt, ss and ff, pulse_small bench), while the
+undershoot after 150 fC stays inside (0.64, 0.68 and 0.51%, pulse bench).
 
-What was not run: the mismatch samples of the undershoot rows, the model, rate, timing,
-hits and noise benches, and `make crossings` beyond ff_hot_low. The model is built from block
-runs and picks up the new Cpz, but its agreement rows were not rerun.
+What was not run: the model, rate, timing, hits and noise benches, and `make crossings` as a
+whole (the core and pulse_small benches ran at all six crossings and the pulse bench at its
+three). The model is built from block runs and picks up the new Cpz, but its agreement rows
+were not rerun.
