@@ -22,17 +22,19 @@ values in % of the SA peak):
 The late negative part is the slow pole-zero tail, which the Cpz oversize sets. The early
 positive part decays with about 0.5 us and is not a pole-zero error. It comes from the CSA's
 finite loop gain with the 14 pF detector: the charge the detector holds while the loop
-settles returns to Cf later than the replica passes it on. With the detector cut to 2 pF in
-a scratch copy of the ff run deck, the value at 1 us fell from +0.47 to -0.06% and the whole
-tail was a small negative pole-zero tail. The part grows as the CSA loop slows, and csa_loop
-gives its lowest unity-gain frequency at ff (1.15 MHz against 1.31 at tt and 1.45 at ss,
-`signoff sim signoff/channel.toml csa_loop --corner ff --samples 0`), where M1 works in weak
-inversion at 70 C. The same ff deck at 27 C gave +0.41% and at ff with R0 10% higher (rbias's
-XRP and XRL 10% longer) gave +0.46%, so the lower R0 of the new rbias is a small share of the
-change from +0.33% and temperature and the ff devices the larger one.
+settles reaches Cf and Mf late, and the replica copies that late current into Y. With the
+detector cut to 2 pF in a scratch copy of the ff run deck, the value at 1 us fell from +0.47
+to -0.06% and the whole tail was a small negative pole-zero tail. The part grows as the CSA
+loop slows, and csa_loop gives its lowest unity-gain frequency at ff (1.15 MHz against 1.31
+at tt and 1.45 at ss with the final Cpz, `signoff sim signoff/channel.toml csa_loop --corner
+ff --samples 0`), at 70 C where M1's gm at its fixed current is lowest. The same ff deck at
+27 C gave +0.41%, and at ff with R0 10% higher (rbias's XRP and XRL 10% longer) it gave
++0.46%, so R0 accounts for little of it. What raised ff from +0.33% when rbias's units moved
+into the core was not isolated further.
 
 A zero cannot cancel this early part. Raising the CSA's loop gain at 1 MHz would, but M1's
-VSG already sets the top swing at fs, 70 C, and the channel's power is at 646 of 650 uW.
+VSG already sets the top swing at fs, 70 C, and the channel draws 646 of its 650 uW (sign-off
+of 2d9f734).
 
 ## Attempts
 
@@ -87,8 +89,12 @@ BENCH --corner NAME --samples 0`, extracted core). At tt the linearity bench giv
 The cost is in the rows the slow tail reaches. Against the sign-off of 2d9f734 (4% Cpz), the
 undershoot rose from 0.42, 0.48 and 0.21% to 0.48, 0.55 and 0.28% after 150 fC and from 0.25,
 0.15 and 0.35% to 0.41, 0.30 and 0.52% after 15 fC, still well inside 1%, and the gain rose
-by about 2%. The peaking time at tt moved from 207.9 to 209.3 ns, 0.7 ns inside its 210 ns
-limit, which leaves little room for a later change that slows the shaping.
+by about 2%. Over 30 mismatch samples at tt the undershoot spans 0.41 to 0.56% after 150 fC and
+0.39 to 0.47% after 15 fC (`signoff sim signoff/channel.toml pulse --corner tt --samples 30
+-j 2`, and pulse_small likewise), against 0.37 to 0.47% and 0.22 to 0.30% before. The
+peaking time at tt moved from 207.9 ns (the same command on 8c9bc72) to 209.3 ns, 0.7 ns
+inside its 210 ns limit, which leaves little room for a later change that slows the
+shaping.
 
 The fault that drops one Mpz unit (tests/faults/drop_mpz_unit.patch, on a patched copy with
 `make gds` rebuilt) gives a core residual of -0.80, -0.66 and -1.00% at tt, ss and ff, outside
