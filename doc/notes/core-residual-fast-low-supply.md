@@ -64,18 +64,20 @@ which is the smallest worst case this lever gives.
 ## Fix
 
 Each Cpz unit is 12.56 x 12.56 um, 7.7% more area than Cf. `make gds` draws it on the same
-pitch, and `signoff run signoff/core.toml -j 1` passed DRC, LVS and extraction with it. On
-the extracted core:
+pitch, and `signoff run signoff/core.toml -j 1` passed DRC, LVS and extraction with it (the
+run ended SIGNOFF FAIL on two pending rows that no longer fail and on the row whose load is
+not drawn yet). On the extracted core, each row from `signoff sim signoff/channel.toml BENCH
+--corner C --samples 0` unless named:
 
 | run | tt | ss | ff |
 |---|---|---|---|
-| core residual (`signoff sim signoff/channel.toml core --corner C --samples 0`) | -0.247% | -0.299% | -0.314% |
+| core residual (core) | -0.247% | -0.299% | -0.314% |
 | core residual at ff, 70 C, 1.62 V, R and C low (`signoff sim crossings/crossings.toml core --corner ff_hot_low --samples 0`) | | | -0.294% |
 | undershoot after 150 fC (pulse) | 0.48% | 0.55% | 0.28% |
 | undershoot after 15 fC, no leakage (pulse_small) | 0.41% | 0.30% | 0.52% |
 | recovery after 150 fC (pulse) | 19.1 us | 24.4 us | 13.4 us |
 | peaking time (pulse) | 209.3 ns | 216.4 ns | 209.0 ns |
-| csa_loop phase margin | 99.7 deg | 100.4 deg | 98.9 deg |
+| phase margin (csa_loop) | 99.7 deg | 100.4 deg | 98.9 deg |
 
 The row now holds with about 0.14% to spare at the corners. At the other crossings of crossings/crossings.toml
 the core residual is -0.299% (ss_cold_high), -0.312% (ss_rc_low), -0.337% (ff_rc_high),
