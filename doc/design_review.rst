@@ -136,8 +136,10 @@ come from the runs named there: schematic unless the extracted core is named.
      - The core bench (benches/core.sp) prints the residual tail at SA after
        15 and 150 fC. Its row exposed a 3 to 4% slow tail from the CSA's
        finite gain (the 14 pF detector keeps Cdet/A of the charge), which the
-       Cpz units, 4% larger than Cf, now cancel
-       (doc/notes/core-residual-finite-gain.md).
+       Cpz units, 7.7% larger than Cf, now cancel, together with the short
+       early tail of the same finite gain at ff
+       (doc/notes/core-residual-finite-gain.md,
+       doc/notes/core-residual-fast-low-supply.md).
      - ``core_residual`` row in signoff/channel.toml and signoff/core.toml;
        faults ``drop_mpz_unit_core`` (caught), ``drop_mpz_unit`` and
        ``drop_mpz_unit_small`` (missed and listed)

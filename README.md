@@ -1,6 +1,6 @@
 # cairn-shaper
 
-cairn-shaper is a transistor-level readout channel for one avalanche photodiode of a PET detector module, on SKY130. A folded-cascode charge-sensitive amplifier (CSA) integrates the detector charge on a 0.3 pF MIM capacitor and is discharged by an NMOS feedback resistor. The pole-zero network is made of eight copies of the feedback resistor unit, on the same gate and well, and eight capacitor units 4% larger than the feedback capacitor, which make up for the charge that the CSA's finite gain leaves on the detector. The current it passes into the shaper is therefore eight times the detector current at every corner and amplitude. A two-stage CR-RC2 shaper turns that current into a 200 ns semi-Gaussian pulse of about 3.2 mV/fC, and a continuous-time discriminator with hysteresis flags pulses above a threshold set on a pin. A zero-crossing comparator, armed by the discriminator, gives each pulse one timing edge on TOUT a fixed time after its peak, for time-of-flight. The channel runs from 1.62 to 1.98 V and one 10 uA reference current, at 0 to 70 C.
+cairn-shaper is a transistor-level readout channel for one avalanche photodiode of a PET detector module, on SKY130. A folded-cascode charge-sensitive amplifier (CSA) integrates the detector charge on a 0.3 pF MIM capacitor and is discharged by an NMOS feedback resistor. The pole-zero network is made of eight copies of the feedback resistor unit, on the same gate and well, and eight capacitor units 7.7% larger than the feedback capacitor, which make up for the charge that the CSA's finite gain leaves on the detector and balance its short early tail. The current it passes into the shaper is therefore eight times the detector current at every corner and amplitude. A two-stage CR-RC2 shaper turns that current into a 200 ns semi-Gaussian pulse of about 3.2 mV/fC, and a continuous-time discriminator with hysteresis flags pulses above a threshold set on a pin. A zero-crossing comparator, armed by the discriminator, gives each pulse one timing edge on TOUT a fixed time after its peak, for time-of-flight. The channel runs from 1.62 to 1.98 V and one 10 uA reference current, at 0 to 70 C.
 
 ```
             Cf (1 unit)
@@ -104,7 +104,7 @@ The threshold is given relative to VBL because the SHOUT baseline follows VREF, 
 |---|---|---|
 | csa | folded cascode, 64 pfet_01v8 input fingers, degenerated NMOS fold sink, cascodes and a 1.4 pF output MIM | 196 uA |
 | rf_unit | ten nfet_01v8_lvt W=0.42 L=15 in series, in the isolated p-well on VWELL | |
-| pznet | Cf and Mf, with eight Cpz units (4% larger than Cf) and eight Mpz units | |
+| pznet | Cf and Mf, with eight Cpz units (7.7% larger than Cf) and eight Mpz units | |
 | core | csa and pznet with rbias's units and dummies in one 7 x 7 rf_unit array, drawn by layout/core.py (doc/blocks/core.md) | |
 | csa_bias, frontend | the csa's references and gate filters (schematic), and the core with them and the p-well junction | |
 | rbias | two strings of four rf_units in the core's array, centred on VREF, against poly, loop amplifier driving VG | 5.4 uA |

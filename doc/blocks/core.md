@@ -18,7 +18,7 @@ Every gate line enters on metal 1 at a labelled pad (VBN, VBP, VCN, VCP). The bi
 
 ## Feedback array
 
-Cf is a 12.1 x 12.1 um cap_mim_m3_1 unit and the eight Cpz are 12.34 x 12.34 um units, 4% more area, on a 25.5 um pitch, Cf in the centre, with a ring of 16 dummy units of the Cpz size around the 3 x 3 array. The larger Cpz puts the replica's zero where the CSA's finite gain puts its pole (see ../notes/core-residual-finite-gain.md). Cf keeps the ring's plate places, so its wiring is the same as every other cell's. The dummies have both plates on VSS, and LVS drops them. Under every MIM sits its own rf_unit (ten nfet_01v8_lvt W 0.42 L 15, folded into ten rows on one poly column), Mf under Cf and each Mpz under its Cpz. The wiring of every cell is the same:
+Cf is a 12.1 x 12.1 um cap_mim_m3_1 unit and the eight Cpz are 12.56 x 12.56 um units, 7.7% more area, on a 25.5 um pitch, Cf in the centre, with a ring of 16 dummy units of the Cpz size around the 3 x 3 array. The larger Cpz puts the replica's zero a little past the pole that the CSA's finite gain sets, so the slow tail goes slightly negative and balances the short positive tail of the same finite gain at ff (see ../notes/core-residual-fast-low-supply.md). Cf keeps the ring's plate places, so its wiring is the same as every other cell's. The dummies have both plates on VSS, and LVS drops them. Under every MIM sits its own rf_unit (ten nfet_01v8_lvt W 0.42 L 15, folded into ten rows on one poly column), Mf under Cf and each Mpz under its Cpz. The wiring of every cell is the same:
 
 - the unit's B end climbs on metal 1 and metal 2 to the tab of its own MIM's bottom plate (metal 3),
 - the A end runs on metal 2 to a metal 3 island beside the MIM and up to a metal 4 strap that joins the top plates,
