@@ -200,6 +200,25 @@ class Channel:
         self._levels = np.concatenate([[0.0], levels])
         self._ratios = np.concatenate([[1.0], ratios])
 
+        # a pulse on a raised CSA falls faster than one from idle: the level runs' forms, kept
+        # as their change against the form from idle at the runs' own charge
+        level_charge = _number(_get(data, "level_charge_c", "pileup"), "pileup.level_charge_c")
+        matches = np.nonzero(np.abs(charges - level_charge) <= 1e-6 * level_charge)[0]
+        if len(matches) != 1:
+            raise ModelError("pileup.level_charge_c: no pulse from idle at that charge")
+        level_shapes = _get(data, "level_shape", "pileup")
+        if not isinstance(level_shapes, list) or len(level_shapes) != len(levels):
+            raise ModelError("pileup.level_shape: needs one pulse for each CSA level")
+        changes = []
+        for index, shape in enumerate(level_shapes):
+            if not isinstance(shape, list) or len(shape) < 100 or len(shape) > table.shape[1]:
+                raise ModelError(f"pileup.level_shape[{index}]: not a sampled pulse within the forms' span")
+            values = np.array([_number(v, f"pileup.level_shape[{index}]") for v in shape])
+            if abs(float(np.max(values)) - 1.0) > 1e-6 or len(shape) != len(level_shapes[0]):
+                raise ModelError("pileup.level_shape: pulses must have one length and a peak of 1")
+            changes.append(values - table[matches[0], :len(values)])
+        self._level_changes = np.vstack([np.zeros(len(level_shapes[0]))] + changes)
+
         # a pulse on an earlier one's falling edge gains more than its CSA level gives
         gap = _number(_get(data, "level_gap_s", "pileup"), "pileup.level_gap_s")
         piled = _get(data, "piled", "pileup")
@@ -261,10 +280,29 @@ class Channel:
         """Small-signal SHOUT response at idle per unit charge arriving at t = 0."""
         return _expansion_pulse(self._poles, self._residues, t)
 
-    def form(self, t, charge):
+    def level_change(self, t, level):
+        """Change of the unit-peak form of a pulse that arrives at a CSA level above idle, from
+        the level runs, with straight lines between levels; nothing at idle or past the runs'
+        span, and the highest run's change above it."""
+        t = np.asarray(t, dtype=float)
+        out = np.zeros(t.shape)
+        if level <= 0:
+            return out
+        index = min(int(np.searchsorted(self._levels, level, side="right")), len(self._levels) - 1)
+        weight = 1.0
+        if level < self._levels[-1]:
+            weight = (level - self._levels[index - 1]) / (self._levels[index] - self._levels[index - 1])
+        change = (1.0 - weight) * self._level_changes[index - 1] + weight * self._level_changes[index]
+        grid = self._form_grid[:len(change)]
+        inside = (t >= 0) & (t <= grid[-1])
+        out[inside] = np.interp(t[inside], grid, change)
+        return out
+
+    def form(self, t, charge, level=0.0):
         """Pulse of unit peak at a charge: the Y-free block runs' pulses, and the idle
         small-signal chain at no charge, with straight lines between them in charge.
-        Past the runs' span the small-signal tail takes over."""
+        Past the runs' span the small-signal tail takes over. On a raised CSA the level
+        runs' change of the form is added."""
         t = np.asarray(t, dtype=float)
         charges = self._form_charges
         index = min(int(np.searchsorted(charges, charge, side="right")), len(charges) - 1)
@@ -278,7 +316,7 @@ class Channel:
         out[inside] = np.interp(t[inside], self._form_grid, table)
         after = t > end
         out[after] = self.shape(t[after]) / self._unit_peak
-        return out
+        return out + self.level_change(t, level)
 
     def pulse(self, t, charge):
         """SHOUT less its idle level for a charge arriving at t = 0 from idle."""
@@ -480,8 +518,8 @@ class Channel:
         return np.array(levels)
 
     def train(self, t, arrivals, charges):
-        """SHOUT less its idle level for a train: each pulse at its charge's form, with the
-        amplitude at the CSA level where it arrives and the gap to the pulse before."""
+        """SHOUT less its idle level for a train: each pulse at its charge's form and the CSA
+        level where it arrives, with the amplitude at that level and the gap to the pulse before."""
         arrivals, charges = _train_inputs(arrivals, charges)
         levels = self.csa_levels(arrivals, charges)
         gaps = np.insert(np.diff(arrivals), 0, math.inf)
@@ -489,7 +527,7 @@ class Channel:
         total = np.zeros(t.shape)
         for arrival, charge, level, gap in zip(arrivals, charges, levels, gaps):
             later = t > arrival
-            total[later] += self.amplitude(charge, level, gap) * self.form(t[later] - arrival, charge)
+            total[later] += self.amplitude(charge, level, gap) * self.form(t[later] - arrival, charge, level)
         return total
 
     def gain_spread(self, rate, charge=CHARGE_511):

@@ -5,7 +5,11 @@ import math
 import os
 import subprocess
 import sys
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -78,6 +82,80 @@ def run_ngspice(deck_path):
         if marker in text:
             raise SimulationError(f"{deck_path.name}: '{marker}' in {log.name}")
     return text
+
+
+# two ngspice runs at once, each on one thread
+LANES = 2
+
+
+@dataclass
+class BlockRun:
+    """One deck of a bench: its text is made when it starts, after the runs it needs."""
+
+    name: str
+    text: Callable[[], str]
+    after: tuple = ()
+    # a run whose outputs share their names with others' works in its own folder, and
+    # these files (name there, name in the bench folder) are moved out when it ends
+    moves: tuple = ()
+
+
+def _run_block(folder, run):
+    started = time.monotonic()
+    home = folder / "runs" / run.name if run.moves else folder
+    home.mkdir(parents=True, exist_ok=True)
+    deck = home / f"{run.name}.sp"
+    deck.write_text(run.text())
+    run_ngspice(deck)
+    for source, target in run.moves:
+        if not (home / source).is_file():
+            raise SimulationError(f"{run.name}: wrote no {source}")
+        (home / source).replace(folder / target)
+    return time.monotonic() - started
+
+
+def run_blocks(folder, runs, lanes=LANES):
+    """Run the decks, up to `lanes` at once, each as soon as the runs it needs are done.
+
+    The time of each run goes to the bench log. The first failure stops any further start,
+    and is raised once the runs under way have ended.
+    """
+    folder = Path(folder)
+    names = [run.name for run in runs]
+    if len(set(names)) != len(names):
+        raise SimulationError("two block runs share a name")
+    for run in runs:
+        for need in run.after:
+            if need not in names:
+                raise SimulationError(f"{run.name} needs {need}, which is not a block run")
+    waiting = list(runs)
+    done, failures = set(), []
+    with ThreadPoolExecutor(max_workers=lanes) as pool:
+        going = {}
+        while waiting or going:
+            if not failures:
+                for run in [run for run in waiting if set(run.after) <= done]:
+                    if len(going) >= lanes:
+                        break
+                    waiting.remove(run)
+                    going[pool.submit(_run_block, folder, run)] = run
+            if not going:
+                if failures:
+                    break
+                raise SimulationError("block runs wait on each other: " + ", ".join(run.name for run in waiting))
+            finished, _ = wait(going, return_when=FIRST_COMPLETED)
+            for future in finished:
+                run = going.pop(future)
+                try:
+                    seconds = future.result()
+                except Exception as error:
+                    failures.append(error)
+                    print(f"block run {run.name}: failed", flush=True)
+                    continue
+                done.add(run.name)
+                print(f"block run {run.name}: {seconds:.1f} s", flush=True)
+    if failures:
+        raise failures[0]
 
 
 # rational fits
@@ -263,38 +341,81 @@ def _frontend(folder, stages):
     return {"charge_c": charges, "gain_v_per_c": gains, "csa_step_v_per_c": steps}
 
 
-PILEUP_RUNS = 13
 PILEUP_CHARGE = 100e-15
+PILEUP_START = 2e-6
+# first charge, second charge and the gap between them; no second charge is a pulse from idle
+PILEUP_CASES = (
+    (100e-15, 0.0, 1e-6), (100e-15, 100e-15, 0.4e-6), (100e-15, 100e-15, 1e-6), (100e-15, 100e-15, 2e-6),
+    (100e-15, 100e-15, 4e-6), (100e-15, 100e-15, 8e-6), (250e-15, 0.0, 1e-6), (250e-15, 100e-15, 1e-6),
+    (250e-15, 100e-15, 4e-6), (250e-15, 100e-15, 8e-6), (15e-15, 0.0, 1e-6), (150e-15, 0.0, 1e-6),
+    (100e-15, 100e-15, 0.2e-6))
+PILEUP_RUNS = len(PILEUP_CASES)
 SHAPE_SPAN = 10e-6
 SHAPE_STEP = 2e-9
 # pairs closer than this ride on the first pulse's falling edge and are the piled check
 LEVEL_GAP = 1e-6
 SECOND_WINDOW = 1e-6
+# a second pulse's form is kept this long after its arrival, which the 8 us pairs still reach
+LEVEL_SHAPE_SPAN = 3e-6
+# The recorded SA drives stage B as a PWL source, whose every corner is a simulator breakpoint
+# that cuts the time step. Corners that a straight line through their neighbours passes within
+# this are left out, which leaves the fast edges as recorded and takes a 100 fC replay from
+# about 6900 time points to 2000. Stage B takes SA to SHOUT with a gain of about 2.1.
+SA_TOLERANCE = 10e-6
 
 
-def run_pileup(folder, header, netlist):
-    """The Y-free pile-up runs, then stage B driven by each run's recorded SA."""
+def thinned(t, v, tolerance):
+    """Indices of the corners of a polyline through (t, v) that stays within `tolerance` of
+    every sample; the first and last samples are always kept."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise SimulationError("thinned: time and value must be one-dimensional and alike, two samples at least")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise SimulationError("thinned: samples not finite or time not strictly increasing")
+    if not tolerance >= 0:
+        raise SimulationError("thinned: the tolerance must not be negative")
+    keep = [0]
+    anchor = 0
+    for index in range(2, t.size):
+        between = slice(anchor + 1, index)
+        line = v[anchor] + (v[index] - v[anchor]) * (t[between] - t[anchor]) / (t[index] - t[anchor])
+        if np.max(np.abs(line - v[between])) > tolerance:
+            anchor = index - 1
+            keep.append(anchor)
+    keep.append(t.size - 1)
+    return np.array(keep)
+
+
+def pileup_runs(folder, header, netlist):
+    """The Y-free pile-up runs, and stage B driven by each one's recorded SA once it is done."""
     folder = Path(folder)
-    deck = folder / "model_pileup.sp"
-    deck.write_text(block_deck("pileup", header, netlist))
-    run_ngspice(deck)
-    start = read_values(folder / "pileup.val")["t_charge"]
-    for index in range(1, PILEUP_RUNS + 1):
-        values = read_values(folder / f"pileup_{index}.val")
-        table = read_table(folder / f"pileup_{index}.txt")
-        t = column(table, "time").real
-        sa = column(table, "v(sa)").real
-        source = ["vsa SA 0 pwl("] + [f"+ {a:.12e} {b:.9e}" for a, b in zip(t, sa)] + ["+ )"]
-        deck = folder / f"model_stage_b_{index}.sp"
-        charges = {"first": values["charge"], "second": values["added"], "delay": values["gap"],
-                   "t_charge": start, "stop": float(t[-1])}
-        deck.write_text(block_deck("stage_b", header, netlist, charges, source))
-        run_ngspice(deck)
-        (folder / "stage_b.txt").replace(folder / f"stage_b_{index}.txt")
+    runs = []
+    for index, (first, second, delay) in enumerate(PILEUP_CASES, start=1):
+        charges = {"first": first, "second": second, "delay": delay, "t_charge": PILEUP_START}
+        runs.append(BlockRun(f"pileup_{index}", lambda charges=charges: block_deck("pileup", header, netlist, charges),
+                             moves=(("pileup.txt", f"pileup_{index}.txt"), ("pileup.val", f"pileup_{index}.val"))))
+        runs.append(BlockRun(f"stage_b_{index}", lambda index=index: _stage_b_deck(folder, index, header, netlist),
+                             after=(f"pileup_{index}",), moves=(("stage_b.txt", f"stage_b_{index}.txt"),)))
+    return runs
+
+
+def _stage_b_deck(folder, index, header, netlist):
+    values = read_values(folder / f"pileup_{index}.val")
+    table = read_table(folder / f"pileup_{index}.txt")
+    t = column(table, "time").real
+    sa = column(table, "v(sa)").real
+    kept = thinned(t, sa, SA_TOLERANCE)
+    source = ["vsa SA 0 pwl("] + [f"+ {t[i]:.12e} {sa[i]:.9e}" for i in kept] + ["+ )"]
+    charges = {"first": values["charge"], "second": values["added"], "delay": values["gap"],
+               "t_charge": values["t_charge"], "stop": float(t[-1])}
+    return block_deck("stage_b", header, netlist, charges, source)
 
 
 def _pileup_run(folder, index, start):
     values = read_values(Path(folder) / f"pileup_{index}.val")
+    if abs(values["t_charge"] - start) > 1e-12:
+        raise SimulationError(f"pileup_{index}: its charge comes at {values['t_charge']:g} s, not at {start:g} s")
     block = read_table(Path(folder) / f"pileup_{index}.txt")
     t = column(block, "time").real
     driven = read_table(Path(folder) / f"stage_b_{index}.txt")
@@ -309,13 +430,14 @@ def _pileup_run(folder, index, start):
 
 
 def _pileup(folder):
-    """Shapes of single pulses from idle, and the gain of a 100 fC pulse against the CSA level.
+    """Shapes of single pulses from idle, and the gain and form of a 100 fC pulse against the
+    CSA level.
 
     SHOUT is stage B's output driven by the recorded SA. A second pulse is the pair's run less
     the run of its first pulse alone, and its peak is taken against the 100 fC pulse from idle.
     """
     folder = Path(folder)
-    start = read_values(folder / "pileup.val")["t_charge"]
+    start = read_values(folder / "pileup_1.val")["t_charge"]
     runs = [_pileup_run(folder, index, start) for index in range(1, PILEUP_RUNS + 1)]
     singles = {round(run["first"] * 1e18): run for run in runs if run["second"] == 0}
     if round(PILEUP_CHARGE * 1e18) not in singles:
@@ -340,7 +462,8 @@ def _pileup(folder):
         shapes.append([float(v) for v in response / np.max(response)])
         steps.append(float(np.max(run["csa"])) / run["first"])
 
-    levels, ratios, piled, pairs = [], [], [], []
+    levels, ratios, piled, pairs, forms = [], [], [], [], []
+    level_grid = np.arange(0.0, LEVEL_SHAPE_SPAN, SHAPE_STEP)
     for run in runs:
         if run["second"] == 0:
             continue
@@ -359,17 +482,24 @@ def _pileup(folder):
                           "level_v": float(np.interp(arrival, run["t"], run["shout"])),
                           "csa_level_v": level, "gain_ratio": float(np.max(second[window])) / single_peak})
             continue
+        if run["t"][-1] < arrival + level_grid[-1]:
+            raise SimulationError(f"pileup: the run of {run['delay'] * 1e6:g} us ends before its second pulse's "
+                                  f"{LEVEL_SHAPE_SPAN * 1e6:g} us")
+        peak = float(np.max(second[window]))
         levels.append(level)
-        ratios.append(float(np.max(second[window])) / single_peak)
+        ratios.append(peak / single_peak)
         pairs.append([run["first"], run["delay"]])
+        form = np.interp(arrival + level_grid, run["t"], second)
+        forms.append([float(v) for v in form / np.max(form)])
     order = np.argsort(levels)
     levels = [levels[i] for i in order]
     ratios = [ratios[i] for i in order]
     pairs = [pairs[i] for i in order]
+    forms = [forms[i] for i in order]
     if len(levels) < 3 or np.any(np.diff(levels) <= 0) or levels[0] <= 0:
         raise SimulationError("pileup: the second pulses do not give three distinct raised CSA levels")
     return {"charge_c": charges, "time_step_s": SHAPE_STEP, "shape": shapes, "csa_step_v_per_c": steps,
-            "level_charge_c": PILEUP_CHARGE, "level_gap_s": LEVEL_GAP, "level_v": levels, "gain_ratio": ratios, "level_pairs": pairs, "piled": piled,
+            "level_charge_c": PILEUP_CHARGE, "level_gap_s": LEVEL_GAP, "level_v": levels, "gain_ratio": ratios, "level_pairs": pairs, "level_shape": forms, "piled": piled,
             "single_peak_v": single_peak, "composition_error_pct": 100.0 * composition / single_peak,
             "composition_error_all_pct": 100.0 * composition_all / single_peak}
 
@@ -444,23 +574,34 @@ def _noise(folder):
     return {"capacitance_f": capacitances, **terms}, fits
 
 
-def build_parameters(folder, header, netlist, run=True):
-    """Block runs at this corner, their fits, and folder/model_parameters.json."""
+def block_runs(folder, header, netlist):
+    """Every block run of the model at this corner, longest first where they are free to start."""
     folder = Path(folder)
-    decks = ("ac", "noise", "swing", "frontend")
+
+    def biased(name):
+        levels = read_values(folder / "levels.val")
+        bias = {"gate": levels["gate"], "source": levels["source"], "well": levels["well"]}
+        return block_deck(name, header, netlist, bias)
+
+    runs = [BlockRun(f"model_{name}", lambda name=name: block_deck(name, header, netlist))
+            for name in ("frontend", "swing")]
+    runs += pileup_runs(folder, header, netlist)
+    runs += [BlockRun(f"model_{name}", lambda name=name: block_deck(name, header, netlist))
+             for name in ("ac", "noise")]
+    runs += [BlockRun(f"model_{name}", lambda name=name: biased(name), after=("model_ac",))
+             for name in ("unit", "replica")]
+    return runs
+
+
+def build_parameters(folder, header, netlist, run=True, extra=()):
+    """Block runs at this corner, their fits, and folder/model_parameters.json.
+
+    Runs in `extra`, such as a bench's own channel run, go first and share the lanes.
+    """
+    folder = Path(folder)
     if run:
-        for name in decks:
-            deck = folder / f"model_{name}.sp"
-            deck.write_text(block_deck(name, header, netlist))
-            run_ngspice(deck)
-        run_pileup(folder, header, netlist)
+        run_blocks(folder, list(extra) + block_runs(folder, header, netlist))
     levels = read_values(folder / "levels.val")
-    bias = {"gate": levels["gate"], "source": levels["source"], "well": levels["well"]}
-    if run:
-        for name in ("unit", "replica"):
-            deck = folder / f"model_{name}.sp"
-            deck.write_text(block_deck(name, header, netlist, bias))
-            run_ngspice(deck)
 
     stages, errors = _stages(folder)
     noise, noise_errors = _noise(folder)
@@ -602,10 +743,8 @@ def main():
         print(f"model: {missing} is not set; the bench runs under signoff", file=sys.stderr)
         return 2
     try:
-        path = build_parameters(folder, header, netlist)
-        deck = folder / "model_pulse.sp"
-        deck.write_text(block_deck("pulse", header, netlist))
-        run_ngspice(deck)
+        pulses = BlockRun("model_pulse", lambda: block_deck("pulse", header, netlist))
+        path = build_parameters(folder, header, netlist, extra=[pulses])
         channel = model.Channel.from_file(path)
         values = figures(channel, _transistor_peaks(folder))
     except (SimulationError, model.ModelError, ValueError, OSError) as error:

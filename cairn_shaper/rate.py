@@ -210,20 +210,17 @@ def run(folder, header, netlist):
     netlist = _existing(netlist)
     deck_body = _existing(DECK_BODY).read_text().splitlines()
 
-    # model parameters from the block runs on the same netlist
-    parameters = modelbench.build_parameters(folder, header, netlist)
-    channel = model.Channel.from_file(parameters)
-
-    # the train and its deck
+    # the train, run beside the model's block runs on the same netlist
     times = train_source.poisson_arrivals(RATE, TRAIN_END - TRAIN_START, SEED, start_s=TRAIN_START)
     if times.size < 2:
         raise RateError(f"seed {SEED} gives only {times.size} arrivals")
     charges = np.full(times.size, CHARGE)
     np.savetxt(folder / "rate_arrivals.txt", times, header="arrival_s", comments="")
     source = train_source.pwl_source("itrain", "IN", "0", times, charges)
-    deck = folder / "rate.sp"
-    deck.write_text(modelbench.channel_deck(source + deck_body[1:], header, netlist, title=deck_body[0]))
-    modelbench.run_ngspice(deck)
+    train = modelbench.BlockRun("rate", lambda: modelbench.channel_deck(source + deck_body[1:], header, netlist,
+                                                                          title=deck_body[0]))
+    parameters = modelbench.build_parameters(folder, header, netlist, extra=[train])
+    channel = model.Channel.from_file(parameters)
     return compare(folder, channel, times)
 
 

@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,7 @@ from cairn_shaper import model, modelbench
 FEEDBACK = 0.3e-12
 TAU = 100e-9
 SPLIT = 1e-3
+LEVEL_SPAN = 1500
 
 
 def _stage(pole, residue, direct=0.0):
@@ -43,6 +45,7 @@ def cr_rc2():
         "csa_rail_v": 0.95,
         "pileup": {"charge_c": [100e-15], "time_step_s": 2e-9, "shape": [list(form)],
                    "level_v": [0.1, 0.3], "gain_ratio": [1.02, 1.04], "level_gap_s": 1e-6,
+                   "level_charge_c": 100e-15, "level_shape": [list(form[:LEVEL_SPAN]), list(form[:LEVEL_SPAN])],
                    "piled": [{"first_c": 100e-15, "delay_s": 0.4e-6, "peak_v": 0.5, "level_v": 0.1,
                               "csa_level_v": 0.3, "gain_ratio": 1.04 * 1.01}]},
         "noise": {"capacitance_f": [7e-12, 14e-12, 21e-12],
@@ -248,6 +251,37 @@ def test_csa_level_stops_at_the_rail():
         channel.decay(1.2, 1e-6)
 
 
+def test_form_on_a_raised_csa():
+    """The level runs' forms, 10 % faster at 0.3 V, go in as their change against the form
+    from idle, straight in level and held above the highest run."""
+    parameters = cr_rc2()
+    grid = np.arange(LEVEL_SPAN) * 2e-9
+    idle = np.array(parameters["pileup"]["shape"][0][:LEVEL_SPAN])
+    x = np.clip(grid - model.CHARGE_CENTROID, 0.0, None) / (0.9 * TAU)
+    fast = x * x * np.exp(2.0 - x)
+    fast = fast / fast.max()
+    parameters["pileup"]["level_shape"][1] = list(fast)
+    channel = model.Channel(parameters)
+    t = grid[::50]
+    change = (fast - idle)[::50]
+    assert np.max(np.abs(change)) > 0.05
+    assert channel.level_change(t, 0.3) == pytest.approx(change, abs=1e-9)
+    assert channel.level_change(t, 0.2) == pytest.approx(0.5 * change, abs=1e-9)
+    assert channel.level_change(t, 0.6) == pytest.approx(change, abs=1e-9)
+    assert np.all(channel.level_change(t, 0.1) == 0.0) and np.all(channel.level_change(t, 0.0) == 0.0)
+    assert np.all(channel.level_change(np.array([-1e-9, 3.5e-6]), 0.3) == 0.0)
+    assert channel.form(t, 100e-15, 0.3) == pytest.approx(fast[::50], abs=1e-6)
+
+    # a second pulse 1.5 us after the first arrives on the raised CSA and falls faster
+    arrivals = [0.0, 1.5e-6]
+    level = float(channel.csa_levels(arrivals, [100e-15, 100e-15])[1])
+    assert 0.1 < level
+    later = np.array([1.5e-6 + 400e-9])
+    both = channel.train(later, arrivals, [100e-15, 100e-15])
+    same = model.Channel(cr_rc2()).train(later, arrivals, [100e-15, 100e-15])
+    assert both[0] < same[0]
+
+
 def test_gain_spread_over_a_train():
     channel = model.Channel(cr_rc2())
     # at 1 Hz every pulse arrives on an idle CSA, so all gains are 1
@@ -267,7 +301,8 @@ def test_gain_spread_over_a_train():
         channel.gain_spread(0.0)
 
 
-@pytest.mark.parametrize("change", ["no_pileup", "peak", "levels", "ratio", "rail", "piled", "gap"])
+@pytest.mark.parametrize("change", ["no_pileup", "peak", "levels", "ratio", "rail", "piled", "gap",
+                                    "level_shape", "level_peak", "level_length", "level_charge"])
 def test_garbled_pileup_fails(change):
     parameters = copy.deepcopy(cr_rc2())
     if change == "no_pileup":
@@ -282,6 +317,14 @@ def test_garbled_pileup_fails(change):
         parameters["pileup"]["piled"] = []
     elif change == "gap":
         parameters["pileup"]["piled"][0]["delay_s"] = 2e-6
+    elif change == "level_shape":
+        parameters["pileup"]["level_shape"] = parameters["pileup"]["level_shape"][:1]
+    elif change == "level_peak":
+        parameters["pileup"]["level_shape"][1] = [0.9 * v for v in parameters["pileup"]["level_shape"][1]]
+    elif change == "level_length":
+        parameters["pileup"]["level_shape"][1] = parameters["pileup"]["level_shape"][1][:1000]
+    elif change == "level_charge":
+        parameters["pileup"]["level_charge_c"] = 50e-15
     else:
         parameters["csa_rail_v"] = 0.5
     with pytest.raises(model.ModelError):
@@ -299,8 +342,7 @@ PILEUP_RUNS = [(100, 0, 1.0), (100, 100, 0.4), (100, 100, 1.0), (100, 100, 2.0),
 def _pileup_files(folder, runs=PILEUP_RUNS):
     """CSA steps of 3e12 V/C falling with 2 us, and CR-RC2 pulses of 3.2e12 V/C whose gain
     is 1 + 0.1 per volt of CSA level at their arrival."""
-    t = np.arange(0.0, 13e-6, 5e-9)
-    (folder / "pileup.val").write_text(f"t_charge = {PILEUP_START:e}\n")
+    t = np.linspace(0.0, 13e-6, 2601)
     for index, (first, second, delay) in enumerate(runs, start=1):
         arrivals = [(PILEUP_START, first * 1e-15)]
         if second:
@@ -317,7 +359,7 @@ def _pileup_files(folder, runs=PILEUP_RUNS):
         rows = "\n".join(f" {a:.9e} {0.74 + c:.9e}" for a, c in zip(t, shout))
         (folder / f"stage_b_{index}.txt").write_text(" time v(shout)\n" + rows + "\n")
         (folder / f"pileup_{index}.val").write_text(
-            f"charge = {first * 1e-15:e}\nadded = {second * 1e-15:e}\ngap = {delay * 1e-6:e}\n")
+            f"t_charge = {PILEUP_START:e}\ncharge = {first * 1e-15:e}\nadded = {second * 1e-15:e}\ngap = {delay * 1e-6:e}\n")
 
 
 def test_pileup_runs_give_known_gains(tmp_path):
@@ -337,6 +379,11 @@ def test_pileup_runs_give_known_gains(tmp_path):
     for pair in piled:
         assert pair["gain_ratio"] == pytest.approx(1 + 0.1 * pair["csa_level_v"], rel=1e-4)
     assert pileup["csa_step_v_per_c"] == pytest.approx([3e12] * 4, rel=0.01)
+    # every pulse here has one form, so the level runs' forms are the one from idle
+    assert len(pileup["level_shape"]) == len(pileup["level_v"])
+    for shape in pileup["level_shape"]:
+        assert max(shape) == pytest.approx(1.0)
+        assert np.max(np.abs(np.array(shape) - np.array(pileup["shape"][1][:len(shape)]))) < 0.01
 
 
 def test_pileup_runs_missing_or_garbled_fail(tmp_path):
@@ -352,6 +399,11 @@ def test_pileup_runs_missing_or_garbled_fail(tmp_path):
         modelbench._pileup(tmp_path)
 
     runs = list(PILEUP_RUNS)
+    _pileup_files(tmp_path, runs)
+    (tmp_path / "pileup_4.val").write_text("t_charge = 3e-6\ncharge = 1e-13\nadded = 1e-13\ngap = 2e-6\n")
+    with pytest.raises(modelbench.SimulationError, match="charge comes at"):
+        modelbench._pileup(tmp_path)
+
     runs[6] = (200, 0, 1.0)
     _pileup_files(tmp_path, runs)
     with pytest.raises(modelbench.SimulationError, match="alone"):
@@ -398,3 +450,108 @@ def test_piled_deviation_of_a_known_offset():
     parameters["pileup"]["piled"] = []
     with pytest.raises(model.ModelError):
         modelbench.piled_deviations(model.Channel(parameters))
+
+
+def test_pileup_cases_are_the_runs_the_model_needs():
+    cases = modelbench.PILEUP_CASES
+    assert len(cases) == modelbench.PILEUP_RUNS
+    singles = {first for first, second, _ in cases if second == 0}
+    assert modelbench.PILEUP_CHARGE in singles
+    assert all(first in singles for first, second, _ in cases if second)
+    gaps = sorted(delay for _, second, delay in cases if second)
+    assert gaps[0] < modelbench.LEVEL_GAP <= gaps[-1]
+
+
+def test_thinned_keeps_the_corners_of_a_polyline():
+    t = np.linspace(0.0, 10.0, 101)
+    v = np.interp(t, [0, 3, 4, 10], [0, 0, 1, -2])
+    kept = modelbench.thinned(t, v, 1e-9)
+    assert list(t[kept]) == pytest.approx([0, 3, 4, 10])
+    # a kink of half the tolerance is left out
+    bent = v + np.where(t == 7.0, 0.5e-3, 0.0)
+    assert list(t[modelbench.thinned(t, bent, 1e-3)]) == pytest.approx([0, 3, 4, 10])
+    assert 7.0 in t[modelbench.thinned(t, bent, 0.2e-3)]
+
+
+def test_thinned_stays_within_its_tolerance():
+    t = np.linspace(0.0, 1e-5, 2001)
+    v = 0.2 * np.exp(-t / 2e-6) * np.sin(t / 3e-7)
+    for tolerance in (1e-3, 1e-5):
+        kept = modelbench.thinned(t, v, tolerance)
+        assert kept[0] == 0 and kept[-1] == t.size - 1
+        assert np.max(np.abs(np.interp(t, t[kept], v[kept]) - v)) <= tolerance * (1 + 1e-9)
+        assert kept.size < t.size / 2
+    assert modelbench.thinned(t, v, 1e-5).size > modelbench.thinned(t, v, 1e-3).size
+
+
+@pytest.mark.parametrize("t, v, tolerance", [
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 2.0], 1e-3),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 2.0], 1e-3),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 1e-3),
+    ([0.0], [0.0], 1e-3),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], -1.0),
+])
+def test_thinned_garbled_input_fails(t, v, tolerance):
+    with pytest.raises(modelbench.SimulationError):
+        modelbench.thinned(t, v, tolerance)
+
+
+def _fake_ngspice(log, delay=0.05, fail=()):
+    """A stand-in for ngspice that records when each deck ran and writes what the deck names."""
+    import threading
+    import time
+
+    lock = threading.Lock()
+
+    def run(deck):
+        deck = Path(deck)
+        with lock:
+            log.append(("start", deck.stem, time.monotonic()))
+        time.sleep(delay)
+        if deck.stem in fail:
+            raise modelbench.SimulationError(f"{deck.name} failed")
+        for name in deck.read_text().split():
+            (deck.parent / name).write_text("done\n")
+        with lock:
+            log.append(("end", deck.stem, time.monotonic()))
+        return ""
+    return run
+
+
+def test_block_runs_wait_for_what_they_need(tmp_path, monkeypatch, capsys):
+    log = []
+    monkeypatch.setattr(modelbench, "run_ngspice", _fake_ngspice(log))
+    runs = [modelbench.BlockRun("first", lambda: "first.txt", moves=(("first.txt", "first_1.txt"),)),
+            modelbench.BlockRun("second", lambda: "second.txt", after=("first",)),
+            modelbench.BlockRun("third", lambda: "third.txt"),
+            modelbench.BlockRun("fourth", lambda: "fourth.txt")]
+    modelbench.run_blocks(tmp_path, runs, lanes=2)
+    starts = {name: when for kind, name, when in log if kind == "start"}
+    ends = {name: when for kind, name, when in log if kind == "end"}
+    assert set(ends) == {"first", "second", "third", "fourth"}
+    assert starts["second"] >= ends["first"]
+    # never more than two at once
+    events = sorted((when, 1 if kind == "start" else -1) for kind, _, when in log)
+    assert max(np.cumsum([step for _, step in events])) == 2
+    assert (tmp_path / "first_1.txt").is_file() and (tmp_path / "second.txt").is_file()
+    printed = capsys.readouterr().out
+    assert all(f"block run {name}: " in printed for name in ends)
+
+
+def test_block_run_failures_stop_the_bench(tmp_path, monkeypatch):
+    log = []
+    monkeypatch.setattr(modelbench, "run_ngspice", _fake_ngspice(log, fail=("first",)))
+    runs = [modelbench.BlockRun("first", lambda: "first.txt"),
+            modelbench.BlockRun("second", lambda: "second.txt", after=("first",))]
+    with pytest.raises(modelbench.SimulationError, match="first.sp failed"):
+        modelbench.run_blocks(tmp_path, runs)
+    assert not any(name == "second" for _, name, _ in log)
+
+    # an output that the deck did not write, a need that is no run, and two runs of one name
+    monkeypatch.setattr(modelbench, "run_ngspice", _fake_ngspice(log))
+    with pytest.raises(modelbench.SimulationError, match="wrote no"):
+        modelbench.run_blocks(tmp_path, [modelbench.BlockRun("lone", lambda: "", moves=(("lone.txt", "x.txt"),))])
+    with pytest.raises(modelbench.SimulationError, match="not a block run"):
+        modelbench.run_blocks(tmp_path, [modelbench.BlockRun("lone", lambda: "", after=("absent",))])
+    with pytest.raises(modelbench.SimulationError, match="share a name"):
+        modelbench.run_blocks(tmp_path, [modelbench.BlockRun("lone", lambda: ""), modelbench.BlockRun("lone", lambda: "")])

@@ -1,4 +1,4 @@
-cairn-shaper model block run: the core loaded by shaper stage A with Y free, 100 fC from idle and on a raised CSA
+cairn-shaper model block run: the core loaded by shaper stage A with Y free, one charge from idle or a second one after it
 .include cells/pznet.spice
 .include cells/core.spice
 .include cells/frontend.spice
@@ -6,8 +6,11 @@ cairn-shaper model block run: the core loaded by shaper stage A with Y free, 100
 .include cells/shaper.spice
 .include cells/zc.spice
 
-.param first=100f second=0 delay=1u t_charge=2u
+* cairn_shaper.modelbench sets first, second, delay and t_charge for each run
 .csparam t_charge={t_charge}
+.csparam charge={first}
+.csparam added={second}
+.csparam gap={delay}
 
 vdd VDD 0 {vdd}
 ibias VDD IBIAS 10u
@@ -42,64 +45,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(sa) v(csaout) v(shout) v(y)
+tran 10n 13u
+wrdata pileup.txt v(sa) v(csaout) v(shout) v(y)
 print t_charge > pileup.val
-
-* single pulses from idle where the second charge is 0, else 100 fC after the first
-let firsts = vector(13)
-let seconds = vector(13)
-let delays = vector(13)
-let firsts[0] = 100e-15
-let seconds[0] = 0e-15
-let delays[0] = 1e-6
-let firsts[1] = 100e-15
-let seconds[1] = 100e-15
-let delays[1] = 0.4e-6
-let firsts[2] = 100e-15
-let seconds[2] = 100e-15
-let delays[2] = 1e-6
-let firsts[3] = 100e-15
-let seconds[3] = 100e-15
-let delays[3] = 2e-6
-let firsts[4] = 100e-15
-let seconds[4] = 100e-15
-let delays[4] = 4e-6
-let firsts[5] = 100e-15
-let seconds[5] = 100e-15
-let delays[5] = 8e-6
-let firsts[6] = 250e-15
-let seconds[6] = 0e-15
-let delays[6] = 1e-6
-let firsts[7] = 250e-15
-let seconds[7] = 100e-15
-let delays[7] = 1e-6
-let firsts[8] = 250e-15
-let seconds[8] = 100e-15
-let delays[8] = 4e-6
-let firsts[9] = 250e-15
-let seconds[9] = 100e-15
-let delays[9] = 8e-6
-let firsts[10] = 15e-15
-let seconds[10] = 0e-15
-let delays[10] = 1e-6
-let firsts[11] = 150e-15
-let seconds[11] = 0e-15
-let delays[11] = 1e-6
-let firsts[12] = 100e-15
-let seconds[12] = 100e-15
-let delays[12] = 0.2e-6
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12 13
-  let charge = firsts[$index - 1]
-  let added = seconds[$index - 1]
-  let gap = delays[$index - 1]
-  alterparam first = $&charge
-  alterparam second = $&added
-  alterparam delay = $&gap
-  reset
-  tran 10n 13u
-  wrdata pileup_{$index}.txt v(sa) v(csaout) v(shout) v(y)
-  print charge > pileup_{$index}.val
-  print added >> pileup_{$index}.val
-  print gap >> pileup_{$index}.val
-end
+print charge >> pileup.val
+print added >> pileup.val
+print gap >> pileup.val
 .endc
 .end
