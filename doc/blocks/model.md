@@ -29,20 +29,21 @@ Under pile-up a pulse arrives while the CSA is still up from an earlier one, or 
 
 | block run | deck | what it holds |
 |---|---|---|
-| pile-up | benches/model/pileup.sp | the core loaded by the shaper, as in the core bench, with stage B's own load (1 pF, the discriminator and the VBL follower for its threshold); 15, 100, 150 and 250 fC from idle, and 100 fC following 100 fC by 0.2, 0.4, 1, 2, 4 and 8 us and 250 fC by 1, 4 and 8 us |
+| pile-up | benches/model/pileup.sp | the core loaded by the shaper, as in the core bench, with stage B's own load (1 pF, the discriminator, the timing path and the VBL follower for the threshold); 15, 100, 150 and 250 fC from idle, and 100 fC following 100 fC by 0.2, 0.4, 1, 2, 4 and 8 us and 250 fC by 1, 4 and 8 us, one run per deck (the table is PILEUP_CASES in cairn_shaper/modelbench.py) |
 | stage B | benches/model/stage_b.sp | stage B driven by each pile-up run's recorded SA, as a PWL source on SA, through its own R_in and into its own load |
 
-SHOUT is taken from the stage B runs. The stage B deck repeats the pile-up run's charges, because stage A's input pair couples Y's swing into VREF, which is stage B's reference (../notes/model-stage-b-reference.md). The largest gap between a stage B run and its pile-up run's own SHOUT is printed as composition_error_pct (100 fC runs) and composition_error_all_pct.
+SHOUT is taken from the stage B runs. Every corner of a PWL source is a breakpoint that cuts the simulator's time step, so the recorded SA is thinned first: a corner is left out where the straight line through its neighbours passes within 10 uV of every recorded sample, which keeps the edges as recorded. A 100 fC replay then takes about 2000 time points instead of 6900, and its SHOUT stays within 0.1 mV of the replay of every recorded point (scratch run at tt, extracted core). The stage B deck repeats the pile-up run's charges, because stage A's input pair couples Y's swing into VREF, which is stage B's reference (../notes/model-stage-b-reference.md). The largest gap between a stage B run and its pile-up run's own SHOUT is printed as composition_error_pct (100 fC runs) and composition_error_all_pct.
 
-From these runs the model takes three things:
+From these runs the model takes four things:
 
 - The form of a pulse, SHOUT normalised to a peak of 1 and sampled for 10 us. Between charges it is a straight line in charge between neighbouring runs, and the idle small-signal chain stands for no charge. Past 10 us the small-signal tail takes over.
 - The gain of a second 100 fC pulse against the first one's, R(V), at the CSA level V where it arrives. The second pulse is the pair's run less the run of its first pulse alone. Pairs 1 us apart and more give the table, with straight lines between levels and R(0) = 1.
 - The further gain P(d) of a pulse d after the one before, from the pairs 0.2 and 0.4 us apart, which bracket every gap under 600 ns in the seeded rate train. P is 1 from 1 us on.
+- The change of the form on a raised CSA, g_V(t). A second pulse of a level pair, normalised to a peak of 1, less the 100 fC form from idle, over 3 us from its arrival. It is measured at 100 fC and added at every charge, as a straight line in V between the pairs, zero at idle, and the highest pair's change holds above it. At tt the second pulse's form 384 ns after its arrival lies 1.1 % of its peak below the form from idle at a CSA level of 82 mV, 2.0 % at 200 mV, 2.2 % at 291 mV and 3.4 % at 531 mV, so a pulse on a raised CSA falls faster (../notes/rate-level-form.md).
 
 A pulse of charge q at the CSA level V, d after the pulse before, is then
 
-    v(t) = A(q) R(V) P(d) f_q(t)
+    v(t) = A(q) R(V) P(d) (f_q(t) + g_V(t))
 
 and a train is the sum of its pulses. The CSA level is carried from pulse to pulse. Each charge steps it by q times the CSA step per charge, but the step comes in over the CSA stage's own rise (its small-signal response up to its peak, about 0.5 us), and once it is in, the level falls with the units' current law I_sat tanh(V / (R0 I_sat)) against the leakage. The level stops at the CSA's rail, the highest level of the swing run.
 
@@ -96,7 +97,7 @@ This channel takes 511 keV as 100 fC, two thirds of its 150 fC full scale, so th
 
 ## Rate bench
 
-The rate bench (`signoff sim signoff/channel.toml rate --corner tt --samples 0`, several minutes) runs the model's block runs, then the channel under a seeded Poisson train of 100 fC at 40 kHz for 1 ms, and feeds the model the same arrivals. It compares every pulse's peak and the SHOUT level just before it, and the spread of the peaks over the clean pulses. Four rows hold it at tt, with limits derived term by term in signoff/channel.toml from the model bench's block-run checks:
+The rate bench (`signoff sim signoff/channel.toml rate --corner tt --samples 0`) runs the channel under a seeded Poisson train of 100 fC at 40 kHz for 1 ms beside the model's block runs, and then feeds the model the same arrivals. It compares every pulse's peak and the SHOUT level just before it, and the spread of the peaks over the clean pulses. Four rows hold it at tt, with limits derived term by term in signoff/channel.toml from the model bench's block-run checks:
 
 | row | figure | limit | tt |
 |---|---|---|---|
