@@ -1,6 +1,6 @@
 # Channel model
 
-cairn_shaper/model.py writes the channel as a chain of transfers from the detector current to SHOUT, and cairn_shaper/modelbench.py (the `model` bench of signoff/channel.toml) makes the block runs that give its parameters at each corner. The bench runs the decks of benches/model/ on the sign-off's own header and netlist, so the drawn core is the extracted one, fits them, writes model_parameters.json into its run folder, builds the model from that file alone, and then runs the channel's 150 fC and 15 fC pulses on the same netlist to compare. It never reads a constant fitted to the channel's pulse.
+cairn_shaper/model.py writes the channel as a chain of transfers from the detector current to SHOUT, and cairn_shaper/modelbench.py (the `model` bench of signoff/channel.toml) makes the block runs that give its parameters at each corner. The bench runs the decks of benches/model/ on the sign-off's own header and netlist, so the drawn core is the extracted one, fits them, writes model_parameters.json into its run folder, builds the model from that file alone, and compares it with the channel's own 150 fC and 15 fC pulses on the same netlist. It never reads a constant fitted to the channel's pulse.
 
 ## The chain
 
@@ -101,12 +101,16 @@ The rate bench (`signoff sim signoff/channel.toml rate --corner tt --samples 0`)
 
 | row | figure | limit | tt |
 |---|---|---|---|
-| rate_peak_difference | largest peak difference, % of the single peak | 2.73 % | 1.59 % (pulse 32) |
-| rate_train_difference | the same, less the first pulse's own | 2.06 % | 0.52 % (pulse 32) |
-| rate_level_difference | largest level difference before a pulse | 1.27 % | 0.93 % (pulse 7) |
-| rate_spread_difference | spread of the clean pulses' peaks, transistors against model | 0.68 % | 0.10 % (1.05 against 0.95 % rms) |
+| rate_peak_difference | largest peak difference, % of the single peak | 2.73 % | 1.14 % (pulse 32) |
+| rate_train_difference | the same, less the first pulse's own | 2.06 % | 0.25 % (pulse 32) |
+| rate_level_difference | largest level difference before a pulse | 1.27 % | 0.64 % (pulse 26) |
+| rate_spread_difference | spread of the clean pulses' peaks, transistors against model | 0.68 % | 0.04 % (1.14 against 1.10 % rms) |
 
-The tt values come from `signoff sim signoff/channel.toml rate --corner tt --samples 0` on ff9ee59, model against extracted core. The first pulse, which arrives from idle, is 1.06% high in the transistors, most of it the discriminator's kick-back (../notes/rate-cancelling-errors.md).
+The tt values come from `signoff sim signoff/channel.toml rate --corner tt --samples 0` on 59060d4, model against extracted core. The first pulse, which arrives from idle, is 0.89% high in the transistors, most of it the discriminator's kick-back and the timing path's switch-on (../notes/rate-cancelling-errors.md, ../notes/zc-shout-load.md). Before the model took the form on a raised CSA, the same bench gave 1.16, 0.55, 1.28 (pulse 7) and 0.05 % on 8c9bc72 (../notes/rate-level-form.md).
+
+## Run time
+
+Both benches run their decks two at a time, each ngspice run on one thread. Each stage B replay starts as soon as its pile-up run is done, and the longest runs go first. Every run's time goes into the bench's log as `block run NAME: SECONDS s`. At tt, on a machine shared with other simulations (load about 6 on 8 cores), a pile-up run takes 15 to 30 s, a stage B replay 15 to 40 s, the front end's six runs about 105 s and the swing run about 60 s. The model bench took 472 s, against 1050 s with its runs one after the other and every recorded SA point a corner of the replay's source (`signoff sim signoff/channel.toml model --corner tt --samples 0`, before on 8c9bc72 and after on 59060d4). The rate bench's 1 ms train takes most of one lane, and the bench took 732 s against 1798 s. The train itself went from 842 s to 459 s when its step was allowed to grow from 10 to 50 ns (benches/rate.sp).
 
 ## Results
 
