@@ -1,6 +1,6 @@
 # Channel model
 
-cairn_shaper/model.py writes the channel as a chain of transfers from the detector current to SHOUT, and cairn_shaper/modelbench.py (the `model` bench of signoff/channel.toml) makes the block runs that give its parameters at each corner. The bench runs the decks of benches/model/ on the sign-off's own header and netlist, so the drawn core is the extracted one, fits them, writes model_parameters.json into its run folder, builds the model from that file alone, and then runs the channel's 150 fC and 15 fC pulses on the same netlist to compare. It never reads a constant fitted to the channel's pulse.
+cairn_shaper/model.py writes the channel as a chain of transfers from the detector current to SHOUT, and cairn_shaper/modelbench.py (the `model` bench of signoff/channel.toml) makes the block runs that give its parameters at each corner. The bench runs the decks of benches/model/ on the sign-off's own header and netlist, so the drawn core is the extracted one, fits them, writes model_parameters.json into its run folder, builds the model from that file alone, and compares it with the channel's own 150 fC and 15 fC pulses on the same netlist. It never reads a constant fitted to the channel's pulse.
 
 ## The chain
 
@@ -29,20 +29,21 @@ Under pile-up a pulse arrives while the CSA is still up from an earlier one, or 
 
 | block run | deck | what it holds |
 |---|---|---|
-| pile-up | benches/model/pileup.sp | the core loaded by the shaper, as in the core bench, with stage B's own load (1 pF, the discriminator and the VBL follower for its threshold); 15, 100, 150 and 250 fC from idle, and 100 fC following 100 fC by 0.2, 0.4, 1, 2, 4 and 8 us and 250 fC by 1, 4 and 8 us |
+| pile-up | benches/model/pileup.sp | the core loaded by the shaper, as in the core bench, with stage B's own load (1 pF, the discriminator, the timing path and the VBL follower for the threshold); 15, 100, 150 and 250 fC from idle, and 100 fC following 100 fC by 0.2, 0.4, 1, 2, 4 and 8 us and 250 fC by 1, 4 and 8 us, one run per deck (the table is PILEUP_CASES in cairn_shaper/modelbench.py) |
 | stage B | benches/model/stage_b.sp | stage B driven by each pile-up run's recorded SA, as a PWL source on SA, through its own R_in and into its own load |
 
-SHOUT is taken from the stage B runs. The stage B deck repeats the pile-up run's charges, because stage A's input pair couples Y's swing into VREF, which is stage B's reference (../notes/model-stage-b-reference.md). The largest gap between a stage B run and its pile-up run's own SHOUT is printed as composition_error_pct (100 fC runs) and composition_error_all_pct.
+SHOUT is taken from the stage B runs. Every corner of a PWL source is a breakpoint that cuts the simulator's time step, so the recorded SA is thinned first: a corner is left out where the straight line through its neighbours passes within 10 uV of every recorded sample, which keeps the edges as recorded. A 100 fC replay then takes about 2000 time points instead of 6900, and its SHOUT stays within 0.1 mV of the replay of every recorded point (scratch run at tt, extracted core). The stage B deck repeats the pile-up run's charges, because stage A's input pair couples Y's swing into VREF, which is stage B's reference (../notes/model-stage-b-reference.md). The largest gap between a stage B run and its pile-up run's own SHOUT is printed as composition_error_pct (100 fC runs) and composition_error_all_pct.
 
-From these runs the model takes three things:
+From these runs the model takes four things:
 
 - The form of a pulse, SHOUT normalised to a peak of 1 and sampled for 10 us. Between charges it is a straight line in charge between neighbouring runs, and the idle small-signal chain stands for no charge. Past 10 us the small-signal tail takes over.
 - The gain of a second 100 fC pulse against the first one's, R(V), at the CSA level V where it arrives. The second pulse is the pair's run less the run of its first pulse alone. Pairs 1 us apart and more give the table, with straight lines between levels and R(0) = 1.
 - The further gain P(d) of a pulse d after the one before, from the pairs 0.2 and 0.4 us apart, which bracket every gap under 600 ns in the seeded rate train. P is 1 from 1 us on.
+- The change of the form on a raised CSA, g_V(t). A second pulse of a level pair, normalised to a peak of 1, less the 100 fC form from idle, over 3 us from its arrival. It is measured at 100 fC and added at every charge, as a straight line in V between the pairs, zero at idle, and the highest pair's change holds above it. At tt the second pulse's form 384 ns after its arrival lies 1.1 % of its peak below the form from idle at a CSA level of 82 mV, 2.0 % at 200 mV, 2.2 % at 291 mV and 3.4 % at 531 mV, so a pulse on a raised CSA falls faster (../notes/rate-level-form.md).
 
 A pulse of charge q at the CSA level V, d after the pulse before, is then
 
-    v(t) = A(q) R(V) P(d) f_q(t)
+    v(t) = A(q) R(V) P(d) (f_q(t) + g_V(t))
 
 and a train is the sum of its pulses. The CSA level is carried from pulse to pulse. Each charge steps it by q times the CSA step per charge, but the step comes in over the CSA stage's own rise (its small-signal response up to its peak, about 0.5 us), and once it is in, the level falls with the units' current law I_sat tanh(V / (R0 I_sat)) against the leakage. The level stops at the CSA's rail, the highest level of the swing run.
 
@@ -96,16 +97,20 @@ This channel takes 511 keV as 100 fC, two thirds of its 150 fC full scale, so th
 
 ## Rate bench
 
-The rate bench (`signoff sim signoff/channel.toml rate --corner tt --samples 0`, several minutes) runs the model's block runs, then the channel under a seeded Poisson train of 100 fC at 40 kHz for 1 ms, and feeds the model the same arrivals. It compares every pulse's peak and the SHOUT level just before it, and the spread of the peaks over the clean pulses. Four rows hold it at tt, with limits derived term by term in signoff/channel.toml from the model bench's block-run checks:
+The rate bench (`signoff sim signoff/channel.toml rate --corner tt --samples 0`) runs the channel under a seeded Poisson train of 100 fC at 40 kHz for 1 ms beside the model's block runs, and then feeds the model the same arrivals. It compares every pulse's peak and the SHOUT level just before it, and the spread of the peaks over the clean pulses. Four rows hold it at tt, with limits derived term by term in signoff/channel.toml from the model bench's block-run checks:
 
 | row | figure | limit | tt |
 |---|---|---|---|
-| rate_peak_difference | largest peak difference, % of the single peak | 2.73 % | 1.59 % (pulse 32) |
-| rate_train_difference | the same, less the first pulse's own | 2.06 % | 0.52 % (pulse 32) |
-| rate_level_difference | largest level difference before a pulse | 1.27 % | 0.93 % (pulse 7) |
-| rate_spread_difference | spread of the clean pulses' peaks, transistors against model | 0.68 % | 0.10 % (1.05 against 0.95 % rms) |
+| rate_peak_difference | largest peak difference, % of the single peak | 2.73 % | 1.14 % (pulse 32) |
+| rate_train_difference | the same, less the first pulse's own | 2.06 % | 0.25 % (pulse 32) |
+| rate_level_difference | largest level difference before a pulse | 1.27 % | 0.64 % (pulse 26) |
+| rate_spread_difference | spread of the clean pulses' peaks, transistors against model | 0.68 % | 0.04 % (1.14 against 1.10 % rms) |
 
-The tt values come from `signoff sim signoff/channel.toml rate --corner tt --samples 0` on ff9ee59, model against extracted core. The first pulse, which arrives from idle, is 1.06% high in the transistors, most of it the discriminator's kick-back (../notes/rate-cancelling-errors.md).
+The tt values come from `signoff sim signoff/channel.toml rate --corner tt --samples 0` on 59060d4, model against extracted core. The first pulse, which arrives from idle, is 0.89% high in the transistors, most of it the discriminator's kick-back and the timing path's switch-on (../notes/rate-cancelling-errors.md, ../notes/zc-shout-load.md). Before the model took the form on a raised CSA, the same bench gave 1.16, 0.55, 1.28 (pulse 7) and 0.05 % on 8c9bc72 (../notes/rate-level-form.md).
+
+## Run time
+
+Both benches run their decks two at a time, each ngspice run on one thread. Each stage B replay starts as soon as its pile-up run is done, and the longest runs go first. Every run's time goes into the bench's log as `block run NAME: SECONDS s`. At tt, on a machine shared with other simulations (load about 6 on 8 cores), a pile-up run takes 15 to 30 s, a stage B replay 15 to 40 s, the front end's six runs about 105 s and the swing run about 60 s. The model bench took 472 s, against 1050 s with its runs one after the other and every recorded SA point a corner of the replay's source (`signoff sim signoff/channel.toml model --corner tt --samples 0`, before on 8c9bc72 and after on 59060d4). The rate bench's 1 ms train takes most of one lane, and the bench took 732 s against 1798 s. The train itself went from 842 s to 459 s when its step was allowed to grow from 10 to 50 ns (benches/rate.sp).
 
 ## Results
 
