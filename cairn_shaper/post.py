@@ -314,6 +314,10 @@ def startup_figures(folder):
 WALK_CHARGES = (50e-15, 150e-15)
 JITTER_CHARGE = 100e-15
 TRAIN_RATE = 40e3
+# windows within a run: idle before its charge, and the pulse to the run's end
+IDLE_BEFORE = 150e-9
+IDLE_END = 20e-9
+PULSE_AFTER = 1.4e-6
 
 
 def _pulse_table(stimulus):
@@ -354,6 +358,22 @@ def _runs_end_to_end(folder, count):
     return {name: np.concatenate(parts) for name, parts in joined.items()}
 
 
+def _startup_hold(stimulus, t, startup, half):
+    """When the power-on hold releases and when SHOUT has settled, both after the ramp, and
+    the last time HIT rose before the release."""
+    ramp_end = stimulus["t_ramp"]
+    released = measure.rising_edges(t, column(startup, "v(xdut.xzc.ready)"), half)
+    if not released:
+        raise measure.MeasurementError("the power-on hold never releases in the start-up run")
+    settled = measure.settle_time(t, column(startup, "v(shout)"), ramp_end, stimulus["tol_shout"], stimulus["final_window"])
+    hits = [edge for edge in measure.rising_edges(t, column(startup, "v(hit)"), half) if edge < released[-1]]
+    return {
+        "startup_hold_us": 1e6 * (released[-1] - ramp_end),
+        "startup_shout_settle_us": 1e6 * settled,
+        "startup_last_hit_us": 1e6 * (hits[-1] - ramp_end) if hits else 0.0,
+    }
+
+
 def timing_figures(folder):
     stimulus = _arrival(folder)
     pulses = _pulse_table(stimulus)
@@ -388,10 +408,12 @@ def timing_figures(folder):
 
     # start-up: no TOUT edge from the ramp to the end of the run
     startup = _table(folder, "timing_startup.txt")
-    startup_supply = column(startup, "v(vdd)")
-    startup_edges = measure.rising_edges(column(startup, "time"), column(startup, "v(tout)"), float(np.max(startup_supply)) / 2)
+    startup_time = column(startup, "time")
+    startup_half = float(np.max(column(startup, "v(vdd)"))) / 2
+    startup_edges = measure.rising_edges(startup_time, column(startup, "v(tout)"), startup_half)
     errors += len(startup_edges)
     figures = {"tout_errors": errors, "startup_tout_edges": len(startup_edges)}
+    figures.update(_startup_hold(stimulus, startup_time, startup, startup_half))
 
     # TOUT, crossing and delay of each charge that must give one edge
     edges = measure.rising_edges(t, tout, half)
@@ -421,7 +443,7 @@ def timing_figures(folder):
         gain, lag, _ = zerocross.preamp_gain(t, difference, preamp, zero.time)
         gains.append(gain)
         lags.append(lag)
-    offset = zerocross.preamp_offset(t, preamp, float(np.mean(gains)), pulses[_first(pulses, WALK_CHARGES[0])][0])
+    offset = zerocross.preamp_offset(t, preamp, float(np.mean(gains)), pulses[_first(pulses, WALK_CHARGES[0])][0] - IDLE_END, IDLE_BEFORE - IDLE_END)
     figures["offset_mv"] = 1e3 * offset
     figures["preamp_gain"] = float(np.mean(gains))
     figures["preamp_lag_ns"] = 1e9 * float(np.mean(lags))
@@ -449,7 +471,7 @@ def timing_figures(folder):
 
     # idle power before the 100 fC pulse and the mean power of a 40 kHz train of it
     arrival = pulses[_first(pulses, JITTER_CHARGE)][0]
-    idle, train = zerocross.mean_power(t, -column(table, "i(vdd)"), supply, (arrival - 1.5e-6, arrival - 0.1e-6), (arrival, arrival + 2.4e-6), TRAIN_RATE)
+    idle, train = zerocross.mean_power(t, -column(table, "i(vdd)"), supply, (arrival - IDLE_BEFORE, arrival - IDLE_END), (arrival, arrival + PULSE_AFTER), TRAIN_RATE)
     figures["idle_power_uw"] = 1e6 * idle
     figures["power_40khz_uw"] = 1e6 * train
     return figures

@@ -31,8 +31,12 @@ class Crossing:
     slope: float
 
 
-def crossing(t, difference, start, stop, fit=2e-9):
-    """First downward zero of the difference after its maximum in [start, stop), with its slope."""
+def crossing(t, difference, start, stop, fit=2e-9, points=5, reach=50e-9):
+    """First downward zero of the difference after its maximum in [start, stop), with its slope.
+
+    The slope is that of a parabola through the samples within fit of the zero, or through
+    the points nearest samples where the simulator stepped more coarsely (none farther than reach).
+    """
     t, difference = _check(t, difference)
     inside = np.nonzero((t >= start) & (t < stop))[0]
     if inside.size < 5:
@@ -46,10 +50,12 @@ def crossing(t, difference, start, stop, fit=2e-9):
         raise MeasurementError(f"the difference does not fall through zero before {stop * 1e6:g} us")
     k = below[0]
     time = t[k - 1] + difference[k - 1] / (difference[k - 1] - difference[k]) * (t[k] - t[k - 1])
-    near = (t >= time - fit) & (t <= time + fit)
-    if np.count_nonzero(near) < 3:
-        raise MeasurementError("too few samples around the crossing for its slope")
-    slope = np.polyfit(t[near] - time, difference[near], 1)[0]
+    near = np.nonzero((t >= time - fit) & (t <= time + fit))[0]
+    if near.size < points:
+        near = np.sort(np.argsort(np.abs(t - time))[:points])
+        if np.max(np.abs(t[near] - time)) > reach:
+            raise MeasurementError("too few samples around the crossing for its slope")
+    slope = np.polyfit(t[near] - time, difference[near], 2)[1]
     if slope >= 0:
         raise MeasurementError(f"the difference rises through its crossing at {time * 1e6:.4f} us")
     return Crossing(float(time), float(slope))

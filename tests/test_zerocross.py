@@ -29,6 +29,20 @@ def test_crossing_time_and_slope():
     assert zero.slope == pytest.approx(expected, rel=0.01)
 
 
+def test_crossing_from_coarse_uneven_steps():
+    # the simulator's steps away from switching edges, up to 4 ns and uneven
+    fine = np.arange(0, 3e-6, STEP)
+    t = np.unique(np.concatenate([fine[::7], fine[::8]]))
+    d = bipolar(t, 1e-6, 0.1)
+    zero = zerocross.crossing(t, d, 1e-6, 3e-6)
+    assert zero.time == pytest.approx(1.29e-6, abs=0.05e-9)
+    expected = -4 * 0.1 * 2 * np.exp(-2) / 290e-9
+    assert zero.slope == pytest.approx(expected, rel=0.01)
+    sparse = np.arange(0, 3e-6, 60e-9)
+    with pytest.raises(MeasurementError):
+        zerocross.crossing(sparse, bipolar(sparse, 1e-6, 0.1), 1e-6, 3e-6)
+
+
 def test_crossing_needs_a_fall():
     t = np.arange(0, 1e-6, STEP)
     with pytest.raises(MeasurementError):
@@ -130,7 +144,20 @@ def test_mean_power_known_answer():
         zerocross.mean_power(t, current, supply, (1e-6, 4e-6), (5e-6, 7e-6), 1e6)
 
 
-def write_timing_run(folder, delays, noise=0.3e-3):
+def write_startup(folder, tout_edges, ready=810e-6):
+    """A start-up run: 10 us ramp, HIT high from 25 to 30 us, SHOUT settling with 60 us, READY at ready."""
+    ts = np.arange(0, 1.2e-3, 0.5e-6)
+    supply = np.clip(ts / 10e-6, 0, 1) * 1.8
+    shout = 0.73 + 0.05 * np.exp(-np.clip(ts - 10e-6, 0, None) / 60e-6)
+    hit = 1.8 * ((ts >= 25e-6) & (ts < 30e-6))
+    tout = sum((1.8 * ((ts >= edge) & (ts < edge + 2e-6)) for edge in tout_edges), np.zeros_like(ts))
+    ready_line = 1.8 * (ts >= ready)
+    names = ["time", "v(shout)", "v(hit)", "v(tout)", "v(vdd)", "v(xdut.xzc.ready)"]
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(ts, shout, hit, tout, supply, ready_line)]
+    (folder / "timing_startup.txt").write_text("\n".join(rows) + "\n")
+
+
+def write_timing_run(folder, delays, noise=0.3e-3, startup_tout=None):
     """A timing bench folder: one bipolar difference per pulse, HIT over each, TOUT delays[charge] after each zero."""
     pulses = [(2e-6, 3e-15, 0), (4.5e-6, 50e-15, 1), (7e-6, 100e-15, 1), (9.5e-6, 150e-15, 1)]
     t = np.arange(0, 12e-6, STEP)
@@ -157,12 +184,9 @@ def write_timing_run(folder, delays, noise=0.3e-3):
     second = [rows[0]] + [" ".join(f"{columns[name][k] - (t[split] if name == 'time' else 0):.9e}" for name in names) for k in range(split, len(t))]
     (folder / "timing_1.txt").write_text("\n".join(first) + "\n")
     (folder / "timing_2.txt").write_text("\n".join(second) + "\n")
-    ts = np.arange(0, 40e-6, 10e-9)
-    ramp = np.clip(ts / 10e-6, 0, 1) * 1.8
-    startup = [" ".join(["time", "v(hit)", "v(tout)", "v(vdd)"])] + [f"{a:.9e} 0 0 {b:.9e}" for a, b in zip(ts, ramp)]
-    (folder / "timing_startup.txt").write_text("\n".join(startup) + "\n")
+    write_startup(folder, startup_tout or [])
     (folder / "timing_noise.txt").write_text(f"onoise_total = {noise:.9e}\n")
-    lines = ["t_ramp = 1.000000e-05", "runs = 2"]
+    lines = ["t_ramp = 1.000000e-05", "final_window = 5.0e-05", "tol_shout = 1.0e-03", "runs = 2"]
     for index, (arrival, charge, expected) in enumerate(pulses, start=1):
         lines += [f"t_{index} = {arrival:.9e}", f"q_{index} = {charge:.9e}", f"expected_{index} = {expected}"]
     (folder / "stimulus.txt").write_text("\n".join(lines) + "\n")
@@ -180,6 +204,30 @@ def test_timing_post_known_answers(tmp_path):
     slope = 4 * 100e-15 * 2e12 * 2 * np.exp(-2) / 290e-9
     assert figures["jitter_ns"] == pytest.approx(1e9 * 0.3e-3 / slope, rel=0.02)
     assert figures["slope_150fc_mv_ns"] > figures["slope_50fc_mv_ns"]
+
+
+def test_timing_post_start_up(tmp_path):
+    from cairn_shaper import post
+    write_timing_run(tmp_path, {50e-15: 45e-9, 100e-15: 42e-9, 150e-15: 40e-9})
+    figures = post.timing_figures(tmp_path)
+    assert figures["startup_tout_edges"] == 0
+    assert figures["startup_hold_us"] == pytest.approx(800, abs=0.6)
+    # 50 mV falling with 60 us is within 1 mV after 60 ln 50 us
+    assert figures["startup_shout_settle_us"] == pytest.approx(60 * np.log(50), abs=0.6)
+    assert figures["startup_last_hit_us"] == pytest.approx(15, abs=0.6)
+    # an edge while held and one after the release are both wrong
+    write_timing_run(tmp_path, {50e-15: 45e-9, 100e-15: 42e-9, 150e-15: 40e-9}, startup_tout=[26e-6, 900e-6])
+    figures = post.timing_figures(tmp_path)
+    assert figures["startup_tout_edges"] == 2
+    assert figures["tout_errors"] == 2
+
+
+def test_timing_post_start_up_needs_the_release(tmp_path, capsys):
+    from cairn_shaper import post
+    write_timing_run(tmp_path, {50e-15: 45e-9, 100e-15: 42e-9, 150e-15: 40e-9})
+    write_startup(tmp_path, [], ready=2e-3)
+    assert post.main(["timing", str(tmp_path)]) == 1
+    assert "never releases" in capsys.readouterr().err
 
 
 def test_timing_post_missing_input_fails(tmp_path, capsys):
