@@ -55,8 +55,9 @@ foreach index 1 2 3 4 5 6 7 8 9
   alterparam qa = $&charge_a
   alterparam qb = $&charge_b
   reset
-  * At a 10 ns step limit the decision stage slipped and TOUT came 8 ns early at 150 fC.
-  tran 1n $&length 0 4n
+  * Keep the step limit at 2 ns. At 4 ns the latch slipped and TOUT came 3 ns early at 50 fC
+  * with one version of zc, and at 10 ns 8 ns early at 150 fC.
+  tran 1n $&length 0 2n
   wrdata timing_{$index}.txt v(shout) v(xdut.xzc.copy) v(xdut.xzc.load_s) v(xdut.xzc.load_c) v(hit) v(tout) i(vdd) v(vdd)
 end
 
