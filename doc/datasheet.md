@@ -160,6 +160,8 @@ The timing figures come from the timing bench of S2. Each charge runs from the i
 
 Over the 30 mismatch samples at tt walk spans -0.7 to 9.1 ns, one sample outside 8 ns, and five samples give wrong TOUT edges, three of them one edge through the start-up ramp. The comparator's offset, taken from the preamplifier's idle output over its gain, has 0.82 mV sigma (-2.3 to 1.7 mV), and TOUT after the charge at 100 fC spreads by 2.2 ns sigma (350.6 to 359.6 ns). Each sample's idle balance point lies 0.05 to 8.3 times the input noise from zero, so a comparator left running at idle would chatter in many of them, which is why it only runs while HIT is high. The comparator's delay is about 40 ns, most of it the preamplifier's lag, which is nearly the same on every slope, so it adds little walk. It is far from the 4 to 8 ns that was aimed for, and the offset's sigma of 0.82 mV is above the 0.7 mV aimed for. Both are listed in signoff/pending, with the start-up edge at ff and the timing rows over mismatch.
 
+Since S2 the power-on hold lasts until the channel has settled, and the bench's runs end 1.4 us after each charge with a 2 ns step limit, while its start-up case runs 1.2 ms (doc/notes/zc-startup.md, doc/notes/zc-bench-step.md). Over 30 mismatch samples at tt on f296b47 (`signoff sim signoff/channel.toml timing --corner tt --samples 30 -j 3`, extracted core, not a sign-off) no sample gives a TOUT edge through start-up, and the hold releases 673 to 1004 us after the ramp while SHOUT settles within 1 mV in 208 to 233 us. Six samples still give one wrong edge each in the pulse cases. In the same run with a 4 ns step limit all six came from the pulses at the discriminator's firing point (doc/notes/zc-firing-point.md). Walk spans -0.73 to 8.94 ns with one sample outside 8 ns, and the offset has 0.81 mV sigma (-2.25 to 1.65 mV).
+
 ## Figures
 
 `make figures` draws the pulse and timing figures from the runs of a sign-off folder (build/signoff/channel by default) and the two model figures from a model parameter file (MODEL_PARAMETERS, by default the tt file of the same folder). Each title names what was simulated and the run. The pulse figure needs all three corners and fails if one is missing. The figures below were drawn from S2 (`make figures FIGURES_RUN=... RUN_NAME="CI sign-off of 2d9f734"`), the ENC and rate figures from its tt parameter file.
@@ -223,7 +225,7 @@ The mean current also moves the SHOUT baseline. The leakage bench gives 4.2 mV f
 
 ### Power-up
 
-After a 10 us ramp of VDD and IBIAS, with 5 nA of leakage, VG and the SHOUT baseline settle within 1 mV in 391 us at tt, 245 us at ss and 400 us at ff (S2, startup row on the extracted core), and in 230 to 539 us at the crossings (X2), where two crossings pass the 500 us limit. Hits before the channel has settled must be ignored, because the baseline is still moving against the threshold. TOUT is held low by a power-on hold for the first 12 us or so of the ramp.
+After a 10 us ramp of VDD and IBIAS, with 5 nA of leakage, VG and the SHOUT baseline settle within 1 mV in 391 us at tt, 245 us at ss and 400 us at ff (S2, startup row on the extracted core), and in 230 to 539 us at the crossings (X2), where two crossings pass the 500 us limit. Hits before the channel has settled must be ignored, because the baseline is still moving against the threshold. TOUT is held low by a power-on hold until about 790 us after the ramp at tt, ss and ff, well after the channel has settled, so the first TOUT edge can come about 0.8 ms after power-up (timing bench, startup_hold_us, `signoff sim signoff/channel.toml timing --corner CORNER --samples 0` on 3f2cfb8, extracted core; doc/notes/zc-startup.md). In S2 the hold ended about 12 us after the start of the ramp, and TOUT rose once through start-up at ff.
 
 ### Area
 
