@@ -14,7 +14,7 @@ The arm comparator is a matched W=5.4 L=1 pair whose NMOS mirror is 1.8 to 1, so
 
 ZC and ZA reach the latch through gates enabled by HIT_LATE, a copy of HIT delayed by a res_high_po_0p35 and a gate capacitor (14.2 ns at tt and 12.4 ns at ff, scratch runs of a 50 fC pulse), so that the state the stages take while they start up never reaches the latch. The arm comparator's output overshoots for about 10 ns after its tail switches on, and at ff a shorter delay let that overshoot arm the latch through start-up. ZA is enabled by HIT_LATE_B, one inverter after HIT_LATE, because ZC_B stands high while HIT_LATE is low, and an ARM set ahead of HIT_LATE would set TOUT at once (see ../notes/zc-walk-isolated.md). The arm latch is set while HIT and ZA are high. The output latch is set while HIT and ARM are high and ZC is low, that is when ZC falls at the crossing after the peak. Both are cleared while HIT is low. A pulse whose HIT rises after its crossing never sees ZA high and gives no TOUT, and a second toggle of ZC while HIT is high gives no second edge.
 
-A power-on hold keeps both latches clear until READY rises, after the channel has settled. READY comes from a copy of the reference through 28 lvt devices of W=0.42 L=8 in series, about 4 nA, charging an NMOS gate of W=20 L=20 (3.4 pF). A weak PMOS then pulls the charged node to VDD, so the slow ramp crosses the inverter once and the hold draws nothing at idle. READY rises 797, 782 and 787 us after the start of the fixture's 10 us supply ramp at tt, ss and ff, and 673 to 1004 us over 30 mismatch samples at tt, while SHOUT settles within 1 mV in 165 to 233 us (the timing bench's start-up case, which runs 1.2 ms). Until then SHOUT swings like a pulse while the supply ramps through 1.3 to 1.45 V, and drifts over VTH with HIT high, and each of these would give a TOUT edge (see ../notes/zc-startup.md). TOUT is therefore not available for about 0.8 ms after power-up.
+A power-on hold keeps both latches clear until READY rises, after the channel has settled. READY comes from a copy of the reference through 28 lvt devices of W=0.42 L=8 in series, about 4 nA, charging an NMOS gate of W=20 L=20 (3.4 pF). A weak PMOS then pulls the charged node to VDD, so the slow ramp crosses the inverter once and the hold draws nothing at idle. READY rises 797, 782 and 787 us after the start of the fixture's 10 us supply ramp at tt, ss and ff, and 673 to 1004 us over 30 mismatch samples at tt, while SHOUT settles within 1 mV in 165 to 233 us (the timing bench's start-up case, which runs 1.2 ms; `signoff sim signoff/channel.toml timing` on f296b47, extracted core). Until then SHOUT swings like a pulse while the supply ramps through 1.3 to 1.45 V, and drifts over VTH with HIT high, and each of these would give a TOUT edge (see ../notes/zc-startup.md). TOUT is therefore not available for about 0.8 ms after power-up.
 
 At idle the comparator cannot toggle, because ZC and ZA are gated by HIT_LATE and DECIDE and AOUT are held at VSS. The preamplifier itself has no positive feedback, so its noise only moves its load nodes by a few mV. The bench still prints, for each mismatch sample, the preamplifier's idle balance point against the noise of SHOUT less its copy (idle_margin_sigma, the offset over the input noise). It is well under one, so a comparator without the gate would chatter at idle in most samples, which is why the decision stages run only while HIT is high.
 
