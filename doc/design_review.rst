@@ -275,8 +275,10 @@ come from the runs named there: schematic unless the extracted core is named.
        sigma (a 14 mV comparison against a 0.9 mV amplifier offset).
      - serious
      - rbias compares two strings of four core units, centred on VREF by a
-       matched poly level shift, with 2 R0 of poly at a 76 mV drop, with a
-       pair twice as large and sinks four times larger. R0 spreads 1.2%
+       matched poly level shift, with 2 R0 of poly at a 140 mV drop, with a
+       pair twice as large and sinks four times larger, at twice the string
+       current that the offset alone needs, so that start-up stays within
+       500 us at every crossing. R0 spreads 1.2%
        sigma over 30 samples at tt (was 5.6%; 1.4% in the sign-off of
        2d9f734). I_sat at the crossing reached
        10.6 nA, not the 11.3 nA aimed for (three attempts in
@@ -354,7 +356,7 @@ come from the runs named there: schematic unless the extracted core is named.
      - serious
      - As DR26: the string's middle sits at the VREF copy through a level
        shift whose current is a fixed multiple of the string current, the
-       sinks are four times larger, and the comparison drop is 76 mV.
+       sinks are four times larger, and the comparison drop is 140 mV.
        Lifting VWELL and lengthening the unit were tried and could not reach
        11.3 nA within 0.15 V of VG headroom at fs, 70 C.
      - ``recovery_weakest_mismatch`` (met, 39.7 us in the slowest sample),
