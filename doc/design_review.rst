@@ -141,8 +141,8 @@ come from the runs named there: schematic unless the extracted core is named.
        (doc/notes/core-residual-finite-gain.md,
        doc/notes/core-residual-fast-low-supply.md).
      - ``core_residual`` row in signoff/channel.toml and signoff/core.toml;
-       faults ``drop_mpz_unit_core`` (caught), ``drop_mpz_unit`` and
-       ``drop_mpz_unit_small`` (missed and listed)
+       faults ``drop_mpz_unit_core`` and ``drop_mpz_unit_small`` (caught),
+       ``drop_mpz_unit`` (missed and listed)
    * - DR14
      - The shot-noise resistor of the noise bench was sized at 27 C at every
        corner.

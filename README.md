@@ -18,51 +18,51 @@ cairn-shaper is a transistor-level readout channel for one avalanche photodiode 
 
 ## Results
 
-Every figure below comes from the `signoff run` of each configuration in signoff/ in one `bash .ci/run` on a clean clone of commit 2d9f734, with an empty HOME (run S2 of the datasheet). The core (the CSA's signal devices, Cf, Mf, the pole-zero network and rbias's eight units, in one 7 x 7 rf_unit array with dummies) is drawn by layout/core.py, and every row simulates its Magic extraction (C only) with the other blocks as schematic netlists, except the CSA phase margin (see below). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt, the ff, 70 C, 1.62 V rows at ff, and the weakest-crossing rows at ff, 27 C, 1.8 V with R and C high; those two come from `signoff run signoff/weakest_crossing.toml` on fd18fba, whose circuit is that of 2d9f734.
+Every figure below comes from the `signoff run` of each configuration in signoff/ in one `bash .ci/run` on a clean clone of commit 68dfad8, with an empty HOME (run S3 of the datasheet). The core (the CSA's signal devices, Cf, Mf, the pole-zero network and rbias's eight units, in one 7 x 7 rf_unit array with dummies) is drawn by layout/core.py, and every row simulates its Magic extraction (C only) with the other blocks as schematic netlists, except the CSA phase margin (see below). Corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples at tt, the ff, 70 C, 1.62 V rows at ff, and the weakest-crossing rows (signoff/weakest_crossing.toml) at ff, 27 C, 1.8 V with R and C high.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| undershoot after 150 fC | 0 to 1 % | 0.42 % | 0.48 % | 0.21 % | extracted core |
-| undershoot, 30 mismatch samples | 0 to 1 % | 0.37 to 0.47 % | | | extracted core |
-| baseline 2 us after the peak | within 0.5 % | -0.016 % | -0.015 % | -0.020 % | extracted core |
-| ENC at 14 pF | at most 1200 e | 936 e | 832 e | 1139 e | extracted core |
-| INL, 15 to 150 fC | at most 1.5 % | 0.64 % | 0.46 % | 0.77 % | extracted core |
-| gain sigma/mean, 30 samples | at most 1 % | 0.61 % | | | extracted core |
+| undershoot after 150 fC | 0 to 1 % | 0.48 % | 0.54 % | 0.28 % | extracted core |
+| undershoot, 30 mismatch samples | 0 to 1 % | 0.43 to 0.52 % | | | extracted core |
+| baseline 2 us after the peak | within 0.5 % | -0.078 % | -0.071 % | -0.104 % | extracted core |
+| ENC at 14 pF | at most 1200 e | 925 e | 826 e | 1114 e | extracted core |
+| INL, 15 to 150 fC | at most 1.5 % | 0.67 % | 0.46 % | 0.74 % | extracted core |
+| gain sigma/mean, 30 samples | at most 1 % | 0.71 % | | | extracted core |
 | baseline shift with 5 nA | within 20 mV | 4.2 mV | 4.7 mV | 3.7 mV | extracted core |
 | power, timing path at idle | at most 650 uW | 646.1 uW | | | extracted core |
-| peaking time | 190 to 210 ns | 207.9 ns | | | extracted core |
+| peaking time | 190 to 210 ns | 209.3 ns | | | extracted core |
 | hits (3, 15, 75, 150 fC) | no error | 0 | 0 | 0 | extracted core |
 | hits, 30 mismatch samples | no error | 0 | | | extracted core |
 | hits at 1.62/1.98 V and 0/70 C | no error | 0 | | | extracted core |
 | hits at ff, 70 C, 1.62 V, and over 30 samples there | no error | | | 0, 0 | extracted core |
-| undershoot after 15 fC, no leakage | 0 to 1 % | 0.25 % | 0.15 % | 0.35 % | extracted core |
-| undershoot after 15 fC, 30 mismatch samples | 0 to 1 % | 0.22 to 0.30 % | | | extracted core |
-| CSA back within 1 % after 150 fC, 5 nA | at most 40 us | 19.1 us | 24.4 us | 13.4 us | extracted core |
-| CSA back within 1 % after 150 fC at ff, 27 C, 1.8 V, R and C high | at most 40 us | | | 35.6 us | extracted core |
-| the same, 30 mismatch samples | at most 40 us | | | 30.7 to 39.7 us | extracted core |
-| replica residual at SA (core bench) | within 0.45 % | 0.21 % | -0.25 % | 0.47 %, missed | extracted core, load schematic |
+| undershoot after 15 fC, no leakage | 0 to 1 % | 0.41 % | 0.30 % | 0.51 % | extracted core |
+| undershoot after 15 fC, 30 mismatch samples | 0 to 1 % | 0.38 to 0.47 % | | | extracted core |
+| CSA back within 1 % after 150 fC, 5 nA | at most 40 us | 18.6 us | 23.0 us | 13.3 us | extracted core |
+| CSA back within 1 % after 150 fC at ff, 27 C, 1.8 V, R and C high | at most 40 us | | | 35.4 us | extracted core |
+| the same, 30 mismatch samples | at most 40 us | | | 31.7 to 39.6 us | extracted core |
+| replica residual at SA (core bench) | within 0.45 % | -0.24 % | -0.30 % | -0.30 % | extracted core, load schematic |
 | CSA phase margin | at least 60 deg | 100 deg | 100 deg | 99 deg | schematic core, extracted wiring lumped |
 | shaper phase margin (worst loop) | at least 60 deg | 69 deg | 73 deg | 66 deg | extracted core |
-| rbias loop phase margin | at least 60 deg | 70 deg | 66 deg | 76 deg | extracted core |
-| rbias loop phase margin, 30 mismatch samples | at least 60 deg | 67 to 73 deg | | | extracted core |
-| start-up after a 10 us ramp | at most 500 us | 391 us | 245 us | 400 us | extracted core |
-| model peak against transistors, 150 fC | at most 2 % | 0.29 % | 0.79 % | 0.87 % | model against extracted core |
-| model peak against transistors, 15 fC, no leakage | at most 2 % | 1.51 % | 2.56 %, missed | 0.63 % | model against extracted core |
-| pulse peaks of a 40 kHz train of 100 fC, model against transistors | at most 2.73 % | not measured in S2 | | | model against extracted core |
-| the train's own part of that difference | at most 2.06 % | not measured in S2 | | | model against extracted core |
-| SHOUT level before each pulse, model against transistors | at most 1.27 % | not measured in S2 | | | model against extracted core |
-| spread of clean pulses' peaks, model against transistors | at most 0.68 % rms | not measured in S2 | | | model against extracted core |
-| TOUT walk, 50 to 150 fC | within 8 ns | 3.5 ns | 4.8 ns | 0.9 ns | extracted core |
-| TOUT walk, 30 mismatch samples | within 8 ns | -0.7 to 9.1 ns, 1 outside | | | extracted core |
+| rbias loop phase margin | at least 60 deg | 72 deg | 69 deg | 75 deg | extracted core |
+| rbias loop phase margin, 30 mismatch samples | at least 60 deg | 70 to 74 deg | | | extracted core |
+| start-up after a 10 us ramp | at most 500 us | 290 us | 286 us | 304 us | extracted core |
+| model peak against transistors, 150 fC | at most 2 % | 0.33 % | 0.77 % | 0.95 % | model against extracted core |
+| model peak against transistors, 15 fC, no leakage | at most 2 % | 2.44 %, missed | 2.94 %, missed | 0.61 % | model against extracted core |
+| pulse peaks of a 40 kHz train of 100 fC, model against transistors | at most 2.73 % | 1.23 % | | | model against extracted core |
+| the train's own part of that difference | at most 2.06 % | 0.28 % | | | model against extracted core |
+| SHOUT level before each pulse, model against transistors | at most 1.27 % | 0.68 % | | | model against extracted core |
+| spread of clean pulses' peaks, model against transistors | at most 0.68 % rms | 0.03 % | | | model against extracted core |
+| TOUT walk, 50 to 150 fC | within 8 ns | 3.0 ns | 4.0 ns | 0.6 ns | extracted core |
+| TOUT walk, 30 mismatch samples | within 8 ns | -2.5 to 8.6 ns, 1 outside | | | extracted core |
 | TOUT jitter at 100 fC | at most 1 ns rms | 0.28 ns | 0.26 ns | 0.31 ns | extracted core |
-| wrong TOUT edges (pulses and start-up) | none | 0 | 0 | 1, missed | extracted core |
-| wrong TOUT edges, 30 mismatch samples | none | 0 to 2, in 5 samples | | | extracted core |
-| ENC stretch | at most 800 e | 936 e | 832 e | 1139 e | extracted core |
-| undershoot stretch | at most 0.3 % | 0.42 % | 0.48 % | 0.21 % | extracted core |
+| wrong TOUT edges (pulses and start-up) | none | 0 | 0 | 0 | extracted core |
+| wrong TOUT edges, 30 mismatch samples | none | 0 to 1, in 5 samples | | | extracted core |
+| ENC stretch | at most 800 e | 925 e | 826 e | 1114 e | extracted core |
+| undershoot stretch | at most 0.3 % | 0.48 % | 0.54 % | 0.28 % | extracted core |
 
-The peaking time is a row at tt only; the same bench gives 214.6 ns at ss and 207.6 ns at ff. The replica residual, the 15 fC model row, the rate, timing and weakest-crossing rows are the project's own, with their limits derived in signoff/channel.toml where they are not the specification's. The rate bench of S2 did not finish within the 30 minutes that a run may take by default, on a machine shared with other simulations, so its four rows gave no value there; the bench now may take 90 minutes. Before the timing path was merged, the same bench gave 1.57, 0.47, 1.02 and 0.06 % against these limits (`signoff sim signoff/channel.toml rate --corner tt` on the merge of the model branch, extracted core). Three rows miss and are listed in signoff/pending with their causes: the replica residual at ff, the 15 fC model row at ss (the timing comparator's switch-on kicks SHOUT, doc/notes/zc-shout-load.md), one TOUT edge through the start-up ramp at ff, while recovery at the weakest crossing is now met in every mismatch sample.
+The peaking time is a row at tt only; the same bench gives 216.3 ns at ss and 208.9 ns at ff. The replica residual, the 15 fC model row, the rate, timing and weakest-crossing rows are the project's own, with their limits derived in signoff/channel.toml where they are not the specification's. Three rows miss and are listed in signoff/pending with their causes: the 15 fC model row at tt and ss, which rose when the Cpz units grew from 4 to 7.7 % over Cf to bring the replica residual within its row at ff (doc/notes/model-small-agreement-cpz.md), and walk and wrong TOUT edges over mismatch.
 
-Other figures of the same run: 491 mV peak at 150 fC at tt (3.18 mV/fC from the gain bench), R0 of 6.69 MOhm and tau_f of 2.01 us at tt (rbias_loop), the feedback unit's saturated current of 15.7, 13.6 and 20.1 nA at tt, ss and ff with VG 0.39, 0.42 and 0.32 V below VDD, and Y moving 52 mV at full scale at tt. Across the 30 mismatch samples of rbias_loop at tt, R0 spans 6.46 to 6.92 MOhm (sigma 1.4 %, against 5.6 % with the first rbias), and rbias_loop prints its parts: the amplifier's offset, the sinks' ratio, the strings' centre against VREF and the strings' units against a unit at VREF. The drawn core has no DRC error in Magic or KLayout, matches its schematic in netgen with 527 devices, covers 47900 um2 and carries 9009 fF of extracted wiring.
+Other figures of the same run: 502 mV peak at 150 fC at tt (3.26 mV/fC from the gain bench), R0 of 6.65 MOhm and tau_f of 2.00 us at tt (rbias_loop), the feedback unit's saturated current of 15.8, 14.0 and 20.1 nA at tt, ss and ff with VG 0.39, 0.41 and 0.32 V below VDD, and Y moving 53 mV at full scale at tt. Across the 30 mismatch samples of rbias_loop at tt, R0 spans 6.38 to 6.85 MOhm (sigma 1.5 %, against 5.6 % with the first rbias), and rbias_loop prints its parts: the amplifier's offset, the sinks' ratio, the strings' centre against VREF and the strings' units against a unit at VREF. The drawn core has no DRC error in Magic or KLayout, matches its schematic in netgen with 527 devices, covers 47900 um2 and carries 9009 fF of extracted wiring.
 
 csa_loop opens the loop between the CSA output and the pole-zero network, which the drawn core joins on metal, so that one row runs on the schematic csa and pznet with the extraction's wiring lumped onto IN, OUT and Y. The crossings of the specification's ranges are in doc/crossings.md (`make crossings`, extracted core). The channel model (cairn_shaper/model.py, doc/blocks/model.md) is built by the model bench from block runs at each corner, and `make records` writes its longer tables to doc/model_records.md. What is not met or not built yet is listed in signoff/pending, which CI prints.
 

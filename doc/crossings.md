@@ -13,7 +13,7 @@ Each block's shortest bench runs once at each crossing of the specification's ra
 | sf_cold | sf | 0 C | 1.62 V | high |
 | fs_hot | fs | 70 C | 1.98 V | low |
 
-66 cases: 51 met, 3 missed, 0 failed to run, 4 recorded where no row holds, 8 not run.
+66 cases: 54 met, 0 missed, 0 failed to run, 4 recorded where no row holds, 8 not run.
 
 ## Rows
 
@@ -22,31 +22,31 @@ Each block's shortest bench runs once at each crossing of the specification's ra
 | pulse | ss_cold_high | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
 | pulse | ff_hot_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
 | pulse | ss_rc_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
-| pulse | ff_rc_high | undershoot_pct | 0.5338 % of peak | 0 to 1 % of peak | met |
-| pulse | ff_rc_high | baseline_2us_pct | -0.005204 % of peak | -0.5 to 0.5 % of peak | met |
-| pulse | ff_rc_high | recovery_us | 35.59 us | 0 to 40 us | met |
-| pulse | sf_cold | undershoot_pct | 0.5018 % of peak | 0 to 1 % of peak | met |
-| pulse | sf_cold | baseline_2us_pct | -0.007212 % of peak | -0.5 to 0.5 % of peak | met |
-| pulse | sf_cold | recovery_us | 30.77 us | 0 to 40 us | met |
-| pulse | fs_hot | undershoot_pct | 0.1792 % of peak | 0 to 1 % of peak | met |
-| pulse | fs_hot | baseline_2us_pct | -0.03092 % of peak | -0.5 to 0.5 % of peak | met |
-| pulse | fs_hot | recovery_us | 10.97 us | 0 to 40 us | met |
-| pulse_small | ss_cold_high | undershoot_pct | 0.2054 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ff_hot_low | undershoot_pct | 0.3099 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ss_rc_low | undershoot_pct | 0.3119 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ff_rc_high | undershoot_pct | 0.2025 % of peak | 0 to 1 % of peak | met |
-| pulse_small | sf_cold | undershoot_pct | 0.1334 % of peak | 0 to 1 % of peak | met |
-| pulse_small | fs_hot | undershoot_pct | 0.3548 % of peak | 0 to 1 % of peak | met |
+| pulse | ff_rc_high | undershoot_pct | 0.5775 % of peak | 0 to 1 % of peak | met |
+| pulse | ff_rc_high | baseline_2us_pct | -0.03923 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | ff_rc_high | recovery_us | 35.39 us | 0 to 40 us | met |
+| pulse | sf_cold | undershoot_pct | 0.5482 % of peak | 0 to 1 % of peak | met |
+| pulse | sf_cold | baseline_2us_pct | -0.04892 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | sf_cold | recovery_us | 29.07 us | 0 to 40 us | met |
+| pulse | fs_hot | undershoot_pct | 0.2672 % of peak | 0 to 1 % of peak | met |
+| pulse | fs_hot | baseline_2us_pct | -0.1403 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | fs_hot | recovery_us | 10.85 us | 0 to 40 us | met |
+| pulse_small | ss_cold_high | undershoot_pct | 0.3532 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ff_hot_low | undershoot_pct | 0.4620 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ss_rc_low | undershoot_pct | 0.4719 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ff_rc_high | undershoot_pct | 0.3541 % of peak | 0 to 1 % of peak | met |
+| pulse_small | sf_cold | undershoot_pct | 0.2793 % of peak | 0 to 1 % of peak | met |
+| pulse_small | fs_hot | undershoot_pct | 0.5206 % of peak | 0 to 1 % of peak | met |
 | linearity | ss_cold_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | ff_hot_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | ss_rc_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | ff_rc_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
 | linearity | sf_cold | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
-| linearity | fs_hot | inl_pct | 0.6527 % of full scale | 0 to 1.5 % of full scale | met |
-| power | ss_cold_high | power_uw | 709.7 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
-| power | ff_hot_low | power_uw | 582.2 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
-| power | ss_rc_low | power_uw | 644.4 uW | 0 to 650 uW | met |
-| power | ff_rc_high | power_uw | 647.0 uW | 0 to 650 uW | met |
+| linearity | fs_hot | inl_pct | 0.6442 % of full scale | 0 to 1.5 % of full scale | met |
+| power | ss_cold_high | power_uw | 709.8 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
+| power | ff_hot_low | power_uw | 582.3 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
+| power | ss_rc_low | power_uw | 644.5 uW | 0 to 650 uW | met |
+| power | ff_rc_high | power_uw | 647.1 uW | 0 to 650 uW | met |
 | power | sf_cold | power_uw | 577.8 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
 | power | fs_hot | power_uw | 714.6 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
 | hits | ss_cold_high | hit_errors | 0 | exactly 0 | met |
@@ -55,36 +55,36 @@ Each block's shortest bench runs once at each crossing of the specification's ra
 | hits | ff_rc_high | hit_errors | 0 | exactly 0 | met |
 | hits | sf_cold | hit_errors | 0 | exactly 0 | met |
 | hits | fs_hot | hit_errors | 0 | exactly 0 | met |
-| csa_loop | ss_cold_high | pm_deg | 99.86 deg | at least 60 deg | met |
-| csa_loop | ff_hot_low | pm_deg | 99.10 deg | at least 60 deg | met |
-| csa_loop | ss_rc_low | pm_deg | 98.78 deg | at least 60 deg | met |
-| csa_loop | ff_rc_high | pm_deg | 99.78 deg | at least 60 deg | met |
-| csa_loop | sf_cold | pm_deg | 100.1 deg | at least 60 deg | met |
-| csa_loop | fs_hot | pm_deg | 98.84 deg | at least 60 deg | met |
-| shaper_loop | ss_cold_high | pm_deg | 73.19 deg | at least 60 deg | met |
-| shaper_loop | ff_hot_low | pm_deg | 66.67 deg | at least 60 deg | met |
-| shaper_loop | ss_rc_low | pm_deg | 66.07 deg | at least 60 deg | met |
-| shaper_loop | ff_rc_high | pm_deg | 72.61 deg | at least 60 deg | met |
-| shaper_loop | sf_cold | pm_deg | 73.49 deg | at least 60 deg | met |
+| csa_loop | ss_cold_high | pm_deg | 100.00 deg | at least 60 deg | met |
+| csa_loop | ff_hot_low | pm_deg | 99.06 deg | at least 60 deg | met |
+| csa_loop | ss_rc_low | pm_deg | 98.68 deg | at least 60 deg | met |
+| csa_loop | ff_rc_high | pm_deg | 99.96 deg | at least 60 deg | met |
+| csa_loop | sf_cold | pm_deg | 100.3 deg | at least 60 deg | met |
+| csa_loop | fs_hot | pm_deg | 98.76 deg | at least 60 deg | met |
+| shaper_loop | ss_cold_high | pm_deg | 73.15 deg | at least 60 deg | met |
+| shaper_loop | ff_hot_low | pm_deg | 66.65 deg | at least 60 deg | met |
+| shaper_loop | ss_rc_low | pm_deg | 66.02 deg | at least 60 deg | met |
+| shaper_loop | ff_rc_high | pm_deg | 72.57 deg | at least 60 deg | met |
+| shaper_loop | sf_cold | pm_deg | 73.44 deg | at least 60 deg | met |
 | shaper_loop | fs_hot | pm_deg | 65.49 deg | at least 60 deg | met |
-| rbias_loop | ss_cold_high | pm_deg | 64.56 deg | at least 60 deg | met |
-| rbias_loop | ff_hot_low | pm_deg | 76.47 deg | at least 60 deg | met |
-| rbias_loop | ss_rc_low | pm_deg | 76.08 deg | at least 60 deg | met |
-| rbias_loop | ff_rc_high | pm_deg | 62.97 deg | at least 60 deg | met |
-| rbias_loop | sf_cold | pm_deg | 61.84 deg | at least 60 deg | met |
-| rbias_loop | fs_hot | pm_deg | 79.59 deg | at least 60 deg | met |
-| core | ss_cold_high | residual_pct | -0.2492 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ff_hot_low | residual_pct | 0.5054 % of SA peak | -0.45 to 0.45 % of SA peak | missed |
-| core | ss_rc_low | residual_pct | 0.3014 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ff_rc_high | residual_pct | -0.2951 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | sf_cold | residual_pct | -0.2423 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | fs_hot | residual_pct | 0.4197 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| startup | ss_cold_high | settle_us | 312.5 us | 0 to 500 us | met |
-| startup | ff_hot_low | settle_us | 464.7 us | 0 to 500 us | met |
-| startup | ss_rc_low | settle_us | 538.6 us | 0 to 500 us | missed |
-| startup | ff_rc_high | settle_us | 230.1 us | 0 to 500 us | met |
-| startup | sf_cold | settle_us | 269.9 us | 0 to 500 us | met |
-| startup | fs_hot | settle_us | 519.4 us | 0 to 500 us | missed |
+| rbias_loop | ss_cold_high | pm_deg | 67.89 deg | at least 60 deg | met |
+| rbias_loop | ff_hot_low | pm_deg | 76.02 deg | at least 60 deg | met |
+| rbias_loop | ss_rc_low | pm_deg | 73.76 deg | at least 60 deg | met |
+| rbias_loop | ff_rc_high | pm_deg | 69.69 deg | at least 60 deg | met |
+| rbias_loop | sf_cold | pm_deg | 67.85 deg | at least 60 deg | met |
+| rbias_loop | fs_hot | pm_deg | 77.58 deg | at least 60 deg | met |
+| core | ss_cold_high | residual_pct | -0.2971 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ff_hot_low | residual_pct | 0.2952 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ss_rc_low | residual_pct | -0.2981 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ff_rc_high | residual_pct | -0.3360 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | sf_cold | residual_pct | -0.2858 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | fs_hot | residual_pct | -0.3197 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| startup | ss_cold_high | settle_us | 259.1 us | 0 to 500 us | met |
+| startup | ff_hot_low | settle_us | 335.6 us | 0 to 500 us | met |
+| startup | ss_rc_low | settle_us | 396.7 us | 0 to 500 us | met |
+| startup | ff_rc_high | settle_us | 231.1 us | 0 to 500 us | met |
+| startup | sf_cold | settle_us | 221.2 us | 0 to 500 us | met |
+| startup | fs_hot | settle_us | 393.2 us | 0 to 500 us | met |
 
 ## Every figure
 
@@ -94,37 +94,37 @@ Every figure that the runs printed, the rows' own included, for reading the oper
 
 | figure | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|
-| peak_mv | 495.6 | 512.2 | 442.3 |
-| peaking_ns | 229.7 | 212.4 | 210.4 |
-| undershoot_pct | 0.5338 | 0.5018 | 0.1792 |
-| baseline_2us_pct | -0.005204 | -0.007212 | -0.03092 |
-| y_swing_mv | 48.52 | 47.05 | 57.38 |
-| vref_step_mv | 5.224 | 5.081 | 4.555 |
-| vwell_step_mv | 1.673 | 1.783 | 3.098 |
-| recovery_us | 35.59 | 30.77 | 10.97 |
+| peak_mv | 507.6 | 524.2 | 452.9 |
+| peaking_ns | 231.1 | 214.2 | 211.5 |
+| undershoot_pct | 0.5775 | 0.5482 | 0.2672 |
+| baseline_2us_pct | -0.03923 | -0.04892 | -0.1403 |
+| y_swing_mv | 49.23 | 47.70 | 58.28 |
+| vref_step_mv | 5.338 | 5.177 | 4.650 |
+| vwell_step_mv | 1.745 | 1.903 | 3.184 |
+| recovery_us | 35.39 | 29.07 | 10.85 |
 | recovered | 1.000 | 1.000 | 1.000 |
 
 ### pulse_small
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| peak_mv | 51.11 | 43.30 | 43.99 | 49.29 | 50.43 | 41.72 |
-| peaking_ns | 218.9 | 228.1 | 184.3 | 240.0 | 215.5 | 209.8 |
-| undershoot_pct | 0.2054 | 0.3099 | 0.3119 | 0.2025 | 0.1334 | 0.3548 |
-| baseline_2us_pct | -0.05649 | -0.1012 | -0.1980 | 0.01430 | 0.06309 | -0.1788 |
+| peak_mv | 52.59 | 44.60 | 45.10 | 50.73 | 51.79 | 42.78 |
+| peaking_ns | 216.4 | 226.3 | 185.2 | 237.1 | 213.1 | 210.7 |
+| undershoot_pct | 0.3532 | 0.4620 | 0.4719 | 0.3541 | 0.2793 | 0.5206 |
+| baseline_2us_pct | -0.2621 | -0.3468 | -0.4309 | -0.1968 | -0.1548 | -0.4301 |
 
 ### linearity
 
 | figure | fs_hot |
 |---|---|
-| inl_pct | 0.6527 |
-| slope_mv_fc | 2.941 |
+| inl_pct | 0.6442 |
+| slope_mv_fc | 3.013 |
 
 ### power
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| power_uw | 709.7 | 582.2 | 644.4 | 647.0 | 577.8 | 714.6 |
+| power_uw | 709.8 | 582.3 | 644.5 | 647.1 | 577.8 | 714.6 |
 
 ### hits
 
@@ -132,67 +132,67 @@ Every figure that the runs printed, the rows' own included, for reading the oper
 |---|---|---|---|---|---|---|
 | hit_errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | hits | 3.000 | 3.000 | 3.000 | 3.000 | 3.000 | 3.000 |
-| baseline_offset_mv | 7.097 | 8.622 | 6.166 | 7.498 | 7.402 | 6.384 |
+| baseline_offset_mv | 7.034 | 8.535 | 6.097 | 7.439 | 7.333 | 6.319 |
 
 ### csa_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ugf_csa_mhz | 1.502 | 1.159 | 1.271 | 1.381 | 1.451 | 1.168 |
-| dc_gain_csa_db | 65.23 | 61.89 | 62.61 | 63.85 | 61.71 | 62.71 |
-| pm_deg | 99.86 | 99.10 | 98.78 | 99.78 | 100.1 | 98.84 |
+| ugf_csa_mhz | 1.478 | 1.141 | 1.252 | 1.358 | 1.426 | 1.151 |
+| dc_gain_csa_db | 65.22 | 61.82 | 62.53 | 63.85 | 61.65 | 62.68 |
+| pm_deg | 100.00 | 99.06 | 98.68 | 99.96 | 100.3 | 98.76 |
 
 ### shaper_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| pm_stage_a_deg | 111.3 | 92.47 | 94.98 | 111.7 | 111.0 | 92.01 |
-| ugf_stage_a_mhz | 7.064 | 3.891 | 4.618 | 5.867 | 7.392 | 3.893 |
-| dc_gain_stage_a_db | 49.75 | 44.77 | 46.73 | 49.25 | 49.14 | 46.68 |
-| pm_stage_b_deg | 73.19 | 67.19 | 66.07 | 72.61 | 73.49 | 65.81 |
-| ugf_stage_b_mhz | 2.214 | 2.135 | 2.599 | 1.930 | 2.231 | 2.220 |
-| dc_gain_stage_b_db | 62.32 | 43.31 | 58.92 | 59.07 | 58.60 | 58.55 |
-| pm_buffer_deg | 82.47 | 66.67 | 66.81 | 83.00 | 82.27 | 65.49 |
-| ugf_buffer_mhz | 2.270 | 1.480 | 1.731 | 2.012 | 2.363 | 1.491 |
-| dc_gain_buffer_db | 82.90 | 70.71 | 81.88 | 81.37 | 79.13 | 83.22 |
-| pm_deg | 73.19 | 66.67 | 66.07 | 72.61 | 73.49 | 65.49 |
+| pm_stage_a_deg | 111.5 | 92.61 | 95.11 | 111.9 | 111.3 | 92.15 |
+| ugf_stage_a_mhz | 6.962 | 3.859 | 4.579 | 5.785 | 7.267 | 3.862 |
+| dc_gain_stage_a_db | 49.75 | 44.77 | 46.72 | 49.26 | 49.13 | 46.68 |
+| pm_stage_b_deg | 73.15 | 67.11 | 66.02 | 72.57 | 73.44 | 65.76 |
+| ugf_stage_b_mhz | 2.216 | 2.138 | 2.601 | 1.932 | 2.232 | 2.222 |
+| dc_gain_stage_b_db | 62.33 | 43.39 | 58.92 | 59.08 | 58.62 | 58.55 |
+| pm_buffer_deg | 82.48 | 66.65 | 66.81 | 83.01 | 82.27 | 65.49 |
+| ugf_buffer_mhz | 2.269 | 1.482 | 1.731 | 2.012 | 2.363 | 1.491 |
+| dc_gain_buffer_db | 82.91 | 70.78 | 81.89 | 81.38 | 79.14 | 83.22 |
+| pm_deg | 73.15 | 66.65 | 66.02 | 72.57 | 73.44 | 65.49 |
 
 ### rbias_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ugf_rbias_mhz | 0.008077 | 0.008593 | 0.009802 | 0.007466 | 0.008482 | 0.008302 |
-| dc_gain_rbias_db | 76.60 | 71.64 | 70.39 | 77.96 | 78.16 | 65.57 |
-| pm_deg | 64.56 | 76.47 | 76.08 | 62.97 | 61.84 | 79.59 |
-| r0_mohm | 7.363 | 5.986 | 5.469 | 7.975 | 7.459 | 5.825 |
-| tau_f_us | 2.502 | 1.574 | 1.438 | 2.710 | 2.535 | 1.532 |
-| vg_v | 1.557 | 1.306 | 1.511 | 1.343 | 1.081 | 1.800 |
-| vg_headroom_v | 0.4225 | 0.3135 | 0.2887 | 0.4570 | 0.5394 | 0.1797 |
-| isat_na | 13.00 | 20.60 | 25.38 | 10.57 | 11.49 | 24.27 |
-| drop_mv | 86.68 | 66.67 | 65.11 | 85.93 | 89.82 | 64.56 |
-| offset_pct | -0.4633 | -0.9554 | -0.6712 | -0.6852 | -0.5779 | -0.8594 |
-| sink_pct | -0.005189 | -0.006862 | -0.005312 | -0.007002 | -0.007142 | -0.005742 |
-| centre_mv | -4.421 | -2.248 | -2.378 | -3.737 | -0.8770 | -4.275 |
-| string_pct | -2.809 | -1.170 | -0.9871 | -2.975 | -0.9454 | -1.765 |
+| ugf_rbias_mhz | 0.01386 | 0.01373 | 0.01563 | 0.01267 | 0.01438 | 0.01330 |
+| dc_gain_rbias_db | 80.33 | 75.86 | 74.76 | 81.43 | 81.64 | 69.86 |
+| pm_deg | 67.89 | 76.02 | 73.76 | 69.69 | 67.85 | 77.58 |
+| r0_mohm | 7.364 | 5.940 | 5.417 | 7.999 | 7.346 | 5.811 |
+| tau_f_us | 2.503 | 1.562 | 1.425 | 2.718 | 2.496 | 1.528 |
+| vg_v | 1.558 | 1.309 | 1.515 | 1.343 | 1.084 | 1.802 |
+| vg_headroom_v | 0.4220 | 0.3107 | 0.2850 | 0.4569 | 0.5360 | 0.1783 |
+| isat_na | 12.99 | 20.90 | 25.85 | 10.51 | 11.80 | 24.38 |
+| drop_mv | 159.6 | 123.3 | 120.8 | 157.6 | 166.3 | 119.0 |
+| offset_pct | -0.2521 | -0.5199 | -0.3629 | -0.3752 | -0.3133 | -0.4682 |
+| sink_pct | -0.005104 | -0.006729 | -0.005210 | -0.006878 | -0.007093 | -0.005609 |
+| centre_mv | -6.223 | -2.849 | -3.078 | -5.055 | 0.3902 | -6.614 |
+| string_pct | -4.124 | -1.510 | -1.272 | -4.473 | -0.7132 | -2.672 |
 
 ### core
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| residual_15fc_pct | -0.09712 | 0.5054 | 0.3014 | 0.1199 | 0.1394 | 0.4197 |
-| csa_step_15fc_mv_fc | 2.572 | 3.067 | 3.050 | 2.597 | 2.562 | 3.059 |
-| sa_peak_15fc_mv | 30.29 | 23.56 | 24.64 | 29.30 | 30.06 | 23.53 |
-| shout_peak_15fc_mv | 49.25 | 40.43 | 43.68 | 47.10 | 48.86 | 41.38 |
-| residual_150fc_pct | -0.2492 | -0.05203 | -0.05685 | -0.2951 | -0.2423 | -0.05745 |
-| csa_step_150fc_mv_fc | 2.723 | 3.363 | 3.333 | 2.737 | 2.723 | 3.335 |
-| sa_peak_150fc_mv | 325.7 | 251.5 | 263.9 | 314.9 | 321.9 | 252.0 |
-| shout_peak_150fc_mv | 499.9 | 412.1 | 453.9 | 485.3 | 499.5 | 432.0 |
-| residual_pct | -0.2492 | 0.5054 | 0.3014 | -0.2951 | -0.2423 | 0.4197 |
+| residual_15fc_pct | -0.1998 | 0.2952 | -0.2981 | -0.1798 | -0.1665 | -0.3197 |
+| csa_step_15fc_mv_fc | 2.563 | 3.052 | 3.031 | 2.591 | 2.550 | 3.045 |
+| sa_peak_15fc_mv | 30.95 | 24.09 | 25.17 | 29.92 | 30.67 | 24.07 |
+| shout_peak_15fc_mv | 50.51 | 41.47 | 44.76 | 48.30 | 50.04 | 42.42 |
+| residual_150fc_pct | -0.2971 | -0.1231 | -0.1459 | -0.3360 | -0.2858 | -0.1469 |
+| csa_step_150fc_mv_fc | 2.720 | 3.354 | 3.320 | 2.736 | 2.718 | 3.327 |
+| sa_peak_150fc_mv | 332.3 | 256.5 | 269.3 | 321.5 | 327.7 | 257.3 |
+| shout_peak_150fc_mv | 511.2 | 421.5 | 463.9 | 496.6 | 510.8 | 442.4 |
+| residual_pct | -0.2971 | 0.2952 | -0.2981 | -0.3360 | -0.2858 | -0.3197 |
 
 ### startup
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| settle_us | 312.5 | 464.7 | 538.6 | 230.1 | 269.9 | 519.4 |
-| vg_settle_us | 312.5 | 464.7 | 538.6 | 210.7 | 269.9 | 519.4 |
-| shout_settle_us | 219.0 | 201.2 | 200.9 | 230.1 | 168.0 | 197.7 |
+| settle_us | 259.1 | 335.6 | 396.7 | 231.1 | 221.2 | 393.2 |
+| vg_settle_us | 259.1 | 335.6 | 396.7 | 216.5 | 221.2 | 393.2 |
+| shout_settle_us | 214.8 | 187.8 | 181.4 | 231.1 | 212.4 | 188.4 |

@@ -24,11 +24,10 @@ Every figure in this datasheet names the run that made it and whether it comes f
 
 | run | what was run | what was simulated |
 |---|---|---|
-| S2 | `signoff run` on signoff/channel.toml, signoff/core.toml and signoff/weakest_crossing.toml in one `bash .ci/run` on a clean clone of commit 2d9f734, with an empty HOME | the Magic extraction of the core (C only) with the other blocks as schematic netlists, except the CSA phase margin; the model built from block runs on the same netlist |
-| X2 | `make crossings` on commit 2d9f734, whose table doc/crossings.md was committed in fd18fba | the extracted core with the other blocks as schematic netlists, except the csa_loop bench, which runs the schematic core with its extracted wiring lumped as in S2 |
-| W2 | `signoff run signoff/weakest_crossing.toml` on commit fd18fba, whose cells, benches and layout are those of 2d9f734 | the extracted core with the other blocks as schematic netlists |
+| S3 | `signoff run` on signoff/channel.toml, signoff/core.toml and signoff/weakest_crossing.toml in one `bash .ci/run` on a clean clone of commit 68dfad8, with an empty HOME | the Magic extraction of the core (C only) with the other blocks as schematic netlists, except the CSA phase margin; the model built from block runs on the same netlist |
+| X3 | `make crossings` on commit 5fb1dcb, whose cells, benches and layout are those of 68dfad8 | the extracted core with the other blocks as schematic netlists, except the csa_loop bench, which runs the schematic core with its extracted wiring lumped as in S3 |
 
-The sign-off S2 ran with other simulations on the same machine, so its bench times in the CI log are longer than on an idle machine.
+Nothing else ran on the machine while S3 ran its channel benches, so their times in the CI log are those of 8 busy cores. A model bench at tt and the crossings run X3 shared the machine with S3's faults and its two later configurations.
 
 ## Pins
 
@@ -63,108 +62,106 @@ The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1
 
 ## Results
 
-All rows are the specification's rows and the project's own, as held by signoff/channel.toml, signoff/core.toml and signoff/weakest_crossing.toml, and all values come from S2, except the two weakest-crossing rows, from W2. A blank cell is a corner at which the row is not held. The mismatch rows give the range over the 30 samples.
+All rows are the specification's rows and the project's own, as held by signoff/channel.toml, signoff/core.toml and signoff/weakest_crossing.toml, and all values come from S3. A blank cell is a corner at which the row is not held. The mismatch rows give the range over the 30 samples.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| undershoot after 150 fC | 0 to 1 % | 0.42 % | 0.48 % | 0.21 % | extracted core |
-| undershoot after 150 fC, 30 mismatch samples | 0 to 1 % | 0.37 to 0.47 % | | | extracted core |
-| baseline 2 us after the peak | within 0.5 % | -0.016 % | -0.015 % | -0.020 % | extracted core |
-| ENC at 14 pF | at most 1200 e | 936 e | 832 e | 1139 e | extracted core |
-| INL, 15 to 150 fC | at most 1.5 % | 0.64 % | 0.46 % | 0.77 % | extracted core |
-| gain sigma/mean, 30 mismatch samples | at most 1 % | 0.61 % | | | extracted core |
+| undershoot after 150 fC | 0 to 1 % | 0.48 % | 0.54 % | 0.28 % | extracted core |
+| undershoot after 150 fC, 30 mismatch samples | 0 to 1 % | 0.43 to 0.52 % | | | extracted core |
+| baseline 2 us after the peak | within 0.5 % | -0.078 % | -0.071 % | -0.104 % | extracted core |
+| ENC at 14 pF | at most 1200 e | 925 e | 826 e | 1114 e | extracted core |
+| INL, 15 to 150 fC | at most 1.5 % | 0.67 % | 0.46 % | 0.74 % | extracted core |
+| gain sigma/mean, 30 mismatch samples | at most 1 % | 0.71 % | | | extracted core |
 | baseline shift with 5 nA | within 20 mV | 4.2 mV | 4.7 mV | 3.7 mV | extracted core |
 | power, timing path at idle | at most 650 uW | 646.1 uW | | | extracted core |
-| peaking time | 190 to 210 ns | 207.9 ns | | | extracted core |
+| peaking time | 190 to 210 ns | 209.3 ns | | | extracted core |
 | hits at 3, 15, 75 and 150 fC | no error | 0 | 0 | 0 | extracted core |
 | hits, 30 mismatch samples | no error | 0 | | | extracted core |
 | hits at 1.62 and 1.98 V, 0 and 70 C | no error | 0 | | | extracted core |
 | hits at ff, 70 C, 1.62 V, and over 30 samples there | no error | | | 0, 0 | extracted core |
-| undershoot after 15 fC, no leakage | 0 to 1 % | 0.25 % | 0.15 % | 0.35 % | extracted core |
-| undershoot after 15 fC, 30 mismatch samples | 0 to 1 % | 0.22 to 0.30 % | | | extracted core |
-| CSA back within 1 % after 150 fC with 5 nA | at most 40 us | 19.1 us | 24.4 us | 13.4 us | extracted core |
-| CSA back within 1 % after 150 fC at ff, 27 C, 1.8 V, R and C high | at most 40 us | | | 35.6 us | extracted core, W2 |
-| the same, 30 mismatch samples | at most 40 us | | | 30.7 to 39.7 us | extracted core, W2 |
-| replica residual at SA (core bench) | within 0.45 % | 0.21 % | -0.25 % | 0.47 %, missed | extracted core, load schematic |
+| undershoot after 15 fC, no leakage | 0 to 1 % | 0.41 % | 0.30 % | 0.51 % | extracted core |
+| undershoot after 15 fC, 30 mismatch samples | 0 to 1 % | 0.38 to 0.47 % | | | extracted core |
+| CSA back within 1 % after 150 fC with 5 nA | at most 40 us | 18.6 us | 23.0 us | 13.3 us | extracted core |
+| CSA back within 1 % after 150 fC at ff, 27 C, 1.8 V, R and C high | at most 40 us | | | 35.4 us | extracted core, S3 |
+| the same, 30 mismatch samples | at most 40 us | | | 31.7 to 39.6 us | extracted core, S3 |
+| replica residual at SA (core bench) | within 0.45 % | -0.24 % | -0.30 % | -0.30 % | extracted core, load schematic |
 | CSA phase margin | at least 60 deg | 100 deg | 100 deg | 99 deg | schematic core, extracted wiring lumped |
 | shaper phase margin, worst loop | at least 60 deg | 69 deg | 73 deg | 66 deg | extracted core |
-| rbias loop phase margin | at least 60 deg | 70 deg | 66 deg | 76 deg | extracted core |
-| rbias loop phase margin, 30 mismatch samples | at least 60 deg | 67 to 73 deg | | | extracted core |
-| start-up after a 10 us ramp | at most 500 us | 391 us | 245 us | 400 us | extracted core |
-| model peak against the transistors, 150 fC | at most 2 % | 0.29 % | 0.79 % | 0.87 % | model against extracted core |
-| model peak against the transistors, 15 fC, no leakage | at most 2 % | 1.51 % | 2.56 %, missed | 0.63 % | model against extracted core |
-| pulse peaks of a 40 kHz train of 100 fC, model against transistors | at most 2.73 % | not measured in S2 | | | model against extracted core |
-| the train's own part of that difference | at most 2.06 % | not measured in S2 | | | model against extracted core |
-| SHOUT level before each pulse, model against transistors | at most 1.27 % | not measured in S2 | | | model against extracted core |
-| spread of clean pulses' peaks, model against transistors | at most 0.68 % rms | not measured in S2 | | | model against extracted core |
-| TOUT walk, 50 to 150 fC | within 8 ns | 3.5 ns | 4.8 ns | 0.9 ns | extracted core |
-| TOUT walk, 30 mismatch samples | within 8 ns | -0.7 to 9.1 ns, 1 outside | | | extracted core |
+| rbias loop phase margin | at least 60 deg | 72 deg | 69 deg | 75 deg | extracted core |
+| rbias loop phase margin, 30 mismatch samples | at least 60 deg | 70 to 74 deg | | | extracted core |
+| start-up after a 10 us ramp | at most 500 us | 290 us | 286 us | 304 us | extracted core |
+| model peak against the transistors, 150 fC | at most 2 % | 0.33 % | 0.77 % | 0.95 % | model against extracted core |
+| model peak against the transistors, 15 fC, no leakage | at most 2 % | 2.44 %, missed | 2.94 %, missed | 0.61 % | model against extracted core |
+| pulse peaks of a 40 kHz train of 100 fC, model against transistors | at most 2.73 % | 1.23 % | | | model against extracted core |
+| the train's own part of that difference | at most 2.06 % | 0.28 % | | | model against extracted core |
+| SHOUT level before each pulse, model against transistors | at most 1.27 % | 0.68 % | | | model against extracted core |
+| spread of clean pulses' peaks, model against transistors | at most 0.68 % rms | 0.03 % | | | model against extracted core |
+| TOUT walk, 50 to 150 fC | within 8 ns | 3.0 ns | 4.0 ns | 0.6 ns | extracted core |
+| TOUT walk, 30 mismatch samples | within 8 ns | -2.5 to 8.6 ns, 1 outside | | | extracted core |
 | TOUT jitter at 100 fC | at most 1 ns rms | 0.28 ns | 0.26 ns | 0.31 ns | extracted core |
-| wrong TOUT edges, pulses and start-up | none | 0 | 0 | 1, missed | extracted core |
-| wrong TOUT edges, 30 mismatch samples | none | 0 to 2, in 5 samples | | | extracted core |
-| ENC, stretch | at most 800 e | 936 e | 832 e | 1139 e | extracted core |
-| undershoot after 150 fC, stretch | at most 0.3 % | 0.42 % | 0.48 % | 0.21 % | extracted core |
+| wrong TOUT edges, pulses and start-up | none | 0 | 0 | 0 | extracted core |
+| wrong TOUT edges, 30 mismatch samples | none | 0 to 1, in 5 samples | | | extracted core |
+| ENC, stretch | at most 800 e | 925 e | 826 e | 1114 e | extracted core |
+| undershoot after 150 fC, stretch | at most 0.3 % | 0.48 % | 0.54 % | 0.28 % | extracted core |
 
-The two stretch rows are missed and gate nothing. The peaking time is held at tt only; the same bench gives 214.6 ns at ss and 207.6 ns at ff. The replica residual row is the project's own, with its limit derived in signoff/channel.toml from the 1 % undershoot row. It misses at ff, where the 15 fC tail is +0.47 % of the SA peak, and it is listed in signoff/pending while its cause is found (doc/notes/core-residual-fast-low-supply.md). The rate and timing rows, the recovery rows at the weakest crossing and the 15 fC model row are the project's own too. The rate bench of S2 did not finish within the 30 minutes that a run may take by default, on a machine shared with other simulations, so its four rows gave no value there; the bench now may take 90 minutes. Before the timing path was merged, the same bench gave 1.57, 0.47, 1.02 and 0.06 % against these limits (`signoff sim signoff/channel.toml rate --corner tt` on the merge of the model branch, extracted core).
+The two stretch rows are missed and gate nothing. The peaking time is held at tt only; the same bench gives 216.3 ns at ss and 208.9 ns at ff. The replica residual row is the project's own, with its limit derived in signoff/channel.toml from the 1 % undershoot row; it is met at every corner since the Cpz units were made 7.7 % larger than Cf (doc/notes/core-residual-fast-low-supply.md). The rate and timing rows, the recovery rows at the weakest crossing and the 15 fC model row are the project's own too. The rate rows run the 1 ms train of 40 kHz at tt alone. Three rows miss and are listed in signoff/pending with their causes: the 15 fC model row at tt and ss (doc/notes/model-small-agreement-cpz.md), and the timing rows over mismatch.
 
-Further figures of S2, all on the extracted core:
+Further figures of S3, all on the extracted core:
 
 | figure | tt | ss | ff | bench |
 |---|---|---|---|---|
-| peak at 150 fC | 491 mV | 508 mV | 452 mV | pulse |
-| gain at 75 fC, no leakage, mean of 30 samples | 3.18 mV/fC | | | gain |
-| CSA step at 15 fC | 2.82 mV/fC | 2.54 mV/fC | 3.09 mV/fC | core |
-| R0 of one feedback unit | 6.69 MOhm | 7.19 MOhm | 6.06 MOhm | rbias_loop |
-| feedback time constant tau_f | 2.01 us | 2.44 us | 1.59 us | rbias_loop |
-| saturated current of one feedback unit, I_sat | 15.7 nA | 13.6 nA | 20.1 nA | rbias_loop |
-| VG below VDD | 0.39 V | 0.42 V | 0.32 V | rbias_loop |
-| Y swing at 150 fC | 52 mV | 48 mV | 57 mV | pulse |
+| peak at 150 fC | 502 mV | 519 mV | 463 mV | pulse |
+| gain at 75 fC, no leakage, mean of 30 samples | 3.26 mV/fC | | | gain |
+| CSA step at 15 fC | 2.81 mV/fC | 2.53 mV/fC | 3.08 mV/fC | core |
+| R0 of one feedback unit | 6.65 MOhm | 7.06 MOhm | 6.07 MOhm | rbias_loop |
+| feedback time constant tau_f | 2.00 us | 2.40 us | 1.60 us | rbias_loop |
+| saturated current of one feedback unit, I_sat | 15.8 nA | 14.0 nA | 20.1 nA | rbias_loop |
+| VG below VDD | 0.39 V | 0.41 V | 0.32 V | rbias_loop |
+| Y swing at 150 fC | 53 mV | 48 mV | 58 mV | pulse |
 
-Across the 30 mismatch samples of rbias_loop at tt, R0 spans 6.46 to 6.92 MOhm (sigma 0.096 MOhm, 1.4 %), tau_f 1.94 to 2.08 us and I_sat 14.5 to 16.4 nA (sigma 0.39 nA), read from the samples' post.log files of S2. The first cut of rbias spread R0 by 5.6 % sigma. rbias now compares two strings of four core units, whose middle sits at VREF like Mf, with 2 R0 of poly at a 76 mV drop, and the bench prints R0's parts: the amplifier's offset (0.85 % sigma), the sinks' ratio (0.84 %), the strings' centre against VREF (3.3 mV below it, 0.6 mV sigma) and the strings' units against a unit at VREF (-2.0 %, 0.5 % sigma).
+Across the 30 mismatch samples of rbias_loop at tt, R0 spans 6.38 to 6.85 MOhm (sigma 0.099 MOhm, 1.5 %), tau_f 1.91 to 2.06 us and I_sat 15.0 to 16.9 nA (sigma 0.40 nA), read from the samples' post.log files of S3. The first cut of rbias spread R0 by 5.6 % sigma. rbias now compares two strings of four core units, whose middle sits at VREF like Mf, with 2 R0 of poly at a 140 mV drop, and the bench prints R0's parts: the amplifier's offset (0.55 % sigma), the sinks' ratio (0.80 %), the strings' centre against VREF (4.2 mV below it, 1.0 mV sigma) and the strings' units against a unit at VREF (-2.7 %, 0.7 % sigma).
 
 ### Model
 
-The model (cairn_shaper/model.py, doc/blocks/model.md) takes its parameters from block runs at each corner and gives the figures that a transistor run can't hold within CI. The pulse of a charge takes its shape from block runs with Y free (the core loaded by the shaper, 15 to 250 fC, and 100 fC pulses 0.2 to 8 us after an earlier one), with stage B driven by the recorded SA waveform, and its gain from the CSA level where it arrives. The values below are printed by the model bench of S2.
+The model (cairn_shaper/model.py, doc/blocks/model.md) takes its parameters from block runs at each corner and gives the figures that a transistor run can't hold within CI. The pulse of a charge takes its shape from block runs with Y free (the core loaded by the shaper, 15 to 250 fC, and 100 fC pulses 0.2 to 8 us after an earlier one), with stage B driven by the recorded SA waveform, and its gain from the CSA level where it arrives. On a raised CSA the pulse also takes the change of shape that the two-pulse block runs show (doc/notes/rate-level-form.md). The values below are printed by the model bench of S3.
 
 | figure | condition | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| shaped peak | 150 fC | 489 mV | 511 mV | 448 mV | model |
+| shaped peak | 150 fC | 501 mV | 523 mV | 458 mV | model |
 | DC transimpedance, mean input current to SHOUT | | 0.84 mV/nA | 0.94 mV/nA | 0.74 mV/nA | model |
-| latch rate | 100 fC pulses, 5 nA leakage | 107 kHz | 85 kHz | 151 kHz | model |
+| latch rate | 100 fC pulses, 5 nA leakage | 108 kHz | 90 kHz | 151 kHz | model |
 | baseline shift | 40 kHz of 100 fC pulses | 3.4 mV | 3.8 mV | 3.0 mV | model, transimpedance x 4 nA |
 | energy resolution at 511 keV, FWHM | 1 kHz of 100 fC pulses | 9.73 % | 9.73 % | 9.74 % | model |
-| energy resolution at 511 keV, FWHM | 40 kHz of 100 fC pulses | 10.68 % | 10.13 % | 12.21 % | model |
-| the same without the gain's spread over CSA levels | 40 kHz of 100 fC pulses | 9.72 % | 9.72 % | 9.72 % | model |
-| gain spread over CSA levels, FWHM | 40 kHz of 100 fC pulses | 4.42 % | 2.86 % | 7.38 % | model |
-| ENC | 14 pF | 973 e | 860 e | 1149 e | model |
-| CSA top swing above idle | | 647 mV | 766 mV | 256 mV | model |
+| energy resolution at 511 keV, FWHM | 40 kHz of 100 fC pulses | 10.62 % | 10.15 % | 12.16 % | model |
+| the same without the gain's spread over CSA levels | 40 kHz of 100 fC pulses | 9.72 % | 9.72 % | 9.73 % | model |
+| gain spread over CSA levels, FWHM | 40 kHz of 100 fC pulses | 4.28 % | 2.92 % | 7.31 % | model |
+| ENC | 14 pF | 965 e | 853 e | 1139 e | model |
+| CSA top swing above idle | | 651 mV | 767 mV | 272 mV | model |
 
-The energy resolution at low rate is almost all APD statistics (9.71 % FWHM from 2000 primary pairs and an excess noise factor of 3.4, see doc/blocks/model.md for the sources). At 40 kHz the gain of a pulse depends on the CSA level where it arrives, and that spread adds 4.4 % FWHM in quadrature at tt and 7.4 % at ff, where the top swing is least. The rate bench checks the spread against the transistors' own train at tt (rate_spread_difference). The top swing is where a 30 fC step has fallen to 90 % of its idle size, a conservative bound (doc/notes/rate-unit-state-gain.md). `make records` writes the fine linearity, ENC against detector capacitance and rate tables of the model to doc/model_records.md.
+The energy resolution at low rate is almost all APD statistics (9.71 % FWHM from 2000 primary pairs and an excess noise factor of 3.4, see doc/blocks/model.md for the sources). At 40 kHz the gain of a pulse depends on the CSA level where it arrives, and that spread adds 4.3 % FWHM in quadrature at tt and 7.3 % at ff, where the top swing is least. The rate bench checks the spread against the transistors' own train at tt (rate_spread_difference). The top swing is where a 30 fC step has fallen to 90 % of its idle size, a conservative bound (doc/notes/rate-unit-state-gain.md). `make records` writes the fine linearity, ENC against detector capacitance and rate tables of the model to doc/model_records.md.
 
 ### Timing
 
-The timing figures come from the timing bench of S2. Each charge runs from the idle operating point: 3, 9, 10.5, 15, 50, 75, 100 and 150 fC, then two 50 fC pulses 1.2 us apart, and a 40 us start-up ramp. Walk is the TOUT time after the charge at 50 fC less that at 150 fC, split into the crossing's own walk, the comparator's offset crossed on two slopes and its delay. Jitter is the rms noise of SHOUT less its copy from .noise over that difference's slope at the 100 fC crossing.
+The timing figures come from the timing bench of S3. Each charge runs from the idle operating point, from 0.2 us before it to 1.4 us after it with a 2 ns step limit: 3, 9, 10.5, 15, 50, 75, 100 and 150 fC, then two 50 fC pulses 1.2 us apart. A start-up case ramps the supply and runs 1.2 ms. Walk is the TOUT time after the charge at 50 fC less that at 150 fC, split into the crossing's own walk, the comparator's offset crossed on two slopes and its delay. Jitter is the rms noise of SHOUT less its copy from .noise over that difference's slope at the 100 fC crossing.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| walk, 50 to 150 fC | 3.47 ns | 4.79 ns | 0.94 ns |
-| crossing term | 1.57 ns | -0.25 ns | 2.20 ns |
-| delay term | 1.91 ns | 5.04 ns | -1.26 ns |
-| offset term | -0.01 ns | -0.01 ns | 0.00 ns |
-| TOUT after the charge at 100 fC | 355.6 ns | 372.4 ns | 346.0 ns |
+| walk, 50 to 150 fC | 2.98 ns | 4.03 ns | 0.60 ns |
+| crossing term | 1.12 ns | -0.93 ns | 1.88 ns |
+| delay term | 1.86 ns | 4.95 ns | -1.28 ns |
+| offset term | 0.00 ns | 0.00 ns | 0.00 ns |
+| TOUT after the charge at 100 fC | 356.9 ns | 374.0 ns | 347.1 ns |
 | delay from the crossing to TOUT at 150 fC | 40.1 ns | 37.4 ns | 43.1 ns |
-| noise of SHOUT less its copy | 0.267 mV rms | 0.266 mV rms | 0.263 mV rms |
+| noise of SHOUT less its copy | 0.270 mV rms | 0.270 mV rms | 0.266 mV rms |
 | jitter at 100 fC | 0.28 ns rms | 0.26 ns rms | 0.31 ns rms |
-| channel power at idle | 646.1 uW | 577.8 uW | 715.4 uW |
-| channel power, 40 kHz of 100 fC | 647.5 uW | 579.0 uW | 717.1 uW |
+| channel power at idle | 646.1 uW | 577.8 uW | 715.5 uW |
+| channel power, 40 kHz of 100 fC | 647.5 uW | 579.0 uW | 717.2 uW |
 
-Over the 30 mismatch samples at tt walk spans -0.7 to 9.1 ns, one sample outside 8 ns, and five samples give wrong TOUT edges, three of them one edge through the start-up ramp. The comparator's offset, taken from the preamplifier's idle output over its gain, has 0.82 mV sigma (-2.3 to 1.7 mV), and TOUT after the charge at 100 fC spreads by 2.2 ns sigma (350.6 to 359.6 ns). Each sample's idle balance point lies 0.05 to 8.3 times the input noise from zero, so a comparator left running at idle would chatter in many of them, which is why it only runs while HIT is high. The comparator's delay is about 40 ns, most of it the preamplifier's lag, which is nearly the same on every slope, so it adds little walk. It is far from the 4 to 8 ns that was aimed for, and the offset's sigma of 0.82 mV is above the 0.7 mV aimed for. Both are listed in signoff/pending, with the start-up edge at ff and the timing rows over mismatch.
-
-Since S2 the power-on hold lasts until the channel has settled, and the bench's runs end 1.4 us after each charge with a 2 ns step limit, while its start-up case runs 1.2 ms (doc/notes/zc-startup.md, doc/notes/zc-bench-step.md). Over 30 mismatch samples at tt on f296b47 (`signoff sim signoff/channel.toml timing --corner tt --samples 30 -j 3`, extracted core, not a sign-off) no sample gives a TOUT edge through start-up, and the hold releases 673 to 1004 us after the ramp while SHOUT settles within 1 mV in 208 to 233 us. Six samples still give one wrong edge each in the pulse cases. In the same run with a 4 ns step limit all six came from the pulses at the discriminator's firing point (doc/notes/zc-firing-point.md). Walk spans -0.73 to 8.94 ns with one sample outside 8 ns, and the offset has 0.81 mV sigma (-2.25 to 1.65 mV).
+Over the 30 mismatch samples at tt walk spans -2.5 to 8.6 ns, one sample outside 8 ns, and five samples give one wrong TOUT edge each, none of them through start-up. In an earlier 30-sample run at a 4 ns step all such edges came from the pulses at the discriminator's firing point, where HIT's own switching kicks the comparator's input and TOUT comes late (doc/notes/zc-firing-point.md). The comparator's offset, taken from the preamplifier's idle output over its gain, has 0.79 mV sigma (-1.1 to 1.8 mV), and TOUT after the charge at 100 fC spreads by 2.2 ns sigma (352.7 to 362.9 ns). Each sample's idle balance point lies 0.07 to 6.5 times the input noise from zero, so a comparator left running at idle would chatter in many of them, which is why it only runs while HIT is high. The comparator's delay is about 40 ns (37.6 to 42.3 ns at 150 fC over the samples), most of it the preamplifier's lag, which is nearly the same on every slope, so it adds little walk. It is far from the 4 to 8 ns that was aimed for, and the offset's sigma of 0.79 mV is above the 0.7 mV aimed for. Both are listed in signoff/pending, with the timing rows over mismatch.
 
 ## Figures
 
-`make figures` draws the pulse and timing figures from the runs of a sign-off folder (build/signoff/channel by default) and the two model figures from a model parameter file (MODEL_PARAMETERS, by default the tt file of the same folder). Each title names what was simulated and the run. The pulse figure needs all three corners and fails if one is missing. The figures below were drawn from S2 (`make figures FIGURES_RUN=... RUN_NAME="CI sign-off of 2d9f734"`), the ENC and rate figures from its tt parameter file.
+`make figures` draws the pulse and timing figures from the runs of a sign-off folder (build/signoff/channel by default) and the two model figures from a model parameter file (MODEL_PARAMETERS, by default the tt file of the same folder). Each title names what was simulated and the run. The pulse figure needs all three corners and fails if one is missing. The figures below were drawn from S3 (`make figures FIGURES_RUN=... RUN_NAME="CI sign-off of 68dfad8"`), the ENC and rate figures from its tt parameter file.
 
 ![150 fC pulse at tt, ss and ff](pulse.png)
 
@@ -184,24 +181,24 @@ The rate figure runs from 1 kHz up to the latch rate of 100 fC pulses with 5 nA 
 
 ## Crossings
 
-Each block's shortest bench also runs once at six crossings of the specification's ranges that the three corners leave out (X2, doc/crossings.md): ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss and ff transistors with the opposite R and C at 27 C and 1.8 V, sf at 0 C and 1.62 V with R and C high, and fs at 70 C and 1.98 V with R and C low. Of 66 cases, 51 meet their row, 3 miss and none fails to run. Eight are not run by design (the full-scale pulse runs at sf, fs and ff with R and C high, and linearity at fs only), and four are power figures recorded where no row holds.
+Each block's shortest bench also runs once at six crossings of the specification's ranges that the three corners leave out (X3, doc/crossings.md): ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss and ff transistors with the opposite R and C at 27 C and 1.8 V, sf at 0 C and 1.62 V with R and C high, and fs at 70 C and 1.98 V with R and C low. Of 66 cases, 54 meet their row, none misses and none fails to run. Eight are not run by design (the full-scale pulse runs at sf, fs and ff with R and C high, and linearity at fs only), and four are power figures recorded where no row holds.
 
 | figure | worst at a crossing | where | limit |
 |---|---|---|---|
-| undershoot after 150 fC | 0.53 % | ff, 27 C, R and C high | 0 to 1 % |
-| undershoot after 15 fC | 0.35 % | fs, 70 C, 1.98 V | 0 to 1 % |
-| CSA back within 1 % after 150 fC | 35.6 us | ff, 27 C, R and C high | at most 40 us |
-| INL | 0.65 % | fs, 70 C, 1.98 V | at most 1.5 % |
+| undershoot after 150 fC | 0.58 % | ff, 27 C, R and C high | 0 to 1 % |
+| undershoot after 15 fC | 0.52 % | fs, 70 C, 1.98 V | 0 to 1 % |
+| CSA back within 1 % after 150 fC | 35.4 us | ff, 27 C, R and C high | at most 40 us |
+| INL | 0.64 % | fs, 70 C, 1.98 V | at most 1.5 % |
 | hits | 0 errors | every crossing | no error |
-| replica residual at SA | 0.51 %, missed | ff, 70 C, 1.62 V | within 0.45 % |
-| phase margin, CSA (schematic core), shaper, rbias | 98.8, 65.5, 61.8 deg | ss with R low, fs at 70 C, sf at 0 C | at least 60 deg |
-| start-up | 538.6 and 519.4 us, missed | ss with R low, fs at 70 C | at most 500 us |
-| I_sat of one feedback unit | 10.6 nA | ff, 27 C, R and C high | |
-| VG below VDD | 0.180 V | fs, 70 C, 1.98 V | |
-| idle SHOUT above VBL | 8.6 mV | ff, 70 C, 1.62 V | |
-| power at 1.98 V | 709.7 and 714.6 uW | ss, 0 C and fs, 70 C | 650 uW at 1.8 V and 27 C only |
+| replica residual at SA | -0.34 % | ff, 27 C, R and C high | within 0.45 % |
+| phase margin, CSA (schematic core), shaper, rbias | 98.7, 65.5, 67.8 deg | ss with R low, fs at 70 C, sf at 0 C | at least 60 deg |
+| start-up | 396.7 us | ss, 27 C, R and C low | at most 500 us |
+| I_sat of one feedback unit | 10.5 nA | ff, 27 C, R and C high | |
+| VG below VDD | 0.178 V | fs, 70 C, 1.98 V | |
+| idle SHOUT above VBL | 8.5 mV | ff, 70 C, 1.62 V | |
+| power at 1.98 V | 709.8 and 714.6 uW | ss, 0 C and fs, 70 C | 650 uW at 1.8 V and 27 C only |
 
-The three misses are listed in signoff/pending. Start-up is slower since rbias's units moved into the core and its pair grew, and the residual at ff, 70 C, 1.62 V is discussed in doc/notes/core-residual-fast-low-supply.md. The power row holds at 1.8 V and 27 C only, and at the top of the supply range the channel draws up to 715 uW.
+The power row holds at 1.8 V and 27 C only, and at the top of the supply range the channel draws up to 715 uW.
 
 ## Application notes
 
@@ -209,35 +206,35 @@ The three misses are listed in signoff/pending. Start-up is slower since rbias's
 
 VTH must be set as a fixed step above VBL, never as an absolute voltage. The SHOUT baseline follows VREF, which is VDD less VSG of the CSA input device. It therefore moves volt for volt with the supply and also with temperature, so a supply change of a few tens of millivolts would eat a 25 mV threshold. VBL is a buffered copy of VREF, and a step above it holds at every corner without a trim. The benches apply 25 mV above VBL through 1 kOhm, which is nominally 7.5 fC, and every hits row gets exactly the three expected hits from 3, 15, 75 and 150 fC.
 
-The effective threshold differs from the step in two ways. Idle SHOUT sits 6.8 mV above VBL at tt, 6.5 to 8.1 mV at the supply and temperature ends and 8.6 mV at ff, 70 C, 1.62 V (S2, hits bench), so the 25 mV step is only 16 to 18 mV above the real baseline. The discriminator, on the other hand, fires only when a 200 ns pulse peaks about 10 mV above VTH (schematic, doc/blocks/disc.md). The discriminator's input devices kick charge back into VTH when HIT switches, so VTH should come from a low-impedance or well-decoupled source, above all where several channels share it. The source may load VBL with at least 1 MOhm and at most 5 pF.
+The effective threshold differs from the step in two ways. Idle SHOUT sits 6.8 mV above VBL at tt, 6.5 to 8.0 mV at the supply and temperature ends and 8.5 mV at ff, 70 C, 1.62 V (S3, hits bench), so the 25 mV step is only 16 to 18 mV above the real baseline. The discriminator, on the other hand, fires only when a 200 ns pulse peaks about 10 mV above VTH (schematic, doc/blocks/disc.md). The discriminator's input devices kick charge back into VTH when HIT switches, so VTH should come from a low-impedance or well-decoupled source, above all where several channels share it. The source may load VBL with at least 1 MOhm and at most 5 pF.
 
 ### Timing output
 
-TOUT is meant for a time-to-digital converter that pairs events by time. Its rising edge comes a fixed time after the charge (about 345 ns at tt for 100 fC), and the datasheet's walk, jitter and edge figures are the timing rows of the results table. The edge is only given for a pulse that raises HIT before its zero crossing, so a pulse near the discriminator's firing point may give no TOUT, and never a late one. TOUT falls with HIT, so a converter must take the rising edge only. The comparator is biased only while HIT is high, so the timing path adds 5 uA at idle and about 30 uA while a pulse is over threshold.
+TOUT is meant for a time-to-digital converter that pairs events by time. Its rising edge comes a fixed time after the charge (about 357 ns at tt for 100 fC, S3), and the datasheet's walk, jitter and edge figures are the timing rows of the results table. The edge is only given for a pulse that raises HIT before its zero crossing, so a pulse near the discriminator's firing point may give no TOUT, and never a late one. TOUT falls with HIT, so a converter must take the rising edge only. The comparator is biased only while HIT is high, so the timing path adds 5 uA at idle and about 30 uA while a pulse is over threshold.
 
 ### Leakage and count rate
 
-The feedback unit Mf carries the detector leakage and the mean signal current, I_leak + rate x Q. It can carry at most its saturated current I_sat, which is 15.7 nA at tt, 13.6 nA at ss and 20.1 nA at ff (S2, rbias_loop, extracted core) and at least 10.6 nA at the crossings (X2, ff at 27 C with R and C high). When the mean current reaches I_sat the CSA output no longer returns between pulses and the channel latches.
+The feedback unit Mf carries the detector leakage and the mean signal current, I_leak + rate x Q. It can carry at most its saturated current I_sat, which is 15.8 nA at tt, 14.0 nA at ss and 20.1 nA at ff (S3, rbias_loop, extracted core) and at least 10.5 nA at the crossings (X3, ff at 27 C with R and C high). When the mean current reaches I_sat the CSA output no longer returns between pulses and the channel latches.
 
-The claimed top rate is 40 kHz of 100 fC pulses with 5 nA of leakage, which is 4 nA of signal on top of the leakage. It is stated where the feedback unit is weakest, at ff, 27 C, 1.8 V with R and C high, and over mismatch. There a full-scale pulse clears in 35.6 us nominally and in 30.7 to 39.7 us over 30 mismatch samples (W2, recovery rows of signoff/weakest_crossing.toml). Recovery is about 0.43 us + 194 fC / (I_sat - 5 nA), so the slowest sample discharges with about 4.9 nA net, and over mismatch at that crossing the channel carries up to about 49 kHz of 100 fC or 33 kHz of 150 fC before it latches. 40 kHz of 100 fC therefore holds there with about 0.9 nA to spare. R0's spread, which set this case, is 1.4 % sigma at tt (S2, rbias_loop).
+The claimed top rate is 40 kHz of 100 fC pulses with 5 nA of leakage, which is 4 nA of signal on top of the leakage. It is stated where the feedback unit is weakest, at ff, 27 C, 1.8 V with R and C high, and over mismatch. There a full-scale pulse clears in 35.4 us nominally and in 31.7 to 39.6 us over 30 mismatch samples (S3, recovery rows of signoff/weakest_crossing.toml). Recovery is about 0.43 us + 194 fC / (I_sat - 5 nA), so the slowest sample discharges with about 4.9 nA net, and over mismatch at that crossing the channel carries up to about 49 kHz of 100 fC or 33 kHz of 150 fC before it latches. 40 kHz of 100 fC therefore holds there with about 0.9 nA to spare. R0's spread, which set this case, is 1.5 % sigma at tt (S3, rbias_loop).
 
-The mean current also moves the SHOUT baseline. The leakage bench gives 4.2 mV for 5 nA at tt (S2), so 4 nA of mean signal current moves it by roughly another 3.4 mV. The model's energy resolution against rate is in the Model table and the rate figure. A full-scale pulse also takes 13 to 24 us to clear from the CSA output at the corners (S2, recovery row), so at high rates pulses arrive while the CSA is still high, and the model's CSA top swing bounds how far that can go.
+The mean current also moves the SHOUT baseline. The leakage bench gives 4.2 mV for 5 nA at tt (S3), so 4 nA of mean signal current moves it by roughly another 3.4 mV. The model's energy resolution against rate is in the Model table and the rate figure. A full-scale pulse also takes 13 to 23 us to clear from the CSA output at the corners (S3, recovery row), so at high rates pulses arrive while the CSA is still high, and the model's CSA top swing bounds how far that can go.
 
 ### Power-up
 
-After a 10 us ramp of VDD and IBIAS, with 5 nA of leakage, VG and the SHOUT baseline settle within 1 mV in 391 us at tt, 245 us at ss and 400 us at ff (S2, startup row on the extracted core), and in 230 to 539 us at the crossings (X2), where two crossings pass the 500 us limit. Hits before the channel has settled must be ignored, because the baseline is still moving against the threshold. TOUT is held low by a power-on hold until about 790 us after the ramp at tt, ss and ff, well after the channel has settled, so the first TOUT edge can come about 0.8 ms after power-up (timing bench, startup_hold_us, `signoff sim signoff/channel.toml timing --corner CORNER --samples 0` on 3f2cfb8, extracted core; doc/notes/zc-startup.md). In S2 the hold ended about 12 us after the start of the ramp, and TOUT rose once through start-up at ff.
+After a 10 us ramp of VDD and IBIAS, with 5 nA of leakage, VG and the SHOUT baseline settle within 1 mV in 290 us at tt, 286 us at ss and 304 us at ff (S3, startup row on the extracted core), and in 221 to 397 us at the crossings (X3). Hits before the channel has settled must be ignored, because the baseline is still moving against the threshold. TOUT is held low by a power-on hold until 797, 782 and 787 us after the ramp at tt, ss and ff, and 618 to 894 us over 30 mismatch samples at tt, well after the channel has settled, so the first TOUT edge can come about 0.8 ms after power-up (S3, timing bench, startup_hold_us; doc/notes/zc-startup.md).
 
 ### Area
 
-The drawn core covers 264.1 x 181.3 um (47900 um2) and carries 9009 fF of extracted wiring, most of it the p-well over deep n-well and the supplies. It has no DRC error in Magic or KLayout and matches its schematic in netgen with 527 devices (signoff/core.toml at commit 9c95e98, and S2). The bias references and gate-line filters of the CSA (cells/csa_bias.spice, about 12800 um2 of MOS capacitance), the bias block with the decoupling of its two references (roughly 6500 um2), rbias's amplifier and resistors, the shaper, the discriminator, the timing path and the VBL follower are not drawn, so the area of the whole channel is not known yet.
+The drawn core covers 264.1 x 181.3 um (47900 um2) and carries 9009 fF of extracted wiring, most of it the p-well over deep n-well and the supplies. It has no DRC error in Magic or KLayout and matches its schematic in netgen with 527 devices (signoff/core.toml at commit 9c95e98, and S3). The bias references and gate-line filters of the CSA (cells/csa_bias.spice, about 12800 um2 of MOS capacitance), the bias block with the decoupling of its two references (roughly 6500 um2), rbias's amplifier and resistors, the shaper, the discriminator, the timing path and the VBL follower are not drawn, so the area of the whole channel is not known yet.
 
 ## Open items
 
 signoff/pending lists what is not met or not built. In brief:
 
-- The replica residual row misses at ff (+0.47 % of the SA peak after 15 fC) and at ff, 70 C, 1.62 V (+0.51 %), and start-up passes 500 us at two crossings.
-- The timing rows over mismatch, the timing comparator's offset (0.82 mV sigma against 0.7 mV) and its delay window (about 40 ns against 4 to 8 ns) are open.
+- The 15 fC model row misses at tt (2.44 %) and ss (2.94 %) since the Cpz units grew, and the timing path's switch-on also kicks the 15 fC peak at ss.
+- The timing rows over mismatch, the timing comparator's offset (0.79 mV sigma against 0.7 mV) and its delay window (about 40 ns against 4 to 8 ns) are open.
 - The CSA passes the model's top swing in bursts of the 40 kHz train and still passes its full charge, so the top swing is a conservative bound.
-- The two stretch rows are missed, Y moves 48 to 57 mV at full scale against the few mV aimed for, and idle SHOUT sits 6.5 to 8.6 mV above VBL.
-- The fault that drops one of eight Mpz units stays inside both undershoot rows and is caught only by the core bench's residual row.
+- The two stretch rows are missed, Y moves 48 to 58 mV at full scale against the few mV aimed for, and idle SHOUT sits 6.5 to 8.5 mV above VBL.
+- The fault that drops one of eight Mpz units stays inside the 150 fC undershoot row; the 15 fC undershoot row and the core bench's residual row catch it (S3).
 - The core residual row holds on the extracted core with its load still schematic, and the CSA phase margin runs on the schematic core because its bench opens the loop inside the drawn core.

@@ -42,26 +42,27 @@ The crossing term is set by the shape of SHOUT and by how the copy loads it. Sta
 
 ## Results
 
-The figures below come from the timing bench in the sign-off of a clean clone of 2d9f734 (run S2 of the datasheet, schematic blocks, extracted core), with 5 nA of leakage and every charge run from the idle operating point. That commit has the 1 pF copy on 93 kOhm, stage B's 1.2 pF output capacitor and the slow switch-off.
+The figures below come from the timing bench in the sign-off of a clean clone of 68dfad8 (run S3 of the datasheet, schematic blocks, extracted core), with 5 nA of leakage and every charge run from the idle operating point. That commit has the 1 pF copy on 93 kOhm, stage B's 1.2 pF output capacitor, the slow switch-off and the power-on hold that lasts until the channel has settled.
 
 | figure | tt | ss | ff |
 |--------|----|----|----|
-| walk, 50 to 150 fC (ns) | 3.47 | 4.79 | 0.94 |
-| crossing term (ns) | 1.57 | -0.25 | 2.20 |
-| offset term (ns) | -0.01 | -0.01 | 0.00 |
-| delay term (ns) | 1.91 | 5.04 | -1.26 |
+| walk, 50 to 150 fC (ns) | 2.98 | 4.03 | 0.60 |
+| crossing term (ns) | 1.12 | -0.93 | 1.88 |
+| offset term (ns) | 0.00 | 0.00 | 0.00 |
+| delay term (ns) | 1.86 | 4.95 | -1.28 |
 | delay at 150 fC (ns) | 40.1 | 37.4 | 43.1 |
-| noise of SHOUT less its copy (mV rms) | 0.267 | 0.266 | 0.263 |
+| noise of SHOUT less its copy (mV rms) | 0.270 | 0.270 | 0.266 |
 | jitter at 100 fC (ns rms) | 0.28 | 0.26 | 0.31 |
-| wrong TOUT edges | 0 | 0 | 1 |
-| TOUT edges through start-up | 0 | 0 | 1 |
-| TOUT after the charge at 100 fC (ns) | 355.6 | 372.4 | 346.0 |
-| channel idle power (uW) | 646.1 | 577.8 | 715.4 |
-| channel mean power, 40 kHz of 100 fC (uW) | 647.5 | 579.0 | 717.1 |
+| wrong TOUT edges | 0 | 0 | 0 |
+| TOUT edges through start-up | 0 | 0 | 0 |
+| READY after the start of the ramp (us) | 797 | 782 | 787 |
+| TOUT after the charge at 100 fC (ns) | 356.9 | 374.0 | 347.1 |
+| channel idle power (uW) | 646.1 | 577.8 | 715.5 |
+| channel mean power, 40 kHz of 100 fC (uW) | 647.5 | 579.0 | 717.2 |
 
-Walk is met at the three corners and jitter everywhere. At ff the start-up ramp gives one TOUT edge (../notes/zc-startup.md), which is listed in signoff/pending with the rows over mismatch. Over 30 mismatch samples at tt (same run) walk spans -0.7 to 9.1 ns with one sample outside 8 ns, five samples give wrong TOUT edges (three through start-up), the offset has 0.82 mV sigma and TOUT at 100 fC spreads by 2.2 ns sigma.
+Walk is met at the three corners, jitter everywhere, and no TOUT edge is wrong at any corner. Over 30 mismatch samples at tt (same run) walk spans -2.5 to 8.6 ns with one sample outside 8 ns, five samples give one wrong TOUT edge each and none gives an edge through start-up, the offset has 0.79 mV sigma and TOUT at 100 fC spreads by 2.2 ns sigma. The late edges at the discriminator's firing point are described in ../notes/zc-firing-point.md. The rows over mismatch are listed in signoff/pending.
 
-The rows that the timing path can disturb hold in the same sign-off: peaking 207.9 ns at tt, undershoot after 150 fC 0.42, 0.48 and 0.21 % at tt, ss and ff, INL 0.46 to 0.77 %, ENC 1139 e at ff (of which zc 38 e), the shaper's worst phase margin 65.9 deg at ff, power 646.1 uW at tt, and no wrong hit in any hits row.
+The rows that the timing path can disturb hold in the same sign-off: peaking 209.3 ns at tt, undershoot after 150 fC 0.48, 0.54 and 0.28 % at tt, ss and ff, INL 0.46 to 0.74 %, ENC 1114 e at ff (of which zc 36 e), the shaper's worst phase margin 65.8 deg at ff, power 646.1 uW at tt, and no wrong hit in any hits row.
 
 ## Delay window
 
