@@ -210,7 +210,7 @@ The effective threshold differs from the step in two ways. Idle SHOUT sits 6.8 m
 
 ### Timing output
 
-TOUT is meant for a time-to-digital converter that pairs events by time. Its rising edge comes a fixed time after the charge (about 357 ns at tt for 100 fC, S3), and the datasheet's walk, jitter and edge figures are the timing rows of the results table. The edge is only given for a pulse that raises HIT before its zero crossing, so a pulse near the discriminator's firing point may give no TOUT, and never a late one. TOUT falls with HIT, so a converter must take the rising edge only. The comparator is biased only while HIT is high, so the timing path adds 5 uA at idle and about 30 uA while a pulse is over threshold.
+TOUT is meant for a time-to-digital converter that pairs events by time. Its rising edge comes a fixed time after the charge (about 357 ns at tt for 100 fC, S3), and the datasheet's walk, jitter and edge figures are the timing rows of the results table. The edge is only given for a pulse that raises HIT before its zero crossing, so a pulse near the discriminator's firing point may give no TOUT. Such a pulse should never give a late edge, but over mismatch five of 30 samples gave one wrong edge each, most likely late edges at the firing point (doc/notes/zc-firing-point.md), and this is listed in signoff/pending. TOUT falls with HIT, so a converter must take the rising edge only. The comparator is biased only while HIT is high, so the timing path adds 5 uA at idle and about 30 uA while a pulse is over threshold.
 
 ### Leakage and count rate
 
