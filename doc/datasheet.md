@@ -138,7 +138,7 @@ The model (cairn_shaper/model.py, doc/blocks/model.md) takes its parameters from
 | ENC | 14 pF | 965 e | 853 e | 1139 e | model |
 | CSA top swing above idle | | 651 mV | 767 mV | 272 mV | model |
 
-The energy resolution at low rate is almost all APD statistics (9.71 % FWHM from 2000 primary pairs and an excess noise factor of 3.4, see doc/blocks/model.md for the sources). At 40 kHz the gain of a pulse depends on the CSA level where it arrives, and that spread adds 4.3 % FWHM in quadrature at tt and 7.3 % at ff, where the top swing is least. The rate bench checks the spread against the transistors' own train at tt (rate_spread_difference). The top swing is where a 30 fC step has fallen to 90 % of its idle size, a conservative bound (doc/notes/rate-unit-state-gain.md). `make records` writes the fine linearity, ENC against detector capacitance and rate tables of the model to doc/model_records.md.
+The energy resolution at low rate is almost all APD statistics (9.71 % FWHM from 2000 primary pairs and an excess noise factor of 3.4, see doc/blocks/model.md for the sources). At 40 kHz the gain of a pulse depends on the CSA level where it arrives, and that spread adds 4.3 % FWHM in quadrature at tt and 7.3 % at ff, where the top swing is least. The rate bench checks the spread against the transistors' own train at tt (rate_spread_difference). The top swing is where a 30 fC step has fallen to 90 % of its idle size, a conservative bound (doc/notes/rate-unit-state-gain.md). `make records` writes the fine linearity, ENC against detector capacitance and rate tables of the model to doc/model_records.md. The committed tables come from its model runs on commit 5732270, whose circuits are those of 68dfad8.
 
 ### Timing
 
