@@ -80,7 +80,9 @@ crossings: gds
 MODEL_RUNS := build/signoff/channel.sim.model/spec/model
 # signoff sim exits non-zero when a model row misses, while the tables only need the runs'
 # parameter files, so records goes on and fails by itself if a corner's file is missing.
+# The old runs are removed first, so that a crashed run can't leave an earlier file behind.
 records: gds
+	rm -rf build/signoff/channel.sim.model
 	-signoff sim signoff/channel.toml model --corner tt,ss,ff --samples 0 -j 3
 	$(PYTHON) -m cairn_shaper.records $(MODEL_RUNS) doc/model_records.md
 
