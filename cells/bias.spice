@@ -75,4 +75,30 @@ XCR3 VSS VREF VSS VSS sky130_fd_pr__pfet_01v8 w=100 l=10 nf=1 ad=29.0 as=29.0 pd
 XCW1 VSS VWELL VSS VSS sky130_fd_pr__pfet_01v8 w=100 l=10 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ VWELL decoupling
 XCW2 VSS VWELL VSS VSS sky130_fd_pr__pfet_01v8 w=100 l=10 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ VWELL decoupling
 XCW3 VSS VWELL VSS VSS sky130_fd_pr__pfet_01v8 w=100 l=10 nf=1 ad=29.0 as=29.0 pd=200.58 ps=200.58 $ VWELL decoupling
+
+* wire loads
+* Nets inside the block run about 40 um at 0.17 fF/um of metal 2. The block sits below the
+* core and the shaper, and each line's run to the blocks it feeds is given beside it. The
+* nodes between a mirror unit and its cascode alone (P1, PREF, N8, N9) are shared diffusion.
+CWNGATE NGATE VSS 6.8f
+CWNREF NREF VSS 6.8f
+CWN1 N1 VSS 6.8f
+CWN2 N2 VSS 6.8f
+CWN3 N3 VSS 6.8f
+CWN4 N4 VSS 6.8f
+CWN5 N5 VSS 6.8f
+CWN6 N6 VSS 6.8f
+CWN7 N7 VSS 6.8f
+CWPCAS PCAS VSS 6.8f
+CWPGATE PGATE VSS 6.8f
+CWIBIAS IBIAS VSS 8.5f $ 50 um, from the pin
+CWVREF VREF VSS 76.5f $ 450 um, to rbias, both shaper stages and the VBL follower
+CWVWELL VWELL VSS 25.5f $ 150 um, to the core's well
+CWIBN_CSA IBN_CSA VSS 59.5f $ 350 um, round the core to csa_bias
+CWIBP_CSA IBP_CSA VSS 59.5f $ 350 um, round the core to csa_bias
+CWIB_RB IB_RB VSS 42.5f $ 250 um, to rbias
+CWIB_SA IB_SA VSS 25.5f $ 150 um, to stage A
+CWIB_SB IB_SB VSS 25.5f $ 150 um, to stage B
+CWIB_BL IB_BL VSS 8.5f $ 50 um, to the VBL follower
+CWIB_DISC IB_DISC VSS 42.5f $ 250 um, to the discriminator and the timing path
 .ends bias

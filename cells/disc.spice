@@ -29,4 +29,15 @@ XPD D C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58
 * output inverter
 XOP HIT D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one inv_1
 XON HIT D VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pulls HIT low at rest
+
+* wire loads
+* Nets inside the block run about 20 um at 0.17 fF/um of metal 2, and the two runs to the
+* channel's pins are given beside them.
+CWTAIL TAIL VSS 3.4f
+CWA A VSS 3.4f
+CWB B VSS 3.4f
+CWC C VSS 3.4f
+CWD D VSS 3.4f
+CWINN INN VSS 17f $ 100 um, from the VTH pin
+CWHIT HIT VSS 27.2f $ 160 um, to the timing path and the pin
 .ends disc

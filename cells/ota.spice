@@ -1,5 +1,5 @@
 * ota: two-stage Miller OTA, pfet_01v8_lvt input pair
-.subckt ota INP INN OUT IB VDD VSS itail=2.5 iout=5 wp=80 lp=4 lload=6 wlu=0.2 wlo=0 wcc=30 lrz=250 lrf=500 wcf=20
+.subckt ota INP INN OUT IB VDD VSS itail=2.5 iout=5 wp=80 lp=4 lload=6 wlu=0.2 wlo=0 wcc=30 lrz=250 lrf=500 wcf=20 lout=130
 
 * Defaults are the VBL follower, which drives a threshold input of at least 1 MOhm and up to 5 pF.
 * itail and iout are in uA and set widths directly, because the kit's
@@ -34,4 +34,15 @@ XM5 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w={2*(wlo>0?wlo:wlu)*iout} l=2 nf=1 ad
 * Miller compensation
 XCC X ZN sky130_fd_pr__cap_mim_m3_1 w={wcc} l={wcc} $ Cc, 2 fF/um2
 XRZ ZN OUT VSS sky130_fd_pr__res_high_po w=1 l={lrz} $ nulling resistor, 326 Ohm/um plus 260 Ohm
+
+* wire loads
+* Nets inside the block run about 30 um at 0.17 fF/um of metal 2. lout is the output's own
+* run, 130 um for the follower (30 um in the block and 100 um to the VBL pin); the shaper's
+* stages give 30 um and carry the runs of SA and SHOUT in their networks.
+CWPB PB VSS 5.1f
+CWTAIL TAIL VSS 5.1f
+CWMIR MIR VSS 5.1f
+CWX X VSS 5.1f
+CWZN ZN VSS 5.1f
+CWOUT OUT VSS {0.17e-15*lout}
 .ends ota

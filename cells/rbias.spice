@@ -14,6 +14,14 @@ XMNB O1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=4 m=4 ad=2.9 as=
 XMPO VG IB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=7 l=1.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ pull-up, 0.4 uA at tt; high VT for a 70 mV saturation voltage, since VG comes within 0.17 V of VDD at fs, 70 C
 XMNO VG O1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=7.5 nf=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pull-down, same size as XMNA
 XCC VG O1 sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF Miller, crossover near 14 kHz
+
+* wire loads
+* Nets inside rbias run about 50 um at 0.17 fF/um of metal 2, and VG another 100 um to the
+* core's edge. The wiring inside the core is in its extraction.
+CWS S VSS 8.5f
+CWD1 D1 VSS 8.5f
+CWO1 O1 VSS 8.5f
+CWVG VG VSS 25.5f $ 150 um, to the core
 .ends rbias_amp
 
 * matched sinks of the unit strings and of the resistor
@@ -53,6 +61,14 @@ XRP T Y VSS sky130_fd_pr__res_high_po_0p35 l=13086 $ 2 R0, the two strings in pa
 * for a long time. This device pulls X down while VG is low and is cut off in operation,
 * where VG sits 0.6 V above X.
 XMSU VSS VG X VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ off once VG is up
+
+* wire loads
+* As in rbias_amp. The two ends of the strings run to the core's edge, and the stacked
+* reference cells (C1, S1) share their diffusion.
+CWY Y VSS 8.5f
+CWN1 N1 VSS 8.5f
+CWT T VSS 25.5f $ 150 um, to the core
+CWX X VSS 25.5f $ 150 um, to the core
 .ends rbias_sense
 
 * The units are the core's: T and X are the ends of its two strings.

@@ -152,4 +152,42 @@ XTKN TOUT_B TOUT_K VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0
 * output inverter
 XOP TOUT TOUT_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XON TOUT TOUT_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire loads
+* Analog nets run about 40 um and the latches' nets about 15 um, at 0.17 fF/um of metal 2.
+* Series devices share their diffusion, so the nodes inside a stack (ZG, ZA1, AS, AS3, TS1,
+* TS2 and the hold's PT1 to PT27) carry no wire.
+CWCOPY COPY VSS 6.8f
+CWPB PB VSS 6.8f
+CWPF PF VSS 6.8f
+CWTAIL TAIL VSS 6.8f
+CWLOAD_S LOAD_S VSS 6.8f
+CWLOAD_C LOAD_C VSS 6.8f
+CWSLOW_B SLOW_B VSS 6.8f
+CWFAST FAST VSS 6.8f
+CWTAIL_F TAIL_F VSS 6.8f
+CWMIRROR MIRROR VSS 6.8f
+CWDECIDE DECIDE VSS 6.8f
+CWTAIL_A TAIL_A VSS 6.8f
+CWAMIRROR AMIRROR VSS 6.8f
+CWAOUT AOUT VSS 6.8f
+CWASWING ASWING VSS 6.8f
+CWSWING SWING VSS 6.8f
+CWHIT_B HIT_B VSS 2.55f
+CWHIT_D HIT_D VSS 2.55f
+CWHIT_RC HIT_RC VSS 2.55f
+CWHIT_LB HIT_LB VSS 2.55f
+CWHIT_LATE HIT_LATE VSS 2.55f
+CWHIT_LATE_B HIT_LATE_B VSS 2.55f
+CWZC_B ZC_B VSS 2.55f
+CWZC ZC VSS 2.55f
+CWZA ZA VSS 2.55f
+CWPORC PORC VSS 2.55f
+CWREADY_B READY_B VSS 2.55f
+CWREADY READY VSS 2.55f
+CWARM_B ARM_B VSS 2.55f
+CWARM ARM VSS 2.55f
+CWTOUT_B TOUT_B VSS 2.55f
+CWTOUT_K TOUT_K VSS 2.55f
+CWTOUT TOUT VSS 10.2f $ 60 um, to the pin
 .ends zc
