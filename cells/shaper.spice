@@ -24,12 +24,15 @@ XB VREF INB SHOUT IBB VDD VSS ota itail=20 iout=40 wp=120 lp=4 lload=10 wlu=0.1 
 .ends shaper_amps
 
 * feedback and input networks
-.subckt shaper_net Y SA INB SHOUT VSS la=155 wca=16.5 lin=91 lb=192 wcb=13
+* C_a sets the peaking time, about 203 ns at tt with the wire loads and 1 pF on SHOUT.
+* C_b is kept larger than the gain alone needs, so that SHOUT's full-scale rise stays slow
+* enough for stage B at ss, where the 150 fC peak otherwise falls 2% below its small-signal value.
+.subckt shaper_net Y SA INB SHOUT VSS la=155 wca=13.0 lin=91 lb=192 wcb=14.53
 XRA SA Y VSS sky130_fd_pr__res_high_po w=1 l={la} $ R_a, 50.8 kOhm
-XCA SA Y sky130_fd_pr__cap_mim_m3_1 w={wca} l={wca} $ C_a, 0.55 pF
+XCA SA Y sky130_fd_pr__cap_mim_m3_1 w={wca} l={wca} $ C_a, 0.34 pF
 XRIN SA INB VSS sky130_fd_pr__res_high_po w=1 l={lin} $ R_in, 29.9 kOhm
 XRB SHOUT INB VSS sky130_fd_pr__res_high_po w=1 l={lb} $ R_b, 62.8 kOhm, sets the gain with R_in
-XCB SHOUT INB sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb} $ C_b, 0.34 pF
+XCB SHOUT INB sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb} $ C_b, 0.42 pF
 
 * output capacitor: limits the bandwidth of stage B's output-stage noise (gm5/C)
 * The timing path's copy and preamplifier add their own load on SHOUT, so this is 1.2 pF

@@ -371,3 +371,9 @@ come from the runs named there: schematic unless the extracted core is named.
        never against the channel's pulse.
      - the model bench's block-run checks; ``model_agreement`` and the rate
        rows
+   * - DR42
+     - Only csa_bias carried wire loads. With those of every schematic block
+       the 150 fC pulse peaked at 210.2 ns at tt.
+     - minor
+     - C_a from 0.55 to 0.34 pF and C_b from 0.34 to 0.42 pF.
+     - ``peaking_typical``
