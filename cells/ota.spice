@@ -1,7 +1,7 @@
 * ota: two-stage Miller OTA, pfet_01v8_lvt input pair
 .subckt ota INP INN OUT IB VDD VSS itail=2.5 iout=5 wp=80 lp=4 lload=6 wlu=0.2 wlo=0 wcc=30 lrz=250 lrf=500 wcf=20 lout=130
 
-* Defaults are the VBL follower, which drives a threshold input of at least 1 MOhm and up to 5 pF.
+* Defaults are the VBL follower, which drives a threshold input of at least 1 MOhm and 2 to 5 pF.
 * itail and iout are in uA and set widths directly, because the kit's
 * mult= only scales the mismatch term and leaves the current alone.
 * wlu is the W/L per uA of the NMOS mirror load and, unless wlo is given, of the

@@ -26,7 +26,7 @@ Every figure below comes from the `signoff run` of each configuration in signoff
 | undershoot, 30 mismatch samples | 0 to 1 % | 0.43 to 0.52 % | | | extracted core |
 | baseline 2 us after the peak | within 0.5 % | -0.078 % | -0.071 % | -0.104 % | extracted core |
 | ENC at 14 pF | at most 1200 e | 925 e | 826 e | 1114 e | extracted core |
-| INL, 15 to 150 fC | at most 1.5 % | 0.67 % | 0.46 % | 0.74 % | extracted core |
+| INL, 15 to 150 fC, no leakage | at most 1.5 % | 0.67 % | 0.46 % | 0.74 % | extracted core |
 | gain sigma/mean, 30 samples | at most 1 % | 0.71 % | | | extracted core |
 | baseline shift with 5 nA | within 20 mV | 4.2 mV | 4.7 mV | 3.7 mV | extracted core |
 | power, timing path at idle | at most 650 uW | 646.1 uW | | | extracted core |
@@ -77,7 +77,7 @@ make sim      # main job: installs the Python packages, runs the 150 fC pulse be
 make check    # the tests: Python tests, then signoff run on every configuration in signoff/
 ```
 
-`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the three corners leave out, the full-scale pulse at sf, fs and ff with R and C high and the linearity bench at fs, and writes the table doc/crossings.md with every figure and its verdict. The crossings are set in crossings/crossings.toml: ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss and ff transistors with the opposite R and C at 27 C and 1.8 V, sf at 0 C and 1.62 V with R and C high, and fs at 70 C and 1.98 V with R and C low. The target runs two simulations at a time (CROSSINGS_JOBS), took 942 s with four on a loaded machine, and is not part of CI, so run it again and commit the table whenever a cell changes. The full-scale pulse at ff, 27 C, 1.8 V with R and C high, where the feedback unit saturates lowest, is also held in CI by signoff/weakest_crossing.toml, nominally and over 30 mismatch samples.
+`make crossings` runs each block's shortest bench once at the six crossings of the specification's ranges that the three corners leave out, the full-scale pulse at sf, fs and ff with R and C high and the linearity bench at fs, and writes the table doc/crossings.md with every figure and its verdict. The crossings are set in crossings/crossings.toml: ss at 0 C and 1.98 V, ff at 70 C and 1.62 V, ss and ff transistors with the opposite R and C at 27 C and 1.8 V, sf at 0 C and 1.62 V with R and C high, and fs at 70 C and 1.98 V with R and C low. The target runs two simulations at a time (CROSSINGS_JOBS), took 942 s with four on a loaded machine, and is not part of CI, so run it again and commit the table whenever a cell changes. The full-scale pulse at ff, 27 C, 1.8 V with R and C high, where the feedback unit saturates lowest of these crossings, is also held in CI by signoff/weakest_crossing.toml, nominally and over 30 mismatch samples.
 
 `make gds` draws the core with layout/core.py (gdstk) into build/gds/core.gds, and `make check` builds it before the sign-off, which checks it in Magic, KLayout and netgen (signoff/core.toml) and simulates its extraction in every bench that instantiates it. `make picture` redraws doc/layout_core.png from it.
 
@@ -92,7 +92,7 @@ make check    # the tests: Python tests, then signoff run on every configuration
 | HIT | out | CMOS output, high while SHOUT is above VTH |
 | TOUT | out | CMOS output, rises at the zero crossing of SHOUT less its R_l C_l copy for a pulse that raised HIT, falls with HIT; drives a standard-cell input |
 | VTH | in | discriminator threshold, set as a fixed step above VBL (25 mV is about 7.7 fC at 3.23 mV/fC) |
-| VBL | out | baseline reference, a buffered copy of VREF, for a threshold input of at least 1 MOhm and up to 5 pF |
+| VBL | out | baseline reference, a buffered copy of VREF, for a threshold input of at least 1 MOhm and 2 to 5 pF |
 | IBIAS | in | 10 uA reference current into the channel |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 

@@ -19,30 +19,30 @@ Each block's shortest bench runs once at each crossing of the specification's ra
 
 | bench | crossing | figure | value | limit | verdict |
 |---|---|---|---|---|---|
-| pulse | ss_cold_high | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
-| pulse | ff_hot_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
-| pulse | ss_rc_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least) |
-| pulse | ff_rc_high | undershoot_pct | 0.5775 % of peak | 0 to 1 % of peak | met |
-| pulse | ff_rc_high | baseline_2us_pct | -0.03923 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | ss_cold_high | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least of these crossings) |
+| pulse | ff_hot_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least of these crossings) |
+| pulse | ss_rc_low | undershoot_pct |  | 0 to 1 % of peak | not run (the full-scale pulse runs at sf_cold, fs_hot and ff_rc_high, where the unit's saturation current and the CSA top swing are least of these crossings) |
+| pulse | ff_rc_high | undershoot_pct | 0.5126 % of peak | 0 to 1 % of peak | met |
+| pulse | ff_rc_high | baseline_2us_pct | -0.03752 % of peak | -0.5 to 0.5 % of peak | met |
 | pulse | ff_rc_high | recovery_us | 35.39 us | 0 to 40 us | met |
-| pulse | sf_cold | undershoot_pct | 0.5482 % of peak | 0 to 1 % of peak | met |
-| pulse | sf_cold | baseline_2us_pct | -0.04892 % of peak | -0.5 to 0.5 % of peak | met |
-| pulse | sf_cold | recovery_us | 29.07 us | 0 to 40 us | met |
-| pulse | fs_hot | undershoot_pct | 0.2672 % of peak | 0 to 1 % of peak | met |
-| pulse | fs_hot | baseline_2us_pct | -0.1403 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | sf_cold | undershoot_pct | 0.4911 % of peak | 0 to 1 % of peak | met |
+| pulse | sf_cold | baseline_2us_pct | -0.04714 % of peak | -0.5 to 0.5 % of peak | met |
+| pulse | sf_cold | recovery_us | 29.08 us | 0 to 40 us | met |
+| pulse | fs_hot | undershoot_pct | 0.2205 % of peak | 0 to 1 % of peak | met |
+| pulse | fs_hot | baseline_2us_pct | -0.1373 % of peak | -0.5 to 0.5 % of peak | met |
 | pulse | fs_hot | recovery_us | 10.85 us | 0 to 40 us | met |
-| pulse_small | ss_cold_high | undershoot_pct | 0.3532 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ff_hot_low | undershoot_pct | 0.4620 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ss_rc_low | undershoot_pct | 0.4719 % of peak | 0 to 1 % of peak | met |
-| pulse_small | ff_rc_high | undershoot_pct | 0.3541 % of peak | 0 to 1 % of peak | met |
-| pulse_small | sf_cold | undershoot_pct | 0.2793 % of peak | 0 to 1 % of peak | met |
-| pulse_small | fs_hot | undershoot_pct | 0.5206 % of peak | 0 to 1 % of peak | met |
-| linearity | ss_cold_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
-| linearity | ff_hot_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
-| linearity | ss_rc_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
-| linearity | ff_rc_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
-| linearity | sf_cold | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least) |
-| linearity | fs_hot | inl_pct | 0.6442 % of full scale | 0 to 1.5 % of full scale | met |
+| pulse_small | ss_cold_high | undershoot_pct | 0.3506 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ff_hot_low | undershoot_pct | 0.4667 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ss_rc_low | undershoot_pct | 0.4618 % of peak | 0 to 1 % of peak | met |
+| pulse_small | ff_rc_high | undershoot_pct | 0.3518 % of peak | 0 to 1 % of peak | met |
+| pulse_small | sf_cold | undershoot_pct | 0.2763 % of peak | 0 to 1 % of peak | met |
+| pulse_small | fs_hot | undershoot_pct | 0.5104 % of peak | 0 to 1 % of peak | met |
+| linearity | ss_cold_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least of these crossings) |
+| linearity | ff_hot_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least of these crossings) |
+| linearity | ss_rc_low | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least of these crossings) |
+| linearity | ff_rc_high | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least of these crossings) |
+| linearity | sf_cold | inl_pct |  | 0 to 1.5 % of full scale | not run (linearity runs at fs_hot only, where the CSA output top swing is least of these crossings) |
+| linearity | fs_hot | inl_pct | 0.5917 % of full scale | 0 to 1.5 % of full scale | met |
 | power | ss_cold_high | power_uw | 709.8 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
 | power | ff_hot_low | power_uw | 582.3 uW | 0 to 650 uW | recorded, no row (the power row holds at 1.8 V and 27 C) |
 | power | ss_rc_low | power_uw | 644.5 uW | 0 to 650 uW | met |
@@ -55,36 +55,36 @@ Each block's shortest bench runs once at each crossing of the specification's ra
 | hits | ff_rc_high | hit_errors | 0 | exactly 0 | met |
 | hits | sf_cold | hit_errors | 0 | exactly 0 | met |
 | hits | fs_hot | hit_errors | 0 | exactly 0 | met |
-| csa_loop | ss_cold_high | pm_deg | 100.00 deg | at least 60 deg | met |
-| csa_loop | ff_hot_low | pm_deg | 99.06 deg | at least 60 deg | met |
-| csa_loop | ss_rc_low | pm_deg | 98.68 deg | at least 60 deg | met |
-| csa_loop | ff_rc_high | pm_deg | 99.96 deg | at least 60 deg | met |
-| csa_loop | sf_cold | pm_deg | 100.3 deg | at least 60 deg | met |
-| csa_loop | fs_hot | pm_deg | 98.76 deg | at least 60 deg | met |
-| shaper_loop | ss_cold_high | pm_deg | 73.15 deg | at least 60 deg | met |
-| shaper_loop | ff_hot_low | pm_deg | 66.65 deg | at least 60 deg | met |
-| shaper_loop | ss_rc_low | pm_deg | 66.02 deg | at least 60 deg | met |
-| shaper_loop | ff_rc_high | pm_deg | 72.57 deg | at least 60 deg | met |
-| shaper_loop | sf_cold | pm_deg | 73.44 deg | at least 60 deg | met |
-| shaper_loop | fs_hot | pm_deg | 65.49 deg | at least 60 deg | met |
-| rbias_loop | ss_cold_high | pm_deg | 67.89 deg | at least 60 deg | met |
-| rbias_loop | ff_hot_low | pm_deg | 76.02 deg | at least 60 deg | met |
-| rbias_loop | ss_rc_low | pm_deg | 73.76 deg | at least 60 deg | met |
-| rbias_loop | ff_rc_high | pm_deg | 69.69 deg | at least 60 deg | met |
-| rbias_loop | sf_cold | pm_deg | 67.85 deg | at least 60 deg | met |
-| rbias_loop | fs_hot | pm_deg | 77.58 deg | at least 60 deg | met |
-| core | ss_cold_high | residual_pct | -0.2971 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ff_hot_low | residual_pct | 0.2952 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ss_rc_low | residual_pct | -0.2981 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | ff_rc_high | residual_pct | -0.3360 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | sf_cold | residual_pct | -0.2858 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| core | fs_hot | residual_pct | -0.3197 % of SA peak | -0.45 to 0.45 % of SA peak | met |
-| startup | ss_cold_high | settle_us | 259.1 us | 0 to 500 us | met |
-| startup | ff_hot_low | settle_us | 335.6 us | 0 to 500 us | met |
-| startup | ss_rc_low | settle_us | 396.7 us | 0 to 500 us | met |
-| startup | ff_rc_high | settle_us | 231.1 us | 0 to 500 us | met |
-| startup | sf_cold | settle_us | 221.2 us | 0 to 500 us | met |
-| startup | fs_hot | settle_us | 393.2 us | 0 to 500 us | met |
+| csa_loop | ss_cold_high | pm_deg | 100.3 deg | at least 60 deg | met |
+| csa_loop | ff_hot_low | pm_deg | 98.95 deg | at least 60 deg | met |
+| csa_loop | ss_rc_low | pm_deg | 98.59 deg | at least 60 deg | met |
+| csa_loop | ff_rc_high | pm_deg | 100.2 deg | at least 60 deg | met |
+| csa_loop | sf_cold | pm_deg | 100.5 deg | at least 60 deg | met |
+| csa_loop | fs_hot | pm_deg | 98.66 deg | at least 60 deg | met |
+| shaper_loop | ss_cold_high | pm_deg | 75.61 deg | at least 60 deg | met |
+| shaper_loop | ff_hot_low | pm_deg | 66.15 deg | at least 60 deg | met |
+| shaper_loop | ss_rc_low | pm_deg | 66.22 deg | at least 60 deg | met |
+| shaper_loop | ff_rc_high | pm_deg | 74.97 deg | at least 60 deg | met |
+| shaper_loop | sf_cold | pm_deg | 75.91 deg | at least 60 deg | met |
+| shaper_loop | fs_hot | pm_deg | 64.95 deg | at least 60 deg | met |
+| rbias_loop | ss_cold_high | pm_deg | 67.71 deg | at least 60 deg | met |
+| rbias_loop | ff_hot_low | pm_deg | 75.88 deg | at least 60 deg | met |
+| rbias_loop | ss_rc_low | pm_deg | 73.66 deg | at least 60 deg | met |
+| rbias_loop | ff_rc_high | pm_deg | 69.47 deg | at least 60 deg | met |
+| rbias_loop | sf_cold | pm_deg | 67.64 deg | at least 60 deg | met |
+| rbias_loop | fs_hot | pm_deg | 77.46 deg | at least 60 deg | met |
+| core | ss_cold_high | residual_pct | -0.2319 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ff_hot_low | residual_pct | 0.2848 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ss_rc_low | residual_pct | -0.2790 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | ff_rc_high | residual_pct | -0.2718 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | sf_cold | residual_pct | -0.2250 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| core | fs_hot | residual_pct | -0.2997 % of SA peak | -0.45 to 0.45 % of SA peak | met |
+| startup | ss_cold_high | settle_us | 259.9 us | 0 to 500 us | met |
+| startup | ff_hot_low | settle_us | 335.7 us | 0 to 500 us | met |
+| startup | ss_rc_low | settle_us | 397.1 us | 0 to 500 us | met |
+| startup | ff_rc_high | settle_us | 231.2 us | 0 to 500 us | met |
+| startup | sf_cold | settle_us | 221.1 us | 0 to 500 us | met |
+| startup | fs_hot | settle_us | 392.4 us | 0 to 500 us | met |
 
 ## Every figure
 
@@ -94,31 +94,31 @@ Every figure that the runs printed, the rows' own included, for reading the oper
 
 | figure | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|
-| peak_mv | 507.6 | 524.2 | 452.9 |
-| peaking_ns | 231.1 | 214.2 | 211.5 |
-| undershoot_pct | 0.5775 | 0.5482 | 0.2672 |
-| baseline_2us_pct | -0.03923 | -0.04892 | -0.1403 |
-| y_swing_mv | 49.23 | 47.70 | 58.28 |
-| vref_step_mv | 5.338 | 5.177 | 4.650 |
-| vwell_step_mv | 1.745 | 1.903 | 3.184 |
-| recovery_us | 35.39 | 29.07 | 10.85 |
+| peak_mv | 519.0 | 536.7 | 460.4 |
+| peaking_ns | 222.4 | 207.5 | 205.6 |
+| undershoot_pct | 0.5126 | 0.4911 | 0.2205 |
+| baseline_2us_pct | -0.03752 | -0.04714 | -0.1373 |
+| y_swing_mv | 57.32 | 56.41 | 65.63 |
+| vref_step_mv | 5.937 | 5.591 | 5.061 |
+| vwell_step_mv | 1.757 | 1.942 | 3.131 |
+| recovery_us | 35.39 | 29.08 | 10.85 |
 | recovered | 1.000 | 1.000 | 1.000 |
 
 ### pulse_small
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| peak_mv | 52.59 | 44.60 | 45.10 | 50.73 | 51.79 | 42.78 |
-| peaking_ns | 216.4 | 226.3 | 185.2 | 237.1 | 213.1 | 210.7 |
-| undershoot_pct | 0.3532 | 0.4620 | 0.4719 | 0.3541 | 0.2793 | 0.5206 |
-| baseline_2us_pct | -0.2621 | -0.3468 | -0.4309 | -0.1968 | -0.1548 | -0.4301 |
+| peak_mv | 52.92 | 44.08 | 46.02 | 51.00 | 52.28 | 43.56 |
+| peaking_ns | 215.6 | 228.9 | 179.6 | 235.2 | 212.4 | 204.9 |
+| undershoot_pct | 0.3506 | 0.4667 | 0.4618 | 0.3518 | 0.2763 | 0.5104 |
+| baseline_2us_pct | -0.2619 | -0.3533 | -0.4222 | -0.1972 | -0.1548 | -0.4224 |
 
 ### linearity
 
 | figure | fs_hot |
 |---|---|
-| inl_pct | 0.6442 |
-| slope_mv_fc | 3.013 |
+| inl_pct | 0.5917 |
+| slope_mv_fc | 3.060 |
 
 ### power
 
@@ -138,32 +138,32 @@ Every figure that the runs printed, the rows' own included, for reading the oper
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ugf_csa_mhz | 1.478 | 1.141 | 1.252 | 1.358 | 1.426 | 1.151 |
+| ugf_csa_mhz | 1.454 | 1.134 | 1.244 | 1.337 | 1.404 | 1.144 |
 | dc_gain_csa_db | 65.22 | 61.82 | 62.53 | 63.85 | 61.65 | 62.68 |
-| pm_deg | 100.00 | 99.06 | 98.68 | 99.96 | 100.3 | 98.76 |
+| pm_deg | 100.3 | 98.95 | 98.59 | 100.2 | 100.5 | 98.66 |
 
 ### shaper_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| pm_stage_a_deg | 111.5 | 92.61 | 95.11 | 111.9 | 111.3 | 92.15 |
-| ugf_stage_a_mhz | 6.962 | 3.859 | 4.579 | 5.785 | 7.267 | 3.862 |
+| pm_stage_a_deg | 103.9 | 85.71 | 87.77 | 103.0 | 104.2 | 85.39 |
+| ugf_stage_a_mhz | 5.133 | 3.724 | 4.350 | 4.481 | 5.255 | 3.727 |
 | dc_gain_stage_a_db | 49.75 | 44.77 | 46.72 | 49.26 | 49.13 | 46.68 |
-| pm_stage_b_deg | 73.15 | 67.11 | 66.02 | 72.57 | 73.44 | 65.76 |
-| ugf_stage_b_mhz | 2.216 | 2.138 | 2.601 | 1.932 | 2.232 | 2.222 |
+| pm_stage_b_deg | 75.61 | 68.93 | 67.96 | 74.97 | 75.91 | 67.59 |
+| ugf_stage_b_mhz | 2.271 | 2.154 | 2.631 | 1.971 | 2.291 | 2.240 |
 | dc_gain_stage_b_db | 62.33 | 43.39 | 58.92 | 59.08 | 58.62 | 58.55 |
-| pm_buffer_deg | 82.48 | 66.65 | 66.81 | 83.01 | 82.27 | 65.49 |
-| ugf_buffer_mhz | 2.269 | 1.482 | 1.731 | 2.012 | 2.363 | 1.491 |
+| pm_buffer_deg | 81.55 | 66.15 | 66.22 | 82.15 | 81.31 | 64.95 |
+| ugf_buffer_mhz | 2.266 | 1.479 | 1.727 | 2.009 | 2.358 | 1.487 |
 | dc_gain_buffer_db | 82.91 | 70.78 | 81.89 | 81.38 | 79.14 | 83.22 |
-| pm_deg | 73.15 | 66.65 | 66.02 | 72.57 | 73.44 | 65.49 |
+| pm_deg | 75.61 | 66.15 | 66.22 | 74.97 | 75.91 | 64.95 |
 
 ### rbias_loop
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| ugf_rbias_mhz | 0.01386 | 0.01373 | 0.01563 | 0.01267 | 0.01438 | 0.01330 |
+| ugf_rbias_mhz | 0.01377 | 0.01363 | 0.01551 | 0.01259 | 0.01428 | 0.01321 |
 | dc_gain_rbias_db | 80.33 | 75.86 | 74.76 | 81.43 | 81.64 | 69.86 |
-| pm_deg | 67.89 | 76.02 | 73.76 | 69.69 | 67.85 | 77.58 |
+| pm_deg | 67.71 | 75.88 | 73.66 | 69.47 | 67.64 | 77.46 |
 | r0_mohm | 7.364 | 5.940 | 5.417 | 7.999 | 7.346 | 5.811 |
 | tau_f_us | 2.503 | 1.562 | 1.425 | 2.718 | 2.496 | 1.528 |
 | vg_v | 1.558 | 1.309 | 1.515 | 1.343 | 1.084 | 1.802 |
@@ -179,20 +179,20 @@ Every figure that the runs printed, the rows' own included, for reading the oper
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| residual_15fc_pct | -0.1998 | 0.2952 | -0.2981 | -0.1798 | -0.1665 | -0.3197 |
-| csa_step_15fc_mv_fc | 2.563 | 3.052 | 3.031 | 2.591 | 2.550 | 3.045 |
-| sa_peak_15fc_mv | 30.95 | 24.09 | 25.17 | 29.92 | 30.67 | 24.07 |
-| shout_peak_15fc_mv | 50.51 | 41.47 | 44.76 | 48.30 | 50.04 | 42.42 |
-| residual_150fc_pct | -0.2971 | -0.1231 | -0.1459 | -0.3360 | -0.2858 | -0.1469 |
-| csa_step_150fc_mv_fc | 2.720 | 3.354 | 3.320 | 2.736 | 2.718 | 3.327 |
-| sa_peak_150fc_mv | 332.3 | 256.5 | 269.3 | 321.5 | 327.7 | 257.3 |
-| shout_peak_150fc_mv | 511.2 | 421.5 | 463.9 | 496.6 | 510.8 | 442.4 |
-| residual_pct | -0.2971 | 0.2952 | -0.2981 | -0.3360 | -0.2858 | -0.3197 |
+| residual_15fc_pct | -0.1782 | 0.2848 | -0.2790 | -0.1611 | -0.1480 | -0.2997 |
+| csa_step_15fc_mv_fc | 2.566 | 3.054 | 3.034 | 2.593 | 2.552 | 3.048 |
+| sa_peak_15fc_mv | 34.80 | 25.91 | 27.23 | 33.45 | 34.46 | 25.88 |
+| shout_peak_15fc_mv | 51.83 | 42.24 | 45.69 | 49.50 | 51.35 | 43.25 |
+| residual_150fc_pct | -0.2319 | -0.1146 | -0.1354 | -0.2718 | -0.2250 | -0.1367 |
+| csa_step_150fc_mv_fc | 2.721 | 3.355 | 3.321 | 2.736 | 2.719 | 3.328 |
+| sa_peak_150fc_mv | 372.6 | 275.4 | 290.4 | 359.3 | 357.3 | 277.3 |
+| shout_peak_150fc_mv | 521.3 | 425.3 | 472.2 | 506.8 | 522.4 | 450.1 |
+| residual_pct | -0.2319 | 0.2848 | -0.2790 | -0.2718 | -0.2250 | -0.2997 |
 
 ### startup
 
 | figure | ss_cold_high | ff_hot_low | ss_rc_low | ff_rc_high | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| settle_us | 259.1 | 335.6 | 396.7 | 231.1 | 221.2 | 393.2 |
-| vg_settle_us | 259.1 | 335.6 | 396.7 | 216.5 | 221.2 | 393.2 |
-| shout_settle_us | 214.8 | 187.8 | 181.4 | 231.1 | 212.4 | 188.4 |
+| settle_us | 259.9 | 335.7 | 397.1 | 231.2 | 221.1 | 392.4 |
+| vg_settle_us | 259.9 | 335.7 | 397.1 | 216.9 | 221.1 | 392.4 |
+| shout_settle_us | 214.8 | 187.8 | 181.6 | 231.2 | 212.4 | 188.3 |

@@ -38,12 +38,12 @@ Nothing else ran on the machine while S3 ran its channel benches, so their times
 | HIT | out | one standard-cell input | CMOS level, high while SHOUT is above VTH | one sky130_fd_sc_hd__inv_1 |
 | TOUT | out | one standard-cell input | CMOS level, rises at the zero crossing of a pulse that raised HIT, falls with HIT | one sky130_fd_sc_hd__inv_1 |
 | VTH | in | a fixed step above VBL, from a low-impedance or decoupled source | the gate of the discriminator's input device | VBL plus 25 mV through 1 kOhm |
-| VBL | out | a load of at least 1 MOhm to either rail and at most 5 pF | a buffered copy of VREF, the level that the SHOUT baseline follows | 2 pF of wiring and the VTH source |
+| VBL | out | a load of at least 1 MOhm to either rail and 2 to 5 pF | a buffered copy of VREF, the level that the SHOUT baseline follows | 2 pF of wiring and the VTH source |
 | IBIAS | in | 10 uA into the pin | the reference of every bias current in the channel | 10 uA from VDD with 10 MOhm in parallel |
 | VDD | supply | 1.62 to 1.98 V | | a source, held or ramped over 10 us in the start-up bench |
 | VSS | supply | ground | | node 0 |
 
-HIT is driven by an inverter inside the discriminator and has been simulated with one sky130_fd_sc_hd__inv_1 as its load. The VBL follower runs on 5 uA of output current and has been checked only with the loads in the table, where its loop keeps at least 63.5 degrees of phase margin (schematic, doc/blocks/ota.md), so VBL must not be used to supply other circuits.
+HIT is driven by an inverter inside the discriminator and has been simulated with one sky130_fd_sc_hd__inv_1 as its load. The VBL follower runs on 5 uA of output current and has been checked only with the loads in the table, where its loop keeps at least 63.5 degrees of phase margin (schematic, doc/blocks/ota.md), so VBL must not be used to supply other circuits. With no capacitance on VBL the loop's margin at ss falls below 60 degrees.
 
 ## Operating conditions
 
@@ -53,10 +53,10 @@ HIT is driven by an inverter inside the discriminator and has been simulated wit
 | temperature | 0 to 70 C | 27 C at tt, 0 C at ss, 70 C at ff, and both ends at tt in the hits bench |
 | reference current IBIAS | 10 uA | 10 uA, 10 MOhm source resistance |
 | detector capacitance | 14 pF | 14 pF |
-| detector leakage | 0 to 5 nA | 5 nA, none in the small-pulse and gain benches, and a step from none to 5 nA in the leakage bench |
+| detector leakage | 0 to 5 nA | 5 nA, none in the small-pulse, gain and linearity benches, and a step from none to 5 nA in the leakage bench |
 | input charge | 150 fC full scale, linear from 15 fC | 3 to 150 fC in 2 ns |
 | SHOUT load | at most 1 pF | 1 pF |
-| VBL load | at least 1 MOhm, at most 5 pF | 2 pF |
+| VBL load | at least 1 MOhm, 2 to 5 pF | 2 pF |
 
 The corners are tt (27 C, 1.8 V), ss (0 C, 1.62 V, high R and C) and ff (70 C, 1.98 V, low R and C). Mismatch rows use 30 fixed-seed samples.
 
@@ -70,7 +70,7 @@ All rows are the specification's rows and the project's own, as held by signoff/
 | undershoot after 150 fC, 30 mismatch samples | 0 to 1 % | 0.43 to 0.52 % | | | extracted core |
 | baseline 2 us after the peak | within 0.5 % | -0.078 % | -0.071 % | -0.104 % | extracted core |
 | ENC at 14 pF | at most 1200 e | 925 e | 826 e | 1114 e | extracted core |
-| INL, 15 to 150 fC | at most 1.5 % | 0.67 % | 0.46 % | 0.74 % | extracted core |
+| INL, 15 to 150 fC, no leakage | at most 1.5 % | 0.67 % | 0.46 % | 0.74 % | extracted core |
 | gain sigma/mean, 30 mismatch samples | at most 1 % | 0.71 % | | | extracted core |
 | baseline shift with 5 nA | within 20 mV | 4.2 mV | 4.7 mV | 3.7 mV | extracted core |
 | power, timing path at idle | at most 650 uW | 646.1 uW | | | extracted core |
@@ -200,13 +200,15 @@ Each block's shortest bench also runs once at six crossings of the specification
 
 The power row holds at 1.8 V and 27 C only, and at the top of the supply range the channel draws up to 715 uW.
 
+At fs, 70 C, 1.62 V, which X3 does not run, stage B's input pair leaves saturation, and the peaking time, idle offset and walk fall outside their figures.
+
 ## Application notes
 
 ### Setting the threshold
 
 VTH must be set as a fixed step above VBL, never as an absolute voltage. The SHOUT baseline follows VREF, which is VDD less VSG of the CSA input device. It therefore moves volt for volt with the supply and also with temperature, so a supply change of a few tens of millivolts would eat a 25 mV threshold. VBL is a buffered copy of VREF, and a step above it holds at every corner without a trim. The benches apply 25 mV above VBL through 1 kOhm, which is nominally 7.5 fC, and every hits row gets exactly the three expected hits from 3, 15, 75 and 150 fC.
 
-The effective threshold differs from the step in two ways. Idle SHOUT sits 6.8 mV above VBL at tt, 6.5 to 8.0 mV at the supply and temperature ends and 8.5 mV at ff, 70 C, 1.62 V (S3, hits bench), so the 25 mV step is only 16 to 18 mV above the real baseline. The discriminator, on the other hand, fires only when a 200 ns pulse peaks about 10 mV above VTH (schematic, doc/blocks/disc.md). The discriminator's input devices kick charge back into VTH when HIT switches, so VTH should come from a low-impedance or well-decoupled source, above all where several channels share it. The source may load VBL with at least 1 MOhm and at most 5 pF.
+The effective threshold differs from the step in two ways. Idle SHOUT sits 6.8 mV above VBL at tt, 6.5 to 8.0 mV at the supply and temperature ends and 8.5 mV at ff, 70 C, 1.62 V (S3, hits bench), so the 25 mV step is only 16 to 18 mV above the real baseline. At fs, 70 C, 1.62 V stage B's input pair leaves saturation, so idle SHOUT sits further above VBL and the pulse peaks late. These figures do not hold there. The discriminator, on the other hand, fires only when a 200 ns pulse peaks about 10 mV above VTH (schematic, doc/blocks/disc.md). The discriminator's input devices kick charge back into VTH when HIT switches, so VTH should come from a low-impedance or well-decoupled source, above all where several channels share it. The source may load VBL with at least 1 MOhm and 2 to 5 pF.
 
 ### Timing output
 
@@ -214,15 +216,15 @@ TOUT is meant for a time-to-digital converter that pairs events by time. Its ris
 
 ### Leakage and count rate
 
-The feedback unit Mf carries the detector leakage and the mean signal current, I_leak + rate x Q. It can carry at most its saturated current I_sat, which is 15.8 nA at tt, 14.0 nA at ss and 20.1 nA at ff (S3, rbias_loop, extracted core) and at least 10.5 nA at the crossings (X3, ff at 27 C with R and C high). When the mean current reaches I_sat the CSA output no longer returns between pulses and the channel latches.
+The feedback unit Mf carries the detector leakage and the mean signal current, I_leak + rate x Q. It can carry at most its saturated current I_sat, which is 15.8 nA at tt, 14.0 nA at ss and 20.1 nA at ff (S3, rbias_loop, extracted core) and at least 10.5 nA at the crossings of X3 (ff at 27 C with R and C high). With R and C high at ff it is lower when cold or at 1.98 V, and least at ff, 0 C, 1.98 V. When the mean current reaches I_sat the CSA output no longer returns between pulses and the channel latches.
 
-The claimed top rate is 40 kHz of 100 fC pulses with 5 nA of leakage, which is 4 nA of signal on top of the leakage. It is stated where the feedback unit is weakest, at ff, 27 C, 1.8 V with R and C high, and over mismatch. There a full-scale pulse clears in 35.4 us nominally and in 31.7 to 39.6 us over 30 mismatch samples (S3, recovery rows of signoff/weakest_crossing.toml). Recovery is about 0.43 us + 194 fC / (I_sat - 5 nA), so the slowest sample discharges with about 4.9 nA net, and over mismatch at that crossing the channel carries up to about 49 kHz of 100 fC or 33 kHz of 150 fC before it latches. 40 kHz of 100 fC therefore holds there with about 0.9 nA to spare. R0's spread, which set this case, is 1.5 % sigma at tt (S3, rbias_loop).
+The claimed top rate is 40 kHz of 100 fC pulses with 5 nA of leakage, which is 4 nA of signal on top of the leakage. It is stated at ff, 27 C, 1.8 V with R and C high, and over mismatch there. There a full-scale pulse clears in 35.4 us nominally and in 31.7 to 39.6 us over 30 mismatch samples (S3, recovery rows of signoff/weakest_crossing.toml). Recovery is about 0.43 us + 194 fC / (I_sat - 5 nA), so the slowest sample discharges with about 4.9 nA net, and over mismatch at that crossing the channel carries up to about 49 kHz of 100 fC or 33 kHz of 150 fC before it latches. 40 kHz of 100 fC therefore holds there with about 0.9 nA to spare. At ff, 0 C, 1.98 V with R and C high the unit is weaker, and there some mismatch samples cannot carry 40 kHz of 100 fC with 5 nA of leakage and latch. R0's spread, which set this case, is 1.5 % sigma at tt (S3, rbias_loop).
 
 The mean current also moves the SHOUT baseline. The leakage bench gives 4.2 mV for 5 nA at tt (S3), so 4 nA of mean signal current moves it by roughly another 3.4 mV. The model's energy resolution against rate is in the Model table and the rate figure. A full-scale pulse also takes 13 to 23 us to clear from the CSA output at the corners (S3, recovery row), so at high rates pulses arrive while the CSA is still high, and the model's CSA top swing bounds how far that can go.
 
 ### Power-up
 
-After a 10 us ramp of VDD and IBIAS, with 5 nA of leakage, VG and the SHOUT baseline settle within 1 mV in 290 us at tt, 286 us at ss and 304 us at ff (S3, startup row on the extracted core), and in 221 to 397 us at the crossings (X3). Hits before the channel has settled must be ignored, because the baseline is still moving against the threshold. TOUT is held low by a power-on hold until 797, 782 and 787 us after the ramp at tt, ss and ff, and 618 to 894 us over 30 mismatch samples at tt, well after the channel has settled, so the first TOUT edge can come about 0.8 ms after power-up (S3, timing bench, startup_hold_us; doc/notes/zc-startup.md).
+After a 10 us ramp of VDD and IBIAS, with 5 nA of leakage, VG and the SHOUT baseline settle within 1 mV in 290 us at tt, 286 us at ss and 304 us at ff (S3, startup row on the extracted core), and in 221 to 397 us at the crossings (X3). Hits before the channel has settled must be ignored, because the baseline is still moving against the threshold. TOUT is held low by a power-on hold until 797, 782 and 787 us after the ramp at tt, ss and ff, and 618 to 894 us over 30 mismatch samples at tt, well after the channel has settled, so at tt, ss and ff the first TOUT edge can come about 0.8 ms after power-up (S3, timing bench, startup_hold_us; doc/notes/zc-startup.md). The hold releases later at some crossings: at fs, 70 C, 1.98 V a full-scale pulse about 1 ms after the ramp gave HIT but no TOUT.
 
 ### Area
 
