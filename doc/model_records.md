@@ -10,9 +10,9 @@ against the least-squares line, in percent of the 150 fC peak.
 
 | corner | gain at 15 fC (mV/fC) | peak at 150 fC (mV) | INL (%) |
 |---|---|---|---|
-| tt | 3.187 | 500.5 | 0.63 |
-| ss | 3.342 | 523.3 | 0.58 |
-| ff | 2.911 | 458.4 | 0.68 |
+| tt | 3.256 | 511.4 | 0.63 |
+| ss | 3.427 | 536.8 | 0.59 |
+| ff | 2.962 | 466.5 | 0.68 |
 
 ## ENC against detector capacitance
 
@@ -20,15 +20,15 @@ The four noise densities are fitted at 7, 14 and 21 pF and taken as quadratic in
 
 | detector (pF) | tt (e rms) | ss (e rms) | ff (e rms) | note |
 |---|---|---|---|---|
-| 2 | 458 | 418 | 525 | extrapolated beyond the block runs |
-| 5 | 564 | 509 | 655 | extrapolated beyond the block runs |
-| 7 | 646 | 579 | 754 |  |
-| 10 | 778 | 692 | 914 |  |
-| 14 | 965 | 853 | 1139 |  |
-| 18 | 1158 | 1021 | 1370 | above 1200 e |
-| 21 | 1305 | 1149 | 1547 | above 1200 e |
-| 25 | 1504 | 1321 | 1785 | extrapolated beyond the block runs, above 1200 e |
-| 30 | 1754 | 1540 | 2085 | extrapolated beyond the block runs, above 1200 e |
+| 2 | 453 | 413 | 520 | extrapolated beyond the block runs |
+| 5 | 562 | 507 | 652 | extrapolated beyond the block runs |
+| 7 | 646 | 579 | 753 |  |
+| 10 | 781 | 696 | 915 |  |
+| 14 | 971 | 861 | 1142 |  |
+| 18 | 1167 | 1032 | 1376 | above 1200 e |
+| 21 | 1316 | 1162 | 1555 | above 1200 e |
+| 25 | 1518 | 1338 | 1795 | extrapolated beyond the block runs, above 1200 e |
+| 30 | 1772 | 1561 | 2098 | extrapolated beyond the block runs, above 1200 e |
 
 ## Baseline and energy resolution against rate
 
@@ -43,40 +43,40 @@ spreads in quadrature.
 
 | rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | gain term (% FWHM) | resolution (% FWHM) | note |
 |---|---|---|---|---|---|
-| 1 | 0.08 | 0.05 | 0.54 | 9.73 | 0.2 % rejected as pile-up |
-| 2 | 0.17 | 0.06 | 0.82 | 9.75 | 0.4 % rejected as pile-up |
-| 5 | 0.42 | 0.10 | 1.38 | 9.81 | 1.0 % rejected as pile-up |
-| 10 | 0.84 | 0.14 | 1.90 | 9.90 | 2.0 % rejected as pile-up |
-| 20 | 1.69 | 0.20 | 2.62 | 10.06 | 3.9 % rejected as pile-up |
-| 40 | 3.38 | 0.29 | 4.28 | 10.62 | 7.7 % rejected as pile-up |
-| 60 | 5.06 | 0.35 | 6.98 | 11.97 | 11.3 % rejected as pile-up |
-| 80 | 6.75 | 0.41 | 11.08 | 14.74 | 14.8 % rejected as pile-up |
-| 100 | 8.44 | 0.46 | 15.18 | 18.03 | 18.1 % rejected as pile-up |
+| 1 | 0.08 | 0.04 | 0.55 | 9.73 | 0.2 % rejected as pile-up |
+| 2 | 0.17 | 0.06 | 0.84 | 9.75 | 0.4 % rejected as pile-up |
+| 5 | 0.42 | 0.10 | 1.40 | 9.82 | 1.0 % rejected as pile-up |
+| 10 | 0.84 | 0.14 | 1.93 | 9.91 | 2.0 % rejected as pile-up |
+| 20 | 1.69 | 0.20 | 2.63 | 10.07 | 3.9 % rejected as pile-up |
+| 40 | 3.37 | 0.28 | 4.16 | 10.57 | 7.7 % rejected as pile-up |
+| 60 | 5.06 | 0.35 | 6.57 | 11.74 | 11.3 % rejected as pile-up |
+| 80 | 6.75 | 0.40 | 10.30 | 14.17 | 14.8 % rejected as pile-up |
+| 100 | 8.44 | 0.45 | 14.06 | 17.10 | 18.1 % rejected as pile-up |
 
 ### ss
 
 | rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | gain term (% FWHM) | resolution (% FWHM) | note |
 |---|---|---|---|---|---|
-| 1 | 0.09 | 0.04 | 0.51 | 9.73 | 0.2 % rejected as pile-up |
-| 2 | 0.19 | 0.05 | 0.78 | 9.75 | 0.4 % rejected as pile-up |
-| 5 | 0.47 | 0.09 | 1.29 | 9.80 | 1.0 % rejected as pile-up |
-| 10 | 0.94 | 0.12 | 1.75 | 9.87 | 2.0 % rejected as pile-up |
-| 20 | 1.88 | 0.17 | 2.32 | 9.99 | 3.9 % rejected as pile-up |
-| 40 | 3.75 | 0.24 | 2.92 | 10.15 | 7.7 % rejected as pile-up |
-| 60 | 5.63 | 0.30 | 2.88 | 10.14 | 11.3 % rejected as pile-up |
-| 80 | 7.50 | 0.34 | 2.40 | 10.01 | 14.8 % rejected as pile-up |
+| 1 | 0.09 | 0.04 | 0.54 | 9.73 | 0.2 % rejected as pile-up |
+| 2 | 0.19 | 0.05 | 0.83 | 9.75 | 0.4 % rejected as pile-up |
+| 5 | 0.47 | 0.08 | 1.35 | 9.81 | 1.0 % rejected as pile-up |
+| 10 | 0.94 | 0.12 | 1.83 | 9.89 | 2.0 % rejected as pile-up |
+| 20 | 1.88 | 0.17 | 2.43 | 10.02 | 3.9 % rejected as pile-up |
+| 40 | 3.75 | 0.23 | 3.05 | 10.19 | 7.7 % rejected as pile-up |
+| 60 | 5.63 | 0.29 | 3.00 | 10.17 | 11.3 % rejected as pile-up |
+| 80 | 7.50 | 0.33 | 2.49 | 10.03 | 14.8 % rejected as pile-up |
 | 100 | latched | | | | past the latch rate of 90 kHz |
 
 ### ff
 
 | rate (kHz) | baseline shift (mV) | baseline term (% FWHM) | gain term (% FWHM) | resolution (% FWHM) | note |
 |---|---|---|---|---|---|
-| 1 | 0.07 | 0.06 | 0.61 | 9.74 | 0.2 % rejected as pile-up |
-| 2 | 0.15 | 0.08 | 0.89 | 9.76 | 0.4 % rejected as pile-up |
+| 1 | 0.07 | 0.05 | 0.61 | 9.74 | 0.2 % rejected as pile-up |
+| 2 | 0.15 | 0.08 | 0.90 | 9.76 | 0.4 % rejected as pile-up |
 | 5 | 0.37 | 0.12 | 1.57 | 9.85 | 1.0 % rejected as pile-up |
-| 10 | 0.74 | 0.18 | 2.20 | 9.97 | 2.0 % rejected as pile-up |
+| 10 | 0.74 | 0.17 | 2.21 | 9.97 | 2.0 % rejected as pile-up |
 | 20 | 1.49 | 0.25 | 2.89 | 10.14 | 3.9 % rejected as pile-up |
-| 40 | 2.98 | 0.35 | 7.31 | 12.16 | 7.7 % rejected as pile-up |
-| 60 | 4.46 | 0.43 | 11.47 | 15.04 | 11.3 % rejected as pile-up |
-| 80 | 5.95 | 0.50 | 18.03 | 20.49 | 14.8 % rejected as pile-up |
-| 100 | 7.44 | 0.56 | 25.50 | 27.30 | 18.1 % rejected as pile-up |
+| 40 | 2.98 | 0.35 | 7.17 | 12.08 | 7.7 % rejected as pile-up |
+| 60 | 4.46 | 0.42 | 11.24 | 14.86 | 11.3 % rejected as pile-up |
+| 80 | 5.95 | 0.49 | 17.63 | 20.14 | 14.8 % rejected as pile-up |
+| 100 | 7.44 | 0.55 | 24.94 | 26.77 | 18.1 % rejected as pile-up |

@@ -2,7 +2,7 @@
 
 The ota is a two-stage Miller amplifier. A pfet_01v8_lvt input pair with its wells on the tail drives an NMOS current-mirror load, and an NMOS common-source second stage with a PMOS current-source load drives the output. A pfet_01v8_lvt diode takes the 5 uA reference from IB, and the tail and the output source mirror it through an RC low-pass (a res_high_po_0p35 of lrf um and a pfet_01v8_lvt gate capacitor of W=wcf L=10 to VDD, 0.5 MOhm and 1.6 pF at the defaults), so that the current noise of the bias line and of the diode stays out of the signal band (see ../notes/ota-bias-line-filter.md). A square MIM capacitor in series with a res_high_po nulling resistor compensates the amplifier from the first-stage output to OUT.
 
-The + input (INP) is the gate on the second-stage side of the mirror, so OUT rises with INP. The input range covers VREF from 0.51 V (sf/0C/1.62V) to 1.08 V (fs/70C/1.98V). At the low end the pair keeps 0.4 V or more above the 0.71 to 0.73 V mirror diode and the tail source keeps 0.43 V. At the high end both keep 0.6 V. In the channel's operating point VREF now runs from 0.46 V (sf/0C/1.62V) to 1.02 V (fs/70C/1.98V), and of the corners and the crossings of X3 (../crossings.md) the pair's tightest case is not the lowest VREF but ff at 70 C and 1.62 V. There VREF is 0.63 V while the NMOS mirror diode sits at 0.79 V, so the stage A pair device on the diode side keeps 0.18 V, only 75 mV above its saturation voltage, and the stage B and follower pairs keep 94 to 123 mV above theirs (schematic operating point, 5 nA). The pairs stay saturated there, but their output conductance rises, stage B's DC loop gain falls from about 59 dB to 43 dB, and stage A's systematic offset grows. With stage A's mirror load at wlu=0.1, idle SHOUT sat 14.5 mV above VBL at that crossing against 8 to 9.5 mV everywhere else, and one of 30 mismatch samples fired on 3 fC. Stage A now uses wlu=0.2, which gives 8.7 mV there and no wrong hit over the 30 samples (see ../notes/ota-pair-headroom-low-supply.md). At fs, 70 C, 1.62 V, which X3 does not run, stage B's pair leaves saturation.
+The + input (INP) is the gate on the second-stage side of the mirror, so OUT rises with INP. The input range covers VREF from 0.51 V (sf/0C/1.62V) to 1.08 V (fs/70C/1.98V). At the low end the pair keeps 0.4 V or more above the 0.71 to 0.73 V mirror diode and the tail source keeps 0.43 V. At the high end both keep 0.6 V. In the channel's operating point VREF now runs from 0.46 V (sf/0C/1.62V) to 1.02 V (fs/70C/1.98V), and of the corners and the crossings of X4 (../crossings.md) the pair's tightest case is not the lowest VREF but ff at 70 C and 1.62 V. There VREF is 0.63 V while the NMOS mirror diode sits at 0.79 V, so the stage A pair device on the diode side keeps 0.18 V, only 75 mV above its saturation voltage, and the stage B and follower pairs keep 94 to 123 mV above theirs (schematic operating point, 5 nA). The pairs stay saturated there, but their output conductance rises, stage B's DC loop gain falls from about 59 dB to 43 dB, and stage A's systematic offset grows. With stage A's mirror load at wlu=0.1, idle SHOUT sat 14.5 mV above VBL at that crossing against 8 to 9.5 mV everywhere else, and one of 30 mismatch samples fired on 3 fC. Stage A now uses wlu=0.2, which gives 8.7 mV there and no wrong hit over the 30 samples (see ../notes/ota-pair-headroom-low-supply.md). At fs, 70 C, 1.62 V, which X4 does not run, stage B's pair leaves saturation.
 
 ## Ports
 

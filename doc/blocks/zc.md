@@ -42,31 +42,31 @@ The crossing term is set by the shape of SHOUT and by how the copy loads it. Sta
 
 ## Results
 
-The figures below come from the timing bench in the sign-off of a clean clone of 68dfad8 (run S3 of the datasheet, schematic blocks, extracted core), with 5 nA of leakage and every charge run from the idle operating point. That commit has the 1 pF copy on 93 kOhm, stage B's 1.2 pF output capacitor, the slow switch-off and the power-on hold that lasts until the channel has settled.
+The figures below come from the timing bench in the sign-off of a clean clone of d1a7f30 (run S4 of the datasheet, schematic blocks with their estimated wire loads, extracted core), with 5 nA of leakage and every charge run from the idle operating point.
 
 | figure | tt | ss | ff |
 |--------|----|----|----|
-| walk, 50 to 150 fC (ns) | 2.98 | 4.03 | 0.60 |
-| crossing term (ns) | 1.12 | -0.93 | 1.88 |
+| walk, 50 to 150 fC (ns) | 2.96 | 3.12 | 0.91 |
+| crossing term (ns) | 0.01 | -3.07 | 1.31 |
 | offset term (ns) | 0.00 | 0.00 | 0.00 |
-| delay term (ns) | 1.86 | 4.95 | -1.28 |
-| delay at 150 fC (ns) | 40.1 | 37.4 | 43.1 |
-| noise of SHOUT less its copy (mV rms) | 0.270 | 0.270 | 0.266 |
-| jitter at 100 fC (ns rms) | 0.28 | 0.26 | 0.31 |
+| delay term (ns) | 2.95 | 6.19 | -0.41 |
+| delay at 150 fC (ns) | 43.3 | 40.4 | 47.0 |
+| noise of SHOUT less its copy (mV rms) | 0.280 | 0.281 | 0.273 |
+| jitter at 100 fC (ns rms) | 0.28 | 0.27 | 0.31 |
 | wrong TOUT edges | 0 | 0 | 0 |
 | TOUT edges through start-up | 0 | 0 | 0 |
-| READY after the start of the ramp (us) | 797 | 782 | 787 |
-| TOUT after the charge at 100 fC (ns) | 356.9 | 374.0 | 347.1 |
+| READY after the start of the ramp (us) | 797 | 783 | 788 |
+| TOUT after the charge at 100 fC (ns) | 353.7 | 369.5 | 345.4 |
 | channel idle power (uW) | 646.1 | 577.8 | 715.5 |
-| channel mean power, 40 kHz of 100 fC (uW) | 647.5 | 579.0 | 717.2 |
+| channel mean power, 40 kHz of 100 fC (uW) | 647.5 | 579.1 | 717.2 |
 
-Walk is met at the three corners, jitter everywhere, and no TOUT edge is wrong at any corner. Over 30 mismatch samples at tt (same run) walk spans -2.5 to 8.6 ns with one sample outside 8 ns, five samples give one wrong TOUT edge each and none gives an edge through start-up, the offset has 0.79 mV sigma and TOUT at 100 fC spreads by 2.2 ns sigma. The late edges at the discriminator's firing point are described in ../notes/zc-firing-point.md. The rows over mismatch are listed in signoff/pending.
+Walk is met at the three corners, jitter everywhere, and no TOUT edge is wrong at any corner. Over 30 mismatch samples at tt (same run) walk spans -2.4 to 8.6 ns with one sample outside 8 ns, four samples give one wrong TOUT edge each and none gives an edge through start-up, the offset has 0.81 mV sigma and TOUT at 100 fC spreads by 2.2 ns sigma. The late edges at the discriminator's firing point are described in ../notes/zc-firing-point.md. The rows over mismatch are listed in signoff/pending.
 
-The rows that the timing path can disturb hold in the same sign-off: peaking 209.3 ns at tt, undershoot after 150 fC 0.48, 0.54 and 0.28 % at tt, ss and ff, INL 0.46 to 0.74 %, ENC 1114 e at ff (of which zc 36 e), the shaper's worst phase margin 65.8 deg at ff, power 646.1 uW at tt, and no wrong hit in any hits row.
+The rows that the timing path can disturb hold in the same sign-off: peaking 202.6 ns at tt, undershoot after 150 fC 0.41, 0.47 and 0.23 % at tt, ss and ff, INL 0.28 to 0.70 %, ENC 1153 e at ff (of which zc 36 e), the shaper's worst phase margin 66.1 deg at ff, power 646.1 uW at tt, and no wrong hit in any hits row.
 
 ## Delay window
 
-The delay from the crossing to TOUT is about 40 ns at 150 fC, far outside the 4 to 8 ns aimed for. Almost all of it is the preamplifier's lag, its gain times its load resistance and output capacitance, which is the same for every slope and so adds no walk. A faster preamplifier needs more current than the 7 uA margin of the power row allows, or a smaller pair, which would raise the offset above 0.7 mV sigma. The delay's change from 50 to 150 fC, which is what walk sees, is the delay term in the table.
+The delay from the crossing to TOUT is about 43 ns at 150 fC, far outside the 4 to 8 ns aimed for. Almost all of it is the preamplifier's lag, its gain times its load resistance and output capacitance, which is the same for every slope and so adds no walk. A faster preamplifier needs more current than the 7 uA margin of the power row allows, or a smaller pair, which would raise the offset above 0.7 mV sigma. The delay's change from 50 to 150 fC, which is what walk sees, is the delay term in the table.
 
 ## Plot for the datasheet
 
